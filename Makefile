@@ -1,0 +1,62 @@
+PYTHON ?= python3
+VENV := build/venv
+PY := $(VENV)/bin/python
+XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := inv_pair
+LAYOUT_SOURCES := $(wildcard cesia/*.py cesia/layout/*.py)
+
+SCHEMATICS := $(CELLS:%=build/xschem/%.spice)
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all venv schematics layout signoff unit test clean
+.DELETE_ON_ERROR:
+.SECONDARY:
+
+all: signoff
+
+# ENVIRONMENT
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+# SCHEMATICS: sizes from the size record, netlist from xschem
+schematics: $(SCHEMATICS)
+
+build/xschem/%.sch: xschem/%.sch design/%.toml cesia/annotate.py cesia/sizes.py $(VENV)/.installed
+	$(PY) -m cesia annotate $* --record design/$*.toml --schematic $< --output $@
+
+# xschem exits 1 without a netlist when HOME has no .xschem folder.
+build/xschem/%.spice: build/xschem/%.sch
+	mkdir -p "$(HOME)/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_subckt 1; set lvs_netlist 1; set undo_type memory' \
+	  -o build/xschem --netlist_filename $*.spice $<
+	grep -q '^\.subckt $* ' $@
+
+# LAYOUT
+layout: $(LAYOUTS)
+
+build/gds/%.gds: design/%.toml $(LAYOUT_SOURCES) $(VENV)/.installed
+	$(PY) -m cesia layout $* --record $< --gds $@
+
+# SIGN-OFF
+signoff: schematics layout
+	signoff run signoff/ota.toml
+
+# TESTS
+unit: $(VENV)/.installed
+	$(PY) -m pytest -q tests
+
+test: $(VENV)/.installed
+	rm -rf build/xschem build/gds
+	$(MAKE) schematics layout
+	$(MAKE) unit
+	status=0; signoff run signoff/ota.toml || status=$$?; \
+	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,170 @@
+Design review
+=============
+
+The OTA is a fully differential inverter amplifier on SKY130 that drives
+1 pF per side. A common-mode rejection stage (CMRS) built from unit inverters
+feeds a cascoded gain stage and an inverter driver. Miller capacitors across
+the driver set the bandwidth, and an output CMFB loop corrects at the
+gain-stage output. A constant-gm bias holds gm * R = 1 on a replica inverter
+by feedback, as in the tutorial "Inverter-based OTA design techniques",
+section "Constant gm Biasing". The bias powers every stage through its own
+pass device and puts out VCM as the replica trip point, so the input gm stays
+near its target over process, supply and temperature.
+
+The findings below come from a review of the plan that worked cases with short
+ngspice runs on the combined SKY130 library. We have not re-run those cases
+yet. The plan now carries every fix, and no limit of the specification was
+changed. Where a covering test does not exist yet, the table names the row of
+the pending list that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With shunt compensation at the gain-stage output the driver has gain
+       (gm/gds of 8 at ff and 16 at ss cold), so its output pole is
+       gds/(2 pi 1.1 pF) at 11 to 20 MHz rather than gm/CL. An ideal 180 uS
+       stage into 0.4 pF followed by a 9-unit driver into 1 pF crosses at
+       110 to 114 MHz with 10 to 15 degrees at tt, ss_cold and ff_hot, which
+       puts the predicted 70 MHz 38% off.
+     - Serious
+     - We compensate with Miller capacitors across the driver, each a MIM Cc
+       in series with a res_high_po nulling resistor, sized from the
+       worst-corner A_cmrs * gm_gain. The tool predicts
+       GBW = A_cmrs gm_gain / (2 pi Cc) and uses the two-pole p2.
+     - The ac and loop benches at all seven corners, under ``ota:spec:gbw``,
+       ``ota:spec:phase_margin`` and ``ota:spec:gbw_prediction``. The tool
+       tests of the two-pole hand case (about 110 MHz, 12 degrees) and of
+       the driver pole against an ac run into 1 pF wait under
+       ``cesia:ota_sizing``.
+   * - 2
+     - The tables were indexed by length only, but the models are binned in
+       width, and nfet current per micron at L = 0.15 um steps by 59% between
+       W = 5 and 7 um. A table at one width mispredicts a 10/20 inverter made
+       of 1/2 units by 33 to 40 mV in trip point and 12 to 34% in gm at tt,
+       ss cold and ff hot.
+     - Serious
+     - Finger width becomes a table axis over a fixed set of widths away from
+       the bin edges. The solver scales by finger count, and the tool and the
+       layout refuse any other width.
+     - The layout primitives already refuse any finger width that is not on
+       their allowed list, and the layout unit tests cover this. The width
+       axis and the inverter proof at Wn/Wp = 1/2, 5/10, 7/14 and 10/20 um
+       (tt, ss and ff) wait under ``cesia:tables`` and
+       ``cesia:inverter_proof``.
+   * - 3
+     - No row sampled mismatch in the gm * R = 1 loop. With 40 samples at tt
+       and dV = 30 mV, sigma(VMB) is 15.9 mV and sigma(gm) is 14.8%, 9 samples
+       land outside +/-20% and two take GBW below 40 MHz. Every 1 mV of
+       amplifier offset costs 3.3% of gm.
+     - Serious
+     - Replicas P and Q have at least 9 units each, interdigitated in a
+       common-centroid array, and dV is 60 mV with the secant correction. The
+       error amplifier must reach an offset sigma of at most 0.5 mV and a gain
+       of at least 60 dB, and the tool predicts sigma(gm). The lock adds the
+       gm_spread_mc and gbw_mc rows.
+     - The gm and ac benches with 40 fixed-seed samples at tt, under
+       ``ota:spec:gm_spread_mc`` and ``ota:spec:gbw_mc``. The sigma(gm)
+       prediction waits under ``cesia:bias_sizing``.
+   * - 4
+     - A cascoded gain stage copied from the unit cannot balance. DIBL leaves
+       30 mV for the NMOS cascode on the 0.79 V ff_hot rail, the best gain
+       chain is 9.5 + 27.0 + 18.1 = 54.6 dB before CMFB loading, and a CMFB
+       device carrying a third of the current costs 5.5 dB more. At ss_cold no
+       bias point balances within 5%, and a pass device in triode leaves the
+       stage 19% short of its ratio current.
+     - Serious
+     - The tool sizes the gain-stage devices at their own drain-source
+       voltages with longer cascodes and sizes each pass device from the
+       solved stage current. The CMFB injection stays cascoded and below 5% of
+       the stage current, and the gds in the tables gives a gain budget per
+       corner.
+     - gain_db of the ac bench at ff_hot and ff_cold under
+       ``ota:spec:dc_gain``, with the op bench printing each rail under
+       ``ota:spec:total_current``. The tool test of gain and imbalance against
+       .op at ff, 125 C and ss, -40 C waits under ``cesia:ota_sizing``.
+   * - 5
+     - The input_nmos_halved fault does not fail gbw. Halving the NMOS brings
+       the input gm to 70.5% at every corner, so 70 MHz drops to 49 MHz and
+       still passes. A patch on the schematic is undone by annotate, so LVS
+       fails on size and gbw is never judged.
+     - Serious
+     - The fault is planted in the sizing record and the build redraws
+       schematic and layout from it. A second entry, input_nmos_halved_gm,
+       must fail the gm_spread row at about -29%. If the gbw entry is not
+       caught it stays a listed miss, and GBW is not trimmed to catch it.
+     - Signoff runs both fault entries. They wait under
+       ``cesia:fault:input_nmos_halved`` and
+       ``cesia:fault:input_nmos_halved_gm``.
+   * - 6
+     - The CMRS output pole sits near 225 MHz (176 fF against 0.25 mS per side
+       at tt, within 2% at the other corners) and costs 17 degrees at a
+       70 MHz GBW.
+     - Moderate
+     - GBW is targeted at about 50 MHz at tt. The tool counts the pole in the
+       phase-margin budget and prints it.
+     - The loop bench at every corner, under ``ota:spec:phase_margin``. The
+       tool test of the CMRS alone against an ac run waits under
+       ``cesia:ota_sizing``.
+   * - 7
+     - The plan put VCM at 0.55 to 0.75 V and the ff_hot rail at 1.1 V, but
+       the loop settles at VCM 0.46 to 0.67 V and rails of 0.77 to 1.50 V. An
+       NMOS-input amplifier at VCM = 0.46 V leaves its tail 50 to 60 mV at
+       125 C.
+     - Moderate
+     - The ranges are corrected, and amplifiers at VCM use PMOS inputs at
+       L = 0.15 um. The tool checks every tail and cascode VDS against 4 UT at
+       every corner.
+     - The crossing study under ``cesia:crossings``, and the op bench printing
+       VCM, rails and tail VDS under ``ota:spec:total_current``. The tool test
+       that fails below 4 UT waits under ``cesia:bias_sizing`` and
+       ``cesia:ota_sizing``.
+   * - 8
+     - Start-up released on a VMB threshold. At ss, -40 C the replicas carry
+       0.2% of their final current at 1.0 V and about 4e-7 of it at 0.5 V, so
+       a 0.5 V detector lets a dead loop go, while the 1.14 V that ss cold
+       needs lies above the 0.80 V ff_hot rail and fires in normal operation.
+       An amplifier biased from the loop would slew at 0.07 V/ms.
+     - Serious
+     - Start-up compares a mirror of the pass current with an EN-switched
+       res_high_po reference branch, which also biases the error amplifier and
+       the dV source. The tool states the release current and the idle margin
+       at ff_hot.
+     - Wake, rewake (EN low for 50 ns) and ramp at ss_cold and ff_hot, under
+       ``ota:spec:wake_time``, ``ota:spec:rewake_time`` and
+       ``ota:spec:supply_ramp_start``. The op bench showing the detector idle
+       at every corner runs under ``ota:spec:total_current``, and the release
+       current and idle margin wait under ``cesia:bias_sizing``.
+   * - 9
+     - Settling was judged against a final value that can be zero. With the
+       ramp bench inputs at VCM the final differential output is the offset,
+       and 1% of it is below what ngspice resolves on a 0.6 V node, so
+       settled_us follows the time step.
+     - Moderate
+     - Settling uses absolute bands of 2 mV differential (1% of a 200 mV step)
+       and 1% of VCM in common mode. The ramp bench carries the same 200 mV
+       input, and transients run at reltol = 1e-4.
+     - Unit tests of the settle code on synthetic waveforms, and wake and ramp
+       at tt agreeing within 2% at half the time step. Both wait under
+       ``ota:spec:wake_time`` and ``ota:spec:supply_ramp_start``.
+   * - 10
+     - The noise budget left out flicker noise and the gain stage. A .noise run
+       on one unit inverter gives 19.9 nV/rtHz at 1 MHz at tt, 68% of it
+       flicker, and the 60 uS gain stage behind a gain of 3 adds 45%.
+       Differential noise comes to 21 to 26 nV/rtHz against 15, and offset
+       sigma to 2.28 mV against 2.
+     - Moderate
+     - About 11 input units (1.4 mS per side) and 2.6 gain-stage units with
+       A_cmrs = 3 give about 14.4 nV/rtHz at ss_hot and 1.2 mV, with Cc near
+       2.6 pF. If the targets are not met, both rows are recorded as unmet with
+       their figures.
+     - The noise bench at all corners and the offset bench with 40 samples,
+       which judge the noise and offset_sigma stretch rows of the
+       specification. The tool test of noise against .noise on one unit
+       inverter waits under ``cesia:ota_sizing``.

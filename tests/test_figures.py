@@ -1,0 +1,90 @@
+import pytest
+
+from cesia import figures
+from cesia.figures import FigureError, inv_pair, pair_figures, read_figures
+
+LOG = """\
+Circuit: inv_pair
+trip_vom1_v = 0.805131
+trip_vop1_v = 0.805140
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+gm_vom1_us = 2.1877880213e+04
+gm_vop1_us = 2.1876000000e+04
+"""
+NAMES = ["gm_us", "trip_v", "gm_match_pct", "trip_match_mv"]
+
+# BROKEN LOGS: text to replace in the good one
+BROKEN = {
+    "missing": ("gm_vop1_us = 2.1876000000e+04\n", ""),
+    "nan": ("0.805140", "nan"),
+    "infinite": ("0.805140", "inf"),
+    "letters": ("2.1876000000e+04", "abc"),
+    "twice": ("trip_vop1_v = 0.805140\n", "trip_vop1_v = 0.805140\ntrip_vop1_v = 0.805140\n"),
+}
+
+
+def write(tmp_path, text):
+    path = tmp_path / "run.log"
+    path.write_text(text)
+    return path
+
+
+# PAIR FIGURES
+
+def test_lower_gm_in_either_order():
+    forward = pair_figures(1000.0, 1200.0, 0.80, 0.81)
+    backward = pair_figures(1200.0, 1000.0, 0.81, 0.80)
+    assert forward["gm_us"] == backward["gm_us"] == 1000.0
+    for name in ("gm_match_pct", "trip_match_mv"):
+        assert forward[name] == backward[name] >= 0
+    assert forward["trip_match_mv"] == pytest.approx(10.0)
+
+
+def test_gm_match_limit():
+    assert pair_figures(1000.0, 1005.02, 0.8, 0.8)["gm_match_pct"] > 0.5
+    assert pair_figures(1005.02, 1000.0, 0.8, 0.8)["gm_match_pct"] > 0.5
+    assert pair_figures(1000.0, 1004.98, 0.8, 0.8)["gm_match_pct"] < 0.5
+
+
+def test_refuses_zero_gm():
+    with pytest.raises(FigureError):
+        pair_figures(0.0, 1000.0, 0.8, 0.8)
+
+
+# LOG PARSING
+
+def test_good_log():
+    result = inv_pair(LOG)
+    assert list(result) == NAMES
+    assert result["gm_us"] == pytest.approx(2.1876e4)
+    assert result["trip_match_mv"] == pytest.approx(0.009)
+
+
+@pytest.mark.parametrize("case", BROKEN)
+def test_broken_log(case):
+    old, new = BROKEN[case]
+    text = LOG.replace(old, new)
+    assert text != LOG
+    with pytest.raises(FigureError):
+        read_figures(text, figures.INV_PAIR)
+    with pytest.raises(FigureError):
+        inv_pair(text)
+
+
+# COMMAND LINE
+
+def test_main_good_log(tmp_path, capsys):
+    assert figures.main(["inv_pair", str(write(tmp_path, LOG))]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert list(printed) == NAMES
+    assert float(printed["gm_us"]) == pytest.approx(2.1876e4)
+
+
+def test_main_missing_log(tmp_path):
+    assert figures.main(["inv_pair", str(tmp_path / "none.log")]) != 0
+
+
+@pytest.mark.parametrize("case", ["missing", "letters"])
+def test_main_garbled_log(case, tmp_path):
+    old, new = BROKEN[case]
+    assert figures.main(["inv_pair", str(write(tmp_path, LOG.replace(old, new)))]) != 0

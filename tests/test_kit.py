@@ -1,0 +1,57 @@
+import os
+import re
+from pathlib import Path
+
+import pytest
+
+from cesia.kit import (BIN_EDGES, DEVICES, FINGER_WIDTHS, LENGTHS, SizeError, bin_margin,
+                       check_finger_width, check_length)
+
+MODELS = "sky130A/libs.tech/combined/continuous/models_fet.spice"
+
+
+def model_bin_edges(device):
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set, so the SKY130 model file cannot be read"
+    text = (Path(root) / MODELS).read_text()
+    start = re.search(rf"^\.subckt\s+sky130_fd_pr__{device}\s", text, re.M | re.I)
+    assert start, f"sky130_fd_pr__{device} is not defined in {MODELS}"
+    block = text[start.start():text.index(".ends", start.start())]
+    widths = {float(value) for value in re.findall(r"\bw(?:min|max)\s*=\s*(\S+)", block, re.I)}
+    return {round(width * 1e6, 6) for width in widths if 0 < width < 1e-3}
+
+
+# BINS
+
+@pytest.mark.parametrize("width", FINGER_WIDTHS)
+def test_finger_width_clear_of_bin_edges(width):
+    assert bin_margin(width) >= 0.2
+
+
+@pytest.mark.parametrize("device", DEVICES)
+def test_bin_edges_match_models(device):
+    assert model_bin_edges(device) == set(BIN_EDGES)
+
+
+# TABULATED SIZES
+
+@pytest.mark.parametrize("width", FINGER_WIDTHS)
+def test_tabulated_width(width):
+    assert check_finger_width(width + 1e-12) == width
+
+
+@pytest.mark.parametrize("length", LENGTHS)
+def test_tabulated_length(length):
+    assert check_length(length - 1e-12) == length
+
+
+@pytest.mark.parametrize("width", [3.3, 5.0, 0.42, 0.0])
+def test_untabulated_width(width):
+    with pytest.raises(SizeError, match=re.escape(f"finger width {width} um")):
+        check_finger_width(width)
+
+
+@pytest.mark.parametrize("length", [0.2, 0.13])
+def test_untabulated_length(length):
+    with pytest.raises(SizeError, match=re.escape(f"length {length} um")):
+        check_length(length)

@@ -1,0 +1,54 @@
+# CESIA
+
+CESIA is a Python tool that sizes pseudo-differential inverter OTAs and the constant-gm bias that feeds them on SKY130. It stands on its own device tables and inverter model, built from ngspice runs of the kit's models, and it writes its sizes into xschem schematics and klayout.db layouts.
+
+The tool is proven on one block: a fully differential two-stage inverter OTA with constant-gm bias, start-up and enable, driving 1 pF per side. The block uses `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8`, `sky130_fd_pr__res_high_po`, and MIM capacitors for Miller compensation only. It must meet its specification (`signoff/ota.limits.toml`) over corners and mismatch after extraction.
+
+So far the repository holds the first cell of the block, `inv_pair`, the pair of input inverters of the common-mode rejection stage. It is drawn in xschem, laid out by the tool's own primitives and taken through DRC, LVS, extraction and its own bench. Everything not built yet is listed in `signoff/pending`, which CI prints.
+
+## Use
+
+On a fresh machine, from the repository root:
+
+```
+make         # venv, schematics and netlists, layouts, signoff run
+make test    # everything from source, unit tests, then signoff run signoff/ota.toml whole
+```
+
+`make test` is the test command, and `.ci/run` calls it. Both create a venv under `build/venv` with numpy, scipy, spicelib, klayout and pytest from PyPI. Every generated file goes under `build/`.
+
+## Tools
+
+| tool | use |
+|---|---|
+| ngspice | benches and, later, the device tables |
+| xschem | schematics and their netlists, with the kit's `xschemrc` |
+| Magic and Netgen | extraction and LVS, run by `signoff` |
+| KLayout (Python module `klayout`) | layout generation and DRC |
+| OpenVAF | the Verilog-A model, later |
+| `signoff` | the project's sign-off command |
+
+The kit is read from `$PDK_ROOT/sky130A`. xschem needs a `~/.xschem` folder, which the Makefile creates.
+
+## Sign-off
+
+`signoff run signoff/ota.toml` judges the layouts, the extracted netlists and the benches against the specification. Only a last line of `SIGNOFF PASS` means the block is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+| file | holds |
+|---|---|
+| `signoff/ota.limits.toml` | the specification, an exact copy of the locked file |
+| `signoff/ota.toml` | cells, benches and the project's own rows |
+| `signoff/pending` | every row not met and every part not built |
+
+## Repository
+
+| folder | holds |
+|---|---|
+| `cesia/` | the Python package |
+| `xschem/` | schematics and symbols |
+| `benches/` | ngspice decks |
+| `signoff/` | sign-off configuration, specification and pending list |
+| `design/` | size records |
+| `tests/` | unit tests, `cases/` (our own inputs), `fixtures/` (taken from elsewhere), `faults/` (patches) |
+| `doc/` | design notes |
+| `build/` | ignored: venv, netlists, GDS, signoff runs |

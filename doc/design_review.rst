@@ -168,3 +168,53 @@ the pending list that holds it.
        which judge the noise and offset_sigma stretch rows of the
        specification. The tool test of noise against .noise on one unit
        inverter waits under ``cesia:ota_sizing``.
+
+Cases from a second review
+--------------------------
+
+A second review read the plan and the specification and found three more
+cases, without simulating them. Each holds for the plan as written, by
+reading. None of the parts involved is built yet, so none could be run, and
+each rule below goes into the part when it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 32 30
+
+   * - No.
+     - Case
+     - Rule for the part
+     - Held by
+   * - 1
+     - The output CMFB may carry only 5% of the gain-stage current. With
+       2.6 units (about 0.33 mS and 10 uA) that is 0.5 uA, which corrects
+       1.6 mV of common-mode error at the stage input, about one sigma of its
+       trip mismatch. Samples beyond that saturate the loop, and the output
+       common mode then moves by hundreds of millivolts, which no mismatch row
+       sees because gbw_mc is differential. 0.5 uA into 2.6 pF also slews at
+       only 0.2 V/us.
+     - The CMFB correction range is sized for the worst-corner 4-sigma
+       common-mode imbalance and for wake-up slewing, its gds and noise are
+       in the budgets, and output common mode is checked in every mismatch
+       sample.
+     - ``cesia:ota_sizing:cmfb_range``
+   * - 2
+     - The wake and ramp benches settle against the final value of their own
+       run. A bias that hangs at low current after the supply ramp gives a
+       low VCM and a weak loop, and a differential output of 150 mV can sit
+       within 2 mV of its own final value and pass.
+     - The settle measurement fails unless the end-of-run differential
+       output is within 2 mV of the ideal 200 mV, and VCM and the bias rail
+       agree with the healthy operating point of that corner.
+     - The reasons of ``ota:spec:wake_time``, ``ota:spec:rewake_time`` and
+       ``ota:spec:supply_ramp_start``
+   * - 3
+     - The VCM pin is replica P's own node and the loop's reference. Nine
+       units give about 0.87 kOhm, so a 10 uA load pulls VCM down by about
+       9 mV, Q then sees 51 mV instead of 60 mV of drive while R still
+       carries 60 mV/R, and the loop raises gm by about 17%. No bench loads
+       the pin.
+     - VCM is buffered from replica P's node, or the pin table states its
+       maximum DC current and capacitance and the gm, op, wake and ramp
+       benches apply that load.
+     - ``cesia:bias_sizing:vcm_load``

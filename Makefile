@@ -8,21 +8,38 @@ LAYOUT_SOURCES := $(wildcard cesia/*.py cesia/layout/*.py)
 SCHEMATICS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all venv schematics layout signoff unit test clean
+TABLES := build/tables/manifest.json
+
+.PHONY: all venv tables plots schematics layout signoff unit test test-width clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
 all: signoff
 
 # ENVIRONMENT
+# Only the dependencies go into the venv. cesia itself is imported from the working
+# tree, so that a copy of the project planted with a fault runs its own code.
 venv: $(VENV)/.installed
 
 $(VENV)/.installed: pyproject.toml
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	$(PYTHON) -m venv $(VENV)
 	$(PY) -m pip install --quiet --upgrade pip
-	$(PY) -m pip install --quiet -e '.[test]'
+	$(PYTHON) -c 'import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; \
+	  print("\n".join(project["dependencies"] + sum(project["optional-dependencies"].values(), [])))' \
+	  > $(VENV)/requirements.txt
+	$(PY) -m pip install --quiet -r $(VENV)/requirements.txt
 	touch $@
+
+# DEVICE TABLES
+tables: $(TABLES)
+
+$(TABLES): cesia/tables.py cesia/kit.py $(VENV)/.installed
+	$(PY) -m cesia tables --output build/tables
+
+# Written by cesia.plots from the tables and committed in doc/.
+plots: $(TABLES)
+	$(PY) -m cesia plots --output doc
 
 # SCHEMATICS: sizes from the size record, netlist from xschem
 schematics: $(SCHEMATICS)
@@ -44,16 +61,20 @@ build/gds/%.gds: design/%.toml $(LAYOUT_SOURCES) $(VENV)/.installed
 	$(PY) -m cesia layout $* --record $< --gds $@
 
 # SIGN-OFF
-signoff: schematics layout
+signoff: tables schematics layout
 	signoff run signoff/ota.toml
 
 # TESTS
-unit: $(VENV)/.installed
+unit: $(VENV)/.installed $(TABLES)
 	$(PY) -m pytest -q tests
+
+# The width cases alone, for the width_axis_dropped fault.
+test-width: $(VENV)/.installed $(TABLES)
+	$(PY) -m pytest -q tests/test_tables.py -k per_micron
 
 test: $(VENV)/.installed
 	rm -rf build/xschem build/gds
-	$(MAKE) schematics layout
+	$(MAKE) tables schematics layout
 	$(MAKE) unit
 	status=0; signoff run signoff/ota.toml || status=$$?; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status

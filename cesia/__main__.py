@@ -27,6 +27,19 @@ def annotate_command(args):
     print(f"sizes from {args.record} written to {args.output}")
 
 
+def tables_command(args):
+    from cesia import tables
+
+    tables.build(args.output, workers=args.workers)
+
+
+def plots_command(args):
+    from cesia import plots
+
+    for path in plots.gm_over_id(args.output):
+        print(f"written {path}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="cesia")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -44,10 +57,19 @@ def main(argv=None):
     annotate.add_argument("--output", required=True)
     annotate.set_defaults(run=annotate_command)
 
+    build = commands.add_parser("tables", help="sweep the kit's devices into look-up tables")
+    build.add_argument("--output", default="build/tables")
+    build.add_argument("--workers", type=int, default=None, help="default: one per core")
+    build.set_defaults(run=tables_command)
+
+    plot = commands.add_parser("plots", help="gm/ID plots from the tables")
+    plot.add_argument("--output", default="doc")
+    plot.set_defaults(run=plots_command)
+
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (SizeError, ValueError) as error:
+    except (SizeError, ValueError, RuntimeError) as error:
         print(f"cesia: {error}", file=sys.stderr)
         return 1
     return 0

@@ -10,7 +10,7 @@ LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
 TABLES := build/tables/manifest.json
 
-.PHONY: all venv tables plots schematics layout signoff unit test test-width clean
+.PHONY: all venv tables plots schematics layout signoff unit proof test test-width clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -39,7 +39,8 @@ $(TABLES): cesia/tables.py cesia/kit.py $(VENV)/.installed
 
 # Written by cesia.plots from the tables and committed in doc/.
 plots: $(TABLES)
-	$(PY) -m cesia plots --output doc
+	test -f build/proof/results.csv || $(MAKE) proof
+	$(PY) -m cesia plots --output doc --proof build/proof/results.csv
 
 # SCHEMATICS: sizes from the size record, netlist from xschem
 schematics: $(SCHEMATICS)
@@ -68,6 +69,11 @@ signoff: tables schematics layout
 unit: $(VENV)/.installed $(TABLES)
 	$(PY) -m pytest -q tests
 
+# Inverter solver against ngspice .op over tests/cases/inverters.csv
+proof: $(VENV)/.installed $(TABLES)
+	rm -rf build/proof
+	$(PY) -m cesia.proof --runs build/proof --csv build/proof/results.csv
+
 # The width cases alone, for the width_axis_dropped fault.
 test-width: $(VENV)/.installed $(TABLES)
 	$(PY) -m pytest -q tests/test_tables.py -k per_micron
@@ -76,6 +82,7 @@ test: $(VENV)/.installed
 	rm -rf build/xschem build/gds
 	$(MAKE) tables schematics layout
 	$(MAKE) unit
+	$(MAKE) proof
 	status=0; signoff run signoff/ota.toml || status=$$?; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 

@@ -36,8 +36,25 @@ def tables_command(args):
 def plots_command(args):
     from cesia import plots
 
-    for path in plots.gm_over_id(args.output):
+    written = plots.gm_over_id(args.output)
+    if args.proof:
+        written.append(plots.proof_scatter(args.proof, args.output))
+    for path in written:
         print(f"written {path}")
+
+
+def inverter_command(args):
+    from cesia import inverter
+
+    sizes = inverter.Inverter(args.nmos_width, args.nmos_fingers, args.pmos_width,
+                              args.pmos_fingers, args.length)
+    point = inverter.solve(sizes, args.rail, args.corner, args.temp)
+    print("rail_v trip_v current_ua gm_us gmn_us gmp_us gds_us gain cin_ff cout_ff")
+    for index, rail in enumerate(point.rail):
+        print(f"{rail:.3f} {point.trip[index]:.4f} {point.current[index] * 1e6:.4g}"
+              f" {point.gm[index] * 1e6:.4g} {point.gmn[index] * 1e6:.4g} {point.gmp[index] * 1e6:.4g}"
+              f" {point.gds[index] * 1e6:.4g} {point.gain[index]:.3g}"
+              f" {point.input_capacitance[index] * 1e15:.4g} {point.output_capacitance[index] * 1e15:.4g}")
 
 
 def main(argv=None):
@@ -62,8 +79,20 @@ def main(argv=None):
     build.add_argument("--workers", type=int, default=None, help="default: one per core")
     build.set_defaults(run=tables_command)
 
+    solver = commands.add_parser("inverter", help="an inverter at its switching point")
+    solver.add_argument("--nmos-width", type=float, required=True, help="finger width, um")
+    solver.add_argument("--nmos-fingers", type=int, required=True)
+    solver.add_argument("--pmos-width", type=float, required=True, help="finger width, um")
+    solver.add_argument("--pmos-fingers", type=int, required=True)
+    solver.add_argument("--length", type=float, required=True, help="um")
+    solver.add_argument("--rail", type=float, nargs="+", required=True, help="V")
+    solver.add_argument("--corner", required=True)
+    solver.add_argument("--temp", type=int, required=True, help="C")
+    solver.set_defaults(run=inverter_command)
+
     plot = commands.add_parser("plots", help="gm/ID plots from the tables")
     plot.add_argument("--output", default="doc")
+    plot.add_argument("--proof", default=None, help="results of the inverter proof, as CSV")
     plot.set_defaults(run=plots_command)
 
     args = parser.parse_args(argv)

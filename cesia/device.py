@@ -5,17 +5,16 @@ from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import RegularGridInterpolator
+from scipy.interpolate import CubicSpline, RectBivariateSpline
 
 from cesia import tables
 from cesia.kit import SizeError
 
 # Quantities that stay positive and follow exponentials in weak inversion are
 # interpolated in their logarithm. Linear interpolation missed 2% on gm in moderate
-# inversion at -40 C across the 45 mV steps; cubic holds it.
+# inversion at -40 C across the 45 mV steps, so every axis is cubic.
 LOGARITHMIC = ("id", "gm", "gds", "noise")
 DEFAULT_FOLDER = Path("build/tables")
-METHOD = "cubic"   # on the logarithm for id, gm, gds and noise
 
 
 class TableError(RuntimeError):
@@ -57,31 +56,41 @@ class Table:
             raise TableError(f"{path} was built from other model files than the kit on this machine;"
                              " run make tables")
         self._interpolators = {}
+        self._arrays = {}
+        self._bias_spline = CubicSpline(self.grid["vsb"], np.eye(len(self.grid["vsb"])))
 
     def _place(self, width, length, temp):
         return (_index(self.grid["widths"], width, "finger width", "um"),
                 _index(self.grid["lengths"], length, "length", "um"),
                 _index(self.grid["temperatures"], temp, "temperature", "C"))
 
-    def _interpolator(self, quantity, place, axes):
+    def _values(self, quantity, place):
+        try:
+            if quantity not in self._arrays:
+                self._arrays[quantity] = self.data[quantity]
+            values = np.asarray(self._arrays[quantity][place], dtype=float)
+        except (OSError, ValueError, zipfile.BadZipFile) as error:
+            raise TableError(f"{quantity} of {self.device} {self.corner} does not load ({error})") \
+                from None
+        if quantity in LOGARITHMIC:
+            if np.any(values <= 0):
+                raise TableError(f"{quantity} of {self.device} {self.corner} is not positive")
+            values = np.log(values)
+        return values
+
+    def _surface(self, quantity, place, rows, columns):
+        """Bicubic spline over the two voltage axes at one index of every other axis."""
         key = (quantity, place)
         if key not in self._interpolators:
-            try:
-                values = np.asarray(self.data[quantity][place], dtype=float)
-            except (OSError, ValueError, zipfile.BadZipFile) as error:
-                raise TableError(f"{quantity} of {self.device} {self.corner} does not load ({error})") \
-                    from None
-            if quantity in LOGARITHMIC:
-                if np.any(values <= 0):
-                    raise TableError(f"{quantity} of {self.device} {self.corner} is not positive")
-                values = np.log(values)
-            self._interpolators[key] = RegularGridInterpolator(axes, values, method=METHOD)
+            self._interpolators[key] = RectBivariateSpline(rows, columns, self._values(quantity, place),
+                                                           kx=3, ky=3, s=0)
         return self._interpolators[key]
 
     @staticmethod
     def _check_range(name, values, axis):
+        """Refuse a voltage off the grid; rounding of up to 1 nV is clipped by the caller."""
         low, high = axis[0], axis[-1]
-        outside = values[(values < low - 1e-12) | (values > high + 1e-12)]
+        outside = values[(values < low - 1e-9) | (values > high + 1e-9)]
         if outside.size:
             raise TableError(f"{name} = {outside.flat[0]:g} V is outside the table's grid, "
                              f"{low:g} V to {high:g} V")
@@ -95,9 +104,22 @@ class Table:
                                               for value in (vgs, vds, vsb)))
         for name, values in (("VGS", vgs), ("VDS", vds), ("VSB", vsb)):
             self._check_range(name, values, self.grid[name.lower()])
-        axes = (np.array(self.grid["vsb"]), np.array(self.grid["vgs"]), np.array(self.grid["vds"]))
-        interpolate = self._interpolator(quantity, place, axes)
-        result = interpolate(np.stack([vsb, vgs, vds], axis=-1)).reshape(vgs.shape)
+        vgs, vds, vsb = (np.clip(values, self.grid[axis][0], self.grid[axis][-1])
+                         for values, axis in ((vgs, "vgs"), (vds, "vds"), (vsb, "vsb")))
+        def plane(index):
+            return self._surface(quantity, place + (index,), self.grid["vgs"],
+                                 self.grid["vds"]).ev(vgs.ravel(), vds.ravel())
+
+        bias = self.grid["vsb"]
+        on_plane = [index for index, value in enumerate(bias) if np.all(np.abs(vsb - value) < 1e-9)]
+        if on_plane:
+            result = plane(on_plane[0])
+        else:
+            # a cubic spline across the VSB planes, as weights of each plane at every point
+            weights = self._bias_spline(vsb.ravel())
+            used = np.flatnonzero(np.any(np.abs(weights) > 1e-12, axis=0))
+            result = sum(weights[:, index] * plane(index) for index in used)
+        result = result.reshape(vgs.shape)
         return np.exp(result) if quantity in LOGARITHMIC else result
 
     def noise(self, width, length, temp, frequency, vgs, vds):
@@ -107,9 +129,10 @@ class Table:
         vgs, vds = np.broadcast_arrays(np.asarray(vgs, dtype=float), np.asarray(vds, dtype=float))
         self._check_range("VGS", vgs, self.grid["noise_vgs"])
         self._check_range("VDS", vds, self.grid["noise_vds"])
-        axes = (np.array(self.grid["noise_vgs"]), np.array(self.grid["noise_vds"]))
-        interpolate = self._interpolator("noise", place, axes)
-        return np.exp(interpolate(np.stack([vgs, vds], axis=-1)).reshape(vgs.shape))
+        vgs = np.clip(vgs, self.grid["noise_vgs"][0], self.grid["noise_vgs"][-1])
+        vds = np.clip(vds, self.grid["noise_vds"][0], self.grid["noise_vds"][-1])
+        surface = self._surface("noise", place, self.grid["noise_vgs"], self.grid["noise_vds"])
+        return np.exp(surface.ev(vgs.ravel(), vds.ravel()).reshape(vgs.shape))
 
 
 @lru_cache(maxsize=None)

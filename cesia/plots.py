@@ -36,3 +36,37 @@ def gm_over_id(output, folder=device.DEFAULT_FOLDER):
         plt.close(figure)
         written.append(path)
     return written
+
+
+def proof_scatter(results, output):
+    """Predicted against simulated inverter gm, from the proof's results file."""
+    import csv
+
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    with open(results, newline="") as file:
+        rows = list(csv.DictReader(file))
+    figure, axes = plt.subplots(figsize=(5.4, 5))
+    for corner, marker in (("tt", "o"), ("ss", "v"), ("ff", "^")):
+        chosen = [row for row in rows if row["corner"] == corner]
+        axes.loglog([float(row["simulated_gm_us"]) for row in chosen],
+                    [float(row["predicted_gm_us"]) for row in chosen], marker, markersize=3,
+                    linestyle="none", label=f"{corner} ({len(chosen)} cases)")
+    values = [float(row[key]) for row in rows for key in ("simulated_gm_us", "predicted_gm_us")]
+    span = [min(values) / 2, max(values) * 2]
+    axes.loglog(span, span, "k-", linewidth=0.8, label="equal")
+    axes.loglog(span, [value * 1.1 for value in span], "k:", linewidth=0.8, label="+/-10%")
+    axes.loglog(span, [value * 0.9 for value in span], "k:", linewidth=0.8)
+    axes.set_xlabel("ngspice gm (uS)")
+    axes.set_ylabel("predicted gm (uS)")
+    axes.set_title("Inverter solver against ngspice .op")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    path = Path(output) / "inverter_proof_gm.png"
+    figure.savefig(path, dpi=110, metadata={"Software": None})
+    plt.close(figure)
+    return path

@@ -22,9 +22,13 @@ STEP = 0.045
 VGS = tuple(round(STEP * index, 4) for index in range(45))           # 0 to 1.98 V
 VDS = tuple(round(STEP * index, 4) for index in range(1, 45))        # 0.045 to 1.98 V
 VSB = (0.0, 0.15, 0.3, 0.45, 0.6, 0.9)
-QUANTITIES = ("id", "gm", "gds", "gmb", "vt", "cgg", "cgs", "cgd", "cdd")
+QUANTITIES = ("id", "gm", "gds", "gmb", "vt", "cgg", "cgs", "cgd", "cdd", "cgso", "cgdo", "cbd")
 UNITS = {"id": "A", "gm": "S", "gds": "S", "gmb": "S", "vt": "V", "cgg": "F", "cgs": "F",
-         "cgd": "F", "cdd": "F", "noise": "A^2/Hz"}
+         "cgd": "F", "cdd": "F", "cgso": "F", "cgdo": "F", "cbd": "F", "noise": "A^2/Hz"}
+
+# Source and drain diffusion of one finger as the layout primitives draw it: a 0.34 um
+# region shared with the next finger, so half of it is this finger's.
+DIFFUSION_HALF = 0.17
 
 # Drain current noise is tabulated on a coarser grid at VSB = 0.
 NOISE_FREQUENCIES = (1e3, 1e4, 1e5, 1e6, 1e7)
@@ -33,7 +37,8 @@ NOISE_VDS = (0.135, 0.36, 0.585, 0.81, 1.26, 1.71)
 
 # ngspice's names for the BSIM4 operating-point values
 NGSPICE_NAMES = {"id": "id", "gm": "gm", "gds": "gds", "gmb": "gmbs", "vt": "vth", "cgg": "cgg",
-                 "cgs": "cgs", "cgd": "cgd", "cdd": "cdd"}
+                 "cgs": "cgs", "cgd": "cgd", "cdd": "cdd", "cgso": "cgso", "cgdo": "cgdo",
+                 "cbd": "capbd"}
 
 
 RAW_NAMES = {"id": "i({})", "vt": "v({})"}   # how a saved id and vth come back in the raw file
@@ -73,6 +78,11 @@ def instance(device, index):
     return f"m.xm{index}.msky130_fd_pr__{device}"
 
 
+def diffusion(width):
+    area, perimeter = DIFFUSION_HALF * width, width + 2 * DIFFUSION_HALF
+    return f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}"
+
+
 def sweep_range(values, sign):
     first, last = values[0], values[-1]
     return f"{sign * first:g} {sign * last:g} {sign * STEP:g}"
@@ -88,7 +98,8 @@ def job_netlist(device, corner, folder, library):
              "VIN in 0 dc 0 ac 1", "RIN in 0 1", "RSUM sum 0 1"]
     for index, (width, length) in enumerate(pairs, start=1):
         lines += [f"VS{index} d d{index} 0",
-                  f"XM{index} d{index} g 0 b sky130_fd_pr__{device} w={width:g} l={length:g}",
+                  f"XM{index} d{index} g 0 b sky130_fd_pr__{device} w={width:g} l={length:g}"
+                  f" {diffusion(width)}",
                   f"F{index} 0 sum VS{index} 1"]
 
     operating = " ".join(vector(quantity, device, index)

@@ -53,11 +53,13 @@ the pending list that holds it.
      - Finger width becomes a table axis over a fixed set of widths away from
        the bin edges. The solver scales by finger count, and the tool and the
        layout refuse any other width.
-     - The layout primitives and the table look-up refuse any finger width
-       that is not tabulated, and the unit tests cover both. The tables
-       check ID per micron of every finger width against ngspice, and the
-       ``width_axis_dropped`` fault must fail that check. The inverter proof
-       at tt, ss and ff waits under ``cesia:inverter_proof``.
+     - The layout primitives, the table look-up and the inverter solver
+       refuse any finger width that is not tabulated, and the unit tests
+       cover them. The tables check ID per micron of every finger width
+       against ngspice. The inverter proof holds 756 inverters of every
+       finger width against ngspice .op at tt, ss and ff, with 10/20 um
+       built from 10, 2 and 0.75 um fingers. The ``width_axis_dropped``
+       fault must fail both.
    * - 3
      - No row sampled mismatch in the gm * R = 1 loop. With 40 samples at tt
        and dV = 30 mV, sigma(VMB) is 15.9 mV and sigma(gm) is 14.8%, 9 samples

@@ -4,7 +4,7 @@ CESIA is a Python tool that sizes pseudo-differential inverter OTAs and the cons
 
 The tool is proven on one block: a fully differential two-stage inverter OTA with constant-gm bias, start-up and enable, driving 1 pF per side. The block uses `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8`, `sky130_fd_pr__res_high_po`, and MIM capacitors for Miller compensation only. It must meet its specification (`signoff/ota.limits.toml`) over corners and mismatch after extraction.
 
-So far the repository holds the device tables and their look-up, and the first cell of the block, `inv_pair`, the pair of input inverters of the common-mode rejection stage. The cell is drawn in xschem, laid out by the tool's own primitives and taken through DRC, LVS, extraction and its own bench. Everything not built yet is listed in `signoff/pending`, which CI prints.
+So far the repository holds the device tables and their look-up, the inverter solver with its proof against ngspice, and the first cell of the block, `inv_pair`, the pair of input inverters of the common-mode rejection stage. The cell is drawn in xschem, laid out by the tool's own primitives and taken through DRC, LVS, extraction and its own bench. Everything not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Use
 
@@ -15,7 +15,7 @@ make         # venv, device tables, schematics and netlists, layouts, signoff ru
 make test    # everything from source, unit tests, then signoff run signoff/ota.toml whole
 ```
 
-`make tables` builds the device tables alone (about two minutes on two cores), and `make plots` redraws the gm/ID plots in `doc/` from them.
+`make tables` builds the device tables alone (about two minutes on two cores), `make proof` holds the inverter solver against ngspice, and `make plots` redraws the plots in `doc/`. `python -m cesia inverter --help` shows how to solve one inverter from the tables.
 
 `make test` is the test command, and `.ci/run` calls it. Both create a venv under `build/venv` with numpy, scipy, spicelib, klayout and pytest from PyPI. Every generated file goes under `build/`.
 

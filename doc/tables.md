@@ -13,7 +13,7 @@ The sizing tool reads nfet_01v8 and pfet_01v8 from its own tables, built by ngsp
 | VDS | 0.045 to 1.98 V in 45 mV steps |
 | VSB | 0, 0.15, 0.3, 0.45, 0.6, 0.9 V |
 
-Each point holds ID, gm, gds, gmb, VT, cgg, cgs, cgd and cdd. The drain current noise density is held on a coarser grid at VSB = 0 (VGS in 90 mV steps, VDS at 0.135, 0.36, 0.585, 0.81, 1.26 and 1.71 V) at 1 kHz, 10 kHz, 100 kHz, 1 MHz and 10 MHz. Voltages and ID of the pfet are magnitudes, so that both devices read alike. The capacitances are ngspice's BSIM4 operating-point values with their own signs.
+Each point holds ID, gm, gds, gmb, VT, cgg, cgs, cgd, cdd, the overlap capacitances cgso and cgdo, and the drain junction capacitance cbd. Each finger is swept with the source and drain diffusion that the layout primitives draw, half of a 0.34 um region shared with the next finger (ad = as = 0.17 W, pd = ps = W + 0.34 um), so that cbd is the layout's. The drain current noise density is held on a coarser grid at VSB = 0 (VGS in 90 mV steps, VDS at 0.135, 0.36, 0.585, 0.81, 1.26 and 1.71 V) at 1 kHz, 10 kHz, 100 kHz, 1 MHz and 10 MHz. Voltages and ID of the pfet are magnitudes, so that both devices read alike. The capacitances are ngspice's BSIM4 operating-point values with their own signs. Its cgg and cdd leave out the overlap and junction capacitances, which is why those are held apart.
 
 ## Building
 

@@ -63,7 +63,7 @@ def _read(path, what):
 def read_cases(path):
     path = Path(path)
     text = _read(path, "case file")
-    rows = [line for line in text.splitlines() if line.strip() and not line.startswith("#")]
+    rows = [line for line in text.splitlines() if line.strip() and not line.lstrip().startswith("#")]
     reader = csv.DictReader(rows)
     if reader.fieldnames is None or tuple(reader.fieldnames) != FIELDS:
         raise ProofError(f"{path}: the header must be {','.join(FIELDS)}")
@@ -95,7 +95,8 @@ def read_cases(path):
 def read_misses(path, cases):
     """Names of the cases listed as known misses; every name must be a case."""
     text = _read(path, "list of misses")
-    names = [line.split()[0] for line in text.splitlines() if line.strip() and not line.startswith("#")]
+    names = [line.split()[0] for line in text.splitlines()
+             if line.strip() and not line.lstrip().startswith("#")]
     unknown = sorted(set(names) - {case.name for case in cases})
     if unknown:
         raise ProofError(f"{path}: not cases: {', '.join(unknown)}")

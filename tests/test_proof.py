@@ -146,7 +146,7 @@ def test_project_cases():
 
 def test_misses(tmp_path):
     cases = read_cases(write(tmp_path, GOOD))
-    text = "# known misses\nunit_18 gm 12% high in weak inversion\n\nunit_08\n"
+    text = "# known misses\nunit_18 gm 12% high in weak inversion\n\n  # indented note\nunit_08\n"
     assert read_misses(write(tmp_path, text, "misses.txt"), cases) == {"unit_08", "unit_18"}
 
 

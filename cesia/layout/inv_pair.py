@@ -1,13 +1,12 @@
-from cesia.layout import tech
-from cesia.layout.primitives import (RING, Drawer, common_centroid, met1_to_met2, mos_row,
-                                     tap_ring)
+from cesia.layout.primitives import RING, Drawer, common_centroid, junction, mos_row, tap_ring
 
-COLUMN = 0.4           # met1 width of a vertical route
-COLUMN_PITCH = 0.8
+COLUMN = 0.7           # met1 width of a vertical route, room for two vias across
+COLUMN_PITCH = 1.0
 COLUMN_INSET = 0.9     # row edge to the inner column's centre
 RING_CLEAR = 0.6       # row or column to the inside of a ring
 WELL_ENCLOSE_TAP = 0.3
 WELL_TO_PTAP = 1.0
+SUPPLY = 1.0           # met1 of a supply ring beyond the ring's outer edge
 WELL_TO_NROW = 0.5
 ROW_GAP = 0.6
 
@@ -76,9 +75,11 @@ def draw(layout, cell, pair):
 
     # WELL AND RINGS
     drawer.rect("nwell", well_left, well_bottom, well_right, well_top)
+    # The n+ ring's met1 reaches half way to the p+ ring's.
     nring = tap_ring(drawer, "ntap", nring_left, nring_bottom, nring_right, nring_top,
-                     met1_sides=("left", "right", "top"))
-    pring = tap_ring(drawer, "ptap", pring_left, pring_bottom, pring_right, pring_top)
+                     met1_sides=("left", "right", "top"), outward=WELL_ENCLOSE_TAP + 0.5)
+    pring = tap_ring(drawer, "ptap", pring_left, pring_bottom, pring_right, pring_top,
+                     outward=SUPPLY)
 
     # ROUTES TO THE COLUMNS
     reach = {net: [] for net in column_x}
@@ -91,19 +92,16 @@ def draw(layout, cell, pair):
                 x = column_x[net]
                 start = left if x < left else right
                 drawer.rect("met2", x, low, start, high)
-                middle = (low + high) / 2
-                met1_to_met2(drawer, x - tech.VIA / 2, middle - tech.VIA / 2, x + tech.VIA / 2,
-                             middle + tech.VIA / 2)
-                reach[net].append(middle)
+                junction(drawer, x - COLUMN / 2, low, x + COLUMN / 2, high)
+                reach[net].append((low + high) / 2)
             else:
                 ring_metal = nring if net == "VM" else pring
-                middle = (low + high) / 2
                 for side in ("left", "right"):
-                    x = (ring_metal[side][0] + ring_metal[side][2]) / 2
+                    metal_left, _, metal_right, _ = ring_metal[side]
                     start = left if side == "left" else right
-                    drawer.rect("met2", x, low, start, high)
-                    met1_to_met2(drawer, x - tech.VIA / 2, middle - tech.VIA / 2,
-                                 x + tech.VIA / 2, middle + tech.VIA / 2)
+                    drawer.rect("met2", metal_left if side == "left" else metal_right, low,
+                                start, high)
+                    junction(drawer, metal_left, low, metal_right, high)
 
     for net, x in column_x.items():
         low, high = min(reach[net]) - 0.2, max(reach[net]) + 0.2

@@ -66,6 +66,20 @@ def met1_to_met2(drawer, x1, y1, x2, y2):
     return drawer.rect("met2", x1 - grow, y1 - grow, x2 + grow, y2 + grow)
 
 
+def junction(drawer, x1, y1, x2, y2):
+    """met1 to met2 where two wires cross: as many vias as the crossing holds, or one
+    via with its own pads where it holds none."""
+    margin = tech.MET2_ENCLOSE_VIA
+    box = []
+    for low, high in ((x1, x2), (y1, y2)):
+        if high - low - 2 * margin >= tech.VIA:
+            box += [low + margin, high - margin]
+        else:
+            middle = (low + high) / 2
+            box += [middle - tech.VIA / 2, middle + tech.VIA / 2]
+    return met1_to_met2(drawer, box[0], box[2], box[1], box[3])
+
+
 def li_to_met2(drawer, x1, y1, x2, y2):
     li_to_met1(drawer, x1, y1, x2, y2)
     return met1_to_met2(drawer, x1, y1, x2, y2)
@@ -265,11 +279,12 @@ def mos_row(drawer, kind, x0, y0, finger_width, length, pattern, dummies, source
 RING = tech.CONTACT + 2 * 0.12   # tap width: 0.12 of tap around each licon
 
 
-def tap_ring(drawer, kind, x1, y1, x2, y2, met1_sides=("left", "right", "top", "bottom")):
+def tap_ring(drawer, kind, x1, y1, x2, y2, met1_sides=("left", "right", "top", "bottom"),
+             outward=0.0):
     """Substrate (p+) or n-well (n+) tap ring whose outer edge is the given box.
 
     li runs the whole ring; met1 only on the named sides, so that met1 routing can cross
-    the others.
+    the others. The met1 widens by outward beyond the ring's outer edge, to carry a supply.
     """
     if kind not in ("ptap", "ntap"):
         raise ValueError(f"unknown ring kind {kind!r}")
@@ -300,10 +315,18 @@ def tap_ring(drawer, kind, x1, y1, x2, y2, met1_sides=("left", "right", "top", "
         drawer.cuts("mcon", *span, tech.CONTACT, tech.MCON_SPACE)
         low_x, low_y, high_x, high_y = (span[0] - grow_metal, span[1] - grow_metal,
                                         span[2] + grow_metal, span[3] + grow_metal)
+        if side == "left":
+            low_x -= outward
+        elif side == "right":
+            high_x += outward
+        elif side == "bottom":
+            low_y -= outward
+        else:
+            high_y += outward
         if side in ("left", "right"):
             if "bottom" in met1_sides:
-                low_y = spans["bottom"][1] - grow_metal
+                low_y = spans["bottom"][1] - grow_metal - outward
             if "top" in met1_sides:
-                high_y = spans["top"][3] + grow_metal
+                high_y = spans["top"][3] + grow_metal + outward
         metal[side] = drawer.rect("met1", low_x, low_y, high_x, high_y)
     return metal

@@ -53,7 +53,7 @@ ID per micron at that bias shows why the width axis exists. It is 13.7, 17.6, 20
 
 ## Build time
 
-From an empty `build/tables`, `rm -rf build/tables && time taskset -c 0,1 make tables` took 124 s on this machine with two cores, for 10 jobs (2 devices times 5 corners), against a target of 5 minutes. With all eight cores, `make tables` took 53 s (54 s in a second run). Each table is 31 MB, 310 MB in all.
+The tables of this change were built from an empty `build/tables` in 111 s with two workers, for 10 jobs (2 devices times 5 corners), against a target of 5 minutes. That figure is the `make tables` line of `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of commit bbc5abc, on this machine with the run held to two cores. With all eight cores, `make tables` took 63 s. Each table is 39 MB, 394 MB in all.
 
 ## Plots
 

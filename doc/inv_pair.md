@@ -22,7 +22,7 @@ The sizes of the schematic and the layout both come from `design/inv_pair.toml`.
 | units per inverter | 14 |
 | devices per inverter | NMOS 28 fingers (112 um), PMOS 56 fingers (224 um) |
 | dummies | 2 fingers at each row end |
-| cell | 38.98 um x 21.92 um, 870 um2 |
+| cell | 39.68 um x 21.92 um, 989 um2 |
 
 The unit finger was picked with `ngspice -b design/unit_scan.sp`, which self-biases an inverter of one NMOS finger and two PMOS fingers at ss, -40 C on a 1.50 V rail for every allowed finger width.
 
@@ -45,24 +45,24 @@ ngspice bins a device with nf fingers on its total width, so a 112 um device wit
 
 The NMOS devices of both inverters share one row, and the PMOS devices share two rows inside the n-well. Finger pairs that share a drain are interleaved ABBA along each row, so each row is a palindrome and both inverters have their centroid at the row centre. The second PMOS row is ordered BAAB, which crosses the pair in two dimensions. Each row ends in two dummy fingers whose gate, source and drain are on the row's source net.
 
-Gates of the first letter of a row are contacted above the diffusion and those of the second letter below it. Sources and drains are strapped in li and met1 and collected by three met2 buses over the diffusion. Vertical met1 columns at each side join the rows, so VIP and VOM1 leave on the left and VIM and VOP1 on the right. The n+ ring carries met1 on three sides only, so that the met1 columns can cross its bottom side, which is in li.
+Gates of the first letter of a row are contacted above the diffusion and those of the second letter below it. Sources and drains are strapped in li and met1 and collected by three met2 buses over the diffusion. Vertical met1 columns at each side join the rows, so VIP and VOM1 leave on the left and VIM and VOP1 on the right. The n+ ring carries met1 on three sides only, so that the met1 columns can cross its bottom side, which is in li. Both rings carry the supplies, so their met1 widens outward (1 um beyond the p+ ring and 0.8 um beyond the n+ ring), and every crossing of a met2 bus with a column or ring holds as many vias as it fits.
 
 ## Figures
 
 The bench `benches/inv_pair.sp` runs on the extracted cell with RC parasitics. VM is an ideal source at VDD - 0.12 V. Each inverter is closed from output to input by a 1 GH inductor, its output is held at AC ground by a 1 F capacitor, and gm is the AC output current per volt of input at 1 MHz. `python3 -m cesia.figures inv_pair` reads the log and prints the lower gm, the mean trip point and the two mismatch figures.
 
-The figures below come from `HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit 7d4d54d, with the locked files beside it. That run's verdict was SIGNOFF OPEN, with lock, drc, lvs and pex passing.
+The figures below come from `HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit a5cdfa8, with the locked files beside it. That run's verdict was SIGNOFF OPEN, with lock, drc, lvs, pex and faults passing.
 
 | corner | VM (V) | gm_us (uS) | trip_v (V) | gm_match_pct (%) | trip_match_mv (mV) |
 |---|---|---|---|---|---|
-| tt | 1.68 | 21912 | 0.805 | 0.147 | 0.076 |
-| ss_hot | 1.50 | 16009 | 0.770 | 0.104 | 0.056 |
-| ss_cold | 1.50 | 1356.6 | 0.669 | 0.008 | 0.002 |
-| ff_cold | 1.86 | 32092 | 0.859 | 0.248 | 0.158 |
-| ff_hot | 1.86 | 32678 | 0.965 | 0.250 | 0.312 |
-| sf_cold | 1.50 | 2734.6 | 0.621 | 0.016 | 0.004 |
-| fs_cold | 1.50 | 5289.8 | 0.732 | 0.031 | 0.007 |
+| tt | 1.68 | 29412 | 0.798 | 0.173 | 0.091 |
+| ss_hot | 1.50 | 19955 | 0.765 | 0.117 | 0.063 |
+| ss_cold | 1.50 | 1384.2 | 0.668 | 0.008 | 0.001 |
+| ff_cold | 1.86 | 48926 | 0.845 | 0.311 | 0.212 |
+| ff_hot | 1.86 | 49632 | 0.936 | 0.300 | 0.417 |
+| sf_cold | 1.50 | 2848.5 | 0.621 | 0.017 | 0.003 |
+| fs_cold | 1.50 | 5710.2 | 0.732 | 0.033 | 0.008 |
 
-Both project rows hold at every corner: `pair_gm_match` at most 0.5% and `pair_trip_match` at most 0.5 mV. The worst case is ff_hot, which has the highest rail and gm.
+Both project rows hold at every corner: `pair_gm_match` at most 0.5% and `pair_trip_match` at most 0.5 mV. The tightest is the trip match at ff_hot, 0.417 mV, where the rail and the current are highest.
 
-At ss_cold the extracted gm of 1356.6 uS agrees with the unit scan, which gives 28 x 50.0 = 1400 uS for the same devices without wiring, within 3.1%. The trip points agree within 0.3 mV. The rail of this bench is far above the rail that the constant-gm bias will set at tt and at the fast corners, so gm there is not a design figure of the OTA.
+The schematic netlist of the same bench (`signoff sim signoff/ota.toml inv_pair --corner ss_cold --schematic`) gives 1399.2 uS at ss_cold, which matches the unit scan (28 x 50.0 = 1400 uS) and the inverter solver (1399 uS). The extracted cell is 1.1% lower there. At tt the schematic gives 36258 uS and the extracted cell 19% less, because the bench's 1.68 V rail drives milliamperes through each inverter and the wiring resistance in the sources then degenerates gm. The first version of the layout, with 0.29 um of ring metal and one via at each crossing, lost 40% at tt (21912 uS in the run of commit 7d4d54d). The rail that the constant-gm bias sets is far lower than this bench's at tt and at the fast corners, so gm there is not a design figure of the OTA. The loss that remains at high current is a known weakness of this layout.

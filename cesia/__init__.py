@@ -1,1 +1,0 @@
-"""CESIA sizes pseudo-differential inverter OTAs and their constant-gm bias on SKY130."""

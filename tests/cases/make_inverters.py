@@ -1,4 +1,3 @@
-"""Writes tests/cases/inverters.csv, the inverter proof cases."""
 from pathlib import Path
 
 # name, nmos finger width and count, pmos finger width and count

@@ -75,7 +75,7 @@ def draw(layout, cell, pair):
 
     # WELL AND RINGS
     drawer.rect("nwell", well_left, well_bottom, well_right, well_top)
-    # The n+ ring's met1 reaches half way to the p+ ring's.
+    # The n+ ring's met1 runs past the well edge and stays 0.6 um clear of the p+ ring's.
     nring = tap_ring(drawer, "ntap", nring_left, nring_bottom, nring_right, nring_top,
                      met1_sides=("left", "right", "top"), outward=WELL_ENCLOSE_TAP + 0.5)
     pring = tap_ring(drawer, "ptap", pring_left, pring_bottom, pring_right, pring_top,

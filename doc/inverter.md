@@ -37,13 +37,13 @@ The 756 cases are seven families of finger widths and counts, each at L = 0.15, 
 
 The plan asked for inverters of Wn/Wp = 1/2, 5/10, 7/14 and 10/20 um. Widths of 1, 5 and 7 um lie exactly on the model's bin edges, which the tool refuses by design, so the families take the nearest tabulated fingers. Every tabulated finger width is used by both devices, and 10/20 um is built three ways, from 10, 2 and 0.75 um fingers, which is the case that showed the width binning in the design review.
 
-Results of `make proof` on the tables of this change:
+Results of `make proof` in `HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit f95f126:
 
 | corner | cases | worst trip point error | median | worst gm error | median |
 |---|---|---|---|---|---|
-| tt | 252 | -8.74 mV | 0.001 mV | -1.49% | 0.002% |
-| ss | 252 | -16.14 mV | 0.001 mV | -9.26% | 0.002% |
-| ff | 252 | -4.59 mV | 0.001 mV | +0.66% | 0.002% |
+| tt | 252 | -8.74 mV | 0.0005 mV | -1.49% | 0.0019% |
+| ss | 252 | -16.14 mV | 0.0006 mV | -9.26% | 0.0022% |
+| ff | 252 | -4.59 mV | 0.0006 mV | +0.66% | 0.0017% |
 
 Every case meets both limits, so the list of known misses (`tests/cases/inverter_misses.txt`) is empty. The proof fails on any miss that is not listed and on any listed case that passes, so the list can only shrink.
 

@@ -43,11 +43,11 @@ The tests in `tests/test_tables.py` run in `make test`.
 |---|---|---|---|
 | ID, gm and gds at 26 off-grid points (`tests/cases/table_points.csv`), both devices, all five corners, three temperatures | ngspice .op, gm and gds as central differences (1 mV) of the channel current | 2% | 0.05% (gm, pfet, tt, 0.75/0.5 um, -40 C) |
 | gm and gds against central differences of the tabulated ID, W = 4 um, L = 0.15 um, tt, 27 C, VGS = VDS = 0.99 V | the table itself | 2% | 0.32% (gm, nfet) |
-| weak-inversion gm/ID at VGS = 0.2 V, L = 0.5 um | 1/(n UT) with n from the tabulated slope (1.44 nfet, 1.26 pfet) | 10% | 0.02% |
-| ID per micron of every finger width, L = 0.15 um, VGS = 0.81 V, VDS = 0.9 V, tt, 27 C | ngspice .op at the same width | 2% | 0.004% |
+| weak-inversion gm/ID at VGS = 0.2 V, L = 0.5 um | 1/(n UT) with n from the tabulated slope (1.44 nfet, 1.26 pfet) | 10% | 0.005% |
+| ID per micron of every finger width, L = 0.15 um, VGS = 0.81 V, VDS = 0.9 V, tt, 27 C | ngspice .op at the same width | 2% | below 0.0001% (the point is on the grid) |
 | every refusal above, and a build at the made-up corner `nokit` | | must fail | all fail |
 
-The figures come from `build/venv/bin/python -m pytest -q tests/test_tables.py` and a script that printed the errors of the same cases, both on the tables of the build below.
+The tests pass in the CI run of commit f95f126. The worst figures were printed by a script that repeats the same cases, on tables built by `make tables` from commit bbc5abc, whose table code f95f126 still has.
 
 ID per micron at that bias shows why the width axis exists. It is 13.7, 17.6, 20.0 and 23.0 uA/um for nfet fingers of 0.75, 2, 4 and 10 um, and 5.95, 4.87, 4.03 and 3.93 uA/um for the pfet. The fault `width_axis_dropped` (`tests/faults/width_axis_dropped.patch`) sweeps the 4 um finger only and scales it by width, and signoff runs the width check on it with `make test-width`, which must fail.
 

@@ -10,7 +10,7 @@ LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
 TABLES := build/tables/manifest.json
 
-.PHONY: all venv tables plots schematics layout signoff unit proof test test-width clean
+.PHONY: all venv tables plots schematics layout signoff unit proof test test-width test-ac clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -77,6 +77,10 @@ proof: $(VENV)/.installed $(TABLES)
 # The width cases alone, for the width_axis_dropped fault.
 test-width: $(VENV)/.installed $(TABLES)
 	$(PY) -m pytest -q tests/test_tables.py -k per_micron
+
+# The inverter's small-signal and noise figures against ngspice, for the gdsp_dropped fault.
+test-ac: $(VENV)/.installed $(TABLES)
+	$(PY) -m pytest -q tests/test_inverter_ac.py
 
 test: $(VENV)/.installed
 	rm -rf build/xschem build/gds

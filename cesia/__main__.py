@@ -16,7 +16,10 @@ def layout_command(args):
     shape = inv_pair.draw(layout, cell, pair)
     Path(args.gds).parent.mkdir(parents=True, exist_ok=True)
     layout.write(args.gds)
-    print(f"inv_pair: {shape['width']:.2f} x {shape['height']:.2f} um written to {args.gds}")
+    extent = cell.dbbox()
+    print(f"inv_pair: bounding box {extent.width():.2f} x {extent.height():.2f} um"
+          f" ({extent.width() * extent.height():.1f} um2), p+ ring {shape['width']:.2f} x"
+          f" {shape['height']:.2f} um, written to {args.gds}")
 
 
 def annotate_command(args):

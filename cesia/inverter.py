@@ -78,8 +78,12 @@ def solve(inverter, rail, corner, temp, folder=device.DEFAULT_FOLDER):
     # The pull-down current rises and the pull-up current falls with the output voltage.
     low = np.full_like(rail, MARGIN)
     high = rail - MARGIN
-    if np.any(imbalance(low) > 0) or np.any(imbalance(high) < 0):
-        raise SizeError("the inverter does not balance inside the tables' grid at every rail")
+    for stronger, side, edge in (("pull-down", imbalance(low) > 0, "low"),
+                                 ("pull-up", imbalance(high) < 0, "high")):
+        if np.any(side):
+            raise SizeError(f"the inverter does not balance inside the tables' grid: at a rail of"
+                            f" {rail[side][0]:g} V the {stronger} device wins even at the {edge}"
+                            f" end, {MARGIN * 1000:g} mV from its rail")
     for _ in range(BISECTIONS):
         middle = (low + high) / 2
         above = imbalance(middle) > 0

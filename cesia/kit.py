@@ -6,9 +6,10 @@ DEVICES = ("nfet_01v8", "pfet_01v8")
 # Both devices share them; the last bin runs to 1010 um.
 BIN_EDGES = (0.42, 0.55, 1.0, 3.0, 5.0, 7.0)
 
-# Allowed finger widths, each well inside one bin so that a drawn finger never
-# sits on an edge where the model steps.
+# Allowed finger widths, each at least BIN_MARGIN of its own width inside one bin, so
+# that a drawn finger never sits on an edge where the model steps.
 FINGER_WIDTHS = (0.75, 2.0, 4.0, 10.0)
+BIN_MARGIN = 0.25
 
 LENGTHS = (0.15, 0.18, 0.25, 0.35, 0.5, 1.0)
 

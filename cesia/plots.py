@@ -50,7 +50,7 @@ def proof_scatter(results, output):
     with open(results, newline="") as file:
         rows = list(csv.DictReader(file))
     figure, axes = plt.subplots(figsize=(5.4, 5))
-    for corner, marker in (("tt", "o"), ("ss", "v"), ("ff", "^")):
+    for corner, marker in (("tt", "o"), ("ss", "v"), ("ff", "^"), ("sf", "<"), ("fs", ">")):
         chosen = [row for row in rows if row["corner"] == corner]
         axes.loglog([float(row["simulated_gm_us"]) for row in chosen],
                     [float(row["predicted_gm_us"]) for row in chosen], marker, markersize=3,

@@ -93,13 +93,20 @@ def read_cases(path):
 
 
 def read_misses(path, cases):
-    """Names of the cases listed as known misses; every name must be a case."""
+    """Names of the cases listed as known misses, each once and with its reason after it."""
     text = _read(path, "list of misses")
-    names = [line.split()[0] for line in text.splitlines()
-             if line.strip() and not line.lstrip().startswith("#")]
+    entries = [line.split(maxsplit=1) for line in text.splitlines()
+               if line.strip() and not line.lstrip().startswith("#")]
+    names = [entry[0] for entry in entries]
     unknown = sorted(set(names) - {case.name for case in cases})
     if unknown:
         raise ProofError(f"{path}: not cases: {', '.join(unknown)}")
+    bare = [entry[0] for entry in entries if len(entry) < 2]
+    if bare:
+        raise ProofError(f"{path}: listed without a reason: {', '.join(bare)}")
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise ProofError(f"{path}: listed twice: {', '.join(repeated)}")
     return set(names)
 
 
@@ -170,9 +177,12 @@ def _ngspice(folder, name, deck):
     result = subprocess.run(["ngspice", "-b", "-n", name], cwd=folder, capture_output=True,
                             text=True, timeout=1800)
     (folder / name).with_suffix(".log").write_text(result.stdout + result.stderr)
-    errors = [line for line in result.stdout.splitlines() if "error" in line.lower()]
+    # ngspice writes its Error: lines to standard error and can still exit 0
+    errors = [line.strip() for line in (result.stdout + result.stderr).splitlines()
+              if "error" in line.lower()]
     if result.returncode or errors:
-        raise ProofError(f"ngspice failed on {folder / name}: {'; '.join(errors[:3])}")
+        raise ProofError(f"ngspice failed on {folder / name} (exit {result.returncode}):"
+                         f" {'; '.join(errors[:3])}")
     return result.stdout
 
 

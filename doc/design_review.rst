@@ -168,8 +168,13 @@ the pending list that holds it.
        their figures.
      - The noise bench at all corners and the offset bench with 40 samples,
        which judge the noise and offset_sigma stretch rows of the
-       specification. The tool test of noise against .noise on one unit
-       inverter waits under ``cesia:ota_sizing``.
+       specification, wait under ``cesia:ota_sizing``. The tool test of noise
+       against .noise on one unit inverter is ``test_noise_against_ngspice``
+       in ``tests/test_inverter_ac.py``. It holds the drain current noise and
+       the input-referred noise of the unit inverter at tt, 27 C and 1.2 V
+       within 5% at 1 kHz and 1 MHz. It gave 22.6 nV/rtHz at 1 MHz on that
+       rail, which is not the bias point of the review's 19.9 nV/rtHz, so
+       the two are not compared.
 
 Cases from a second review
 --------------------------

@@ -46,6 +46,12 @@ def test_gm_match_limit():
     assert pair_figures(1000.0, 1004.98, 0.8, 0.8)["gm_match_pct"] < 0.5
 
 
+def test_trip_match_limit():
+    assert pair_figures(1000.0, 1000.0, 0.8, 0.80051)["trip_match_mv"] > 0.5
+    assert pair_figures(1000.0, 1000.0, 0.80051, 0.8)["trip_match_mv"] > 0.5
+    assert pair_figures(1000.0, 1000.0, 0.8, 0.80049)["trip_match_mv"] < 0.5
+
+
 def test_refuses_zero_gm():
     with pytest.raises(FigureError):
         pair_figures(0.0, 1000.0, 0.8, 0.8)

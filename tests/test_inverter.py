@@ -70,6 +70,21 @@ def test_refused_sizes(sizes):
         Inverter(*sizes)
 
 
+# The NMOS is stronger at an output of 45 mV in the first, the PMOS at 45 mV below the
+# rail in the second, so the currents never cross on a 0.2 V rail.
+UNBALANCED = [(Inverter(10.0, 2000, 0.75, 1, 0.15), "pull-down"),
+              (Inverter(0.75, 1, 10.0, 20, 0.15), "pull-up")]
+
+
+@pytest.mark.parametrize("sizes, stronger", UNBALANCED, ids=["pull-down", "pull-up"])
+def test_refused_unbalanced(sizes, stronger):
+    with pytest.raises(SizeError, match=f"0.2 V the {stronger} device wins"):
+        solve(sizes, 0.2, "tt", 27, TABLES)
+    with pytest.raises(SizeError, match=f"0.2 V the {stronger} device wins"):
+        solve(sizes, [1.2, 0.2], "tt", 27, TABLES)
+    assert solve(sizes, 1.2, "tt", 27, TABLES).trip.shape == (1,)
+
+
 def test_refused_rail():
     with pytest.raises(SizeError):
         solve(UNIT, [1.2, 0.08], "tt", 27, TABLES)

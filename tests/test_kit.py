@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from cesia.kit import (BIN_EDGES, DEVICES, FINGER_WIDTHS, LENGTHS, SizeError, bin_margin,
-                       check_finger_width, check_length)
+from cesia.kit import (BIN_EDGES, BIN_MARGIN, DEVICES, FINGER_WIDTHS, LENGTHS, SizeError,
+                       bin_margin, check_finger_width, check_length)
 
 MODELS = "sky130A/libs.tech/combined/continuous/models_fet.spice"
 
@@ -25,7 +25,14 @@ def model_bin_edges(device):
 
 @pytest.mark.parametrize("width", FINGER_WIDTHS)
 def test_finger_width_clear_of_bin_edges(width):
-    assert bin_margin(width) >= 0.2
+    assert bin_margin(width) >= BIN_MARGIN
+
+
+def test_bin_margin_just_past():
+    assert BIN_MARGIN == 0.25
+    assert bin_margin(4.0) == pytest.approx(BIN_MARGIN)
+    assert bin_margin(4.01) < BIN_MARGIN
+    assert bin_margin(3.99) < BIN_MARGIN
 
 
 @pytest.mark.parametrize("device", DEVICES)
@@ -45,13 +52,13 @@ def test_tabulated_length(length):
     assert check_length(length - 1e-12) == length
 
 
-@pytest.mark.parametrize("width", [3.3, 5.0, 0.42, 0.0])
+@pytest.mark.parametrize("width", [3.3, 5.0, 0.42, 0.0, 4.01, 3.99, 0.74, 10.01])
 def test_untabulated_width(width):
     with pytest.raises(SizeError, match=re.escape(f"finger width {width} um")):
         check_finger_width(width)
 
 
-@pytest.mark.parametrize("length", [0.2, 0.13])
+@pytest.mark.parametrize("length", [0.2, 0.13, 0.16, 0.17])
 def test_untabulated_length(length):
     with pytest.raises(SizeError, match=re.escape(f"length {length} um")):
         check_length(length)

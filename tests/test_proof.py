@@ -139,21 +139,55 @@ def test_broken_cases(fault, tmp_path):
 def test_project_cases():
     cases = read_cases(CASES / "inverters.csv")
     assert len(cases) > 100
-    assert read_misses(CASES / "inverter_misses.txt", cases) <= {item.name for item in cases}
+    assert {(item.corner, item.temp) for item in cases} == {
+        (corner, temp) for corner in ("tt", "ss", "ff", "sf", "fs") for temp in (-40, 27, 125)}
+    read_misses(CASES / "inverter_misses.txt", cases)
+
+
+# NGSPICE RUNS
+
+DECK = ("* proof runner check\n{netlist}V1 a 0 1\nR1 a 0 1k\n.control\n{control}op\nprint v(a)\n"
+        ".endc\n.end\n")
+
+
+def test_ngspice_good_deck(tmp_path):
+    assert "v(a) = 1" in proof._ngspice(tmp_path, "good.sp", DECK.format(netlist="", control=""))
+
+
+# The first writes its error to standard error alone and exits 0; the second exits 1.
+@pytest.mark.parametrize("netlist, control", [("", "alter vnokit dc=2\n"),
+                                               (".include nokit.spice\n", "")],
+                         ids=["error on stderr", "fatal error"])
+def test_ngspice_failed_deck(netlist, control, tmp_path):
+    with pytest.raises(ProofError, match="(?i)error"):
+        proof._ngspice(tmp_path, "bad.sp", DECK.format(netlist=netlist, control=control))
 
 
 # LIST OF MISSES
 
 def test_misses(tmp_path):
     cases = read_cases(write(tmp_path, GOOD))
-    text = "# known misses\nunit_18 gm 12% high in weak inversion\n\n  # indented note\nunit_08\n"
+    text = ("# known misses\nunit_18 gm 12% high in weak inversion\n\n  # indented note\n"
+            "unit_08 trip point 21 mV low\n")
     assert read_misses(write(tmp_path, text, "misses.txt"), cases) == {"unit_08", "unit_18"}
+
+
+def test_misses_without_reason(tmp_path):
+    cases = read_cases(write(tmp_path, GOOD))
+    with pytest.raises(ProofError, match="unit_08"):
+        read_misses(write(tmp_path, "unit_18 gm 12% high\nunit_08\n", "misses.txt"), cases)
+
+
+def test_misses_repeated(tmp_path):
+    cases = read_cases(write(tmp_path, GOOD))
+    with pytest.raises(ProofError, match="unit_08"):
+        read_misses(write(tmp_path, "unit_08 low\nunit_08 low again\n", "misses.txt"), cases)
 
 
 def test_misses_unknown_name(tmp_path):
     cases = read_cases(write(tmp_path, GOOD))
     with pytest.raises(ProofError, match="unit_99"):
-        read_misses(write(tmp_path, "unit_08\nunit_99 renamed\n", "misses.txt"), cases)
+        read_misses(write(tmp_path, "unit_08 low\nunit_99 renamed\n", "misses.txt"), cases)
 
 
 def test_misses_missing_file(tmp_path):

@@ -3,6 +3,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from cesia.kit import SizeError
@@ -81,7 +82,14 @@ def test_untabulated_size(key, value, tmp_path):
 def test_cli_writes_gds(tmp_path):
     result = run_layout(write(tmp_path, GOOD), tmp_path / "out" / "inv_pair.gds")
     assert result.returncode == 0, result.stderr
-    assert (tmp_path / "out" / "inv_pair.gds").stat().st_size > 0
+    stored = db.Layout()
+    stored.read(str(tmp_path / "out" / "inv_pair.gds"))
+    extent = stored.top_cell().dbbox()
+    printed = re.search(r"bounding box (\S+) x (\S+) um \((\S+) um2\)", result.stdout)
+    assert printed, result.stdout
+    width, height, area = (float(value) for value in printed.groups())
+    assert (width, height) == (round(extent.width(), 2), round(extent.height(), 2))
+    assert area == pytest.approx(extent.width() * extent.height(), abs=0.05)
 
 
 @pytest.mark.parametrize("case", ["garbled", "string", "fractional fingers"])

@@ -70,20 +70,28 @@ def test_points_off_grid():
             assert distance > 0.002, f"{label(point)}: {axis} is on the grid"
 
 
+def worst(errors):
+    name = max(errors, key=lambda key: abs(errors[key]))
+    return name, errors[name]
+
+
 @pytest.mark.parametrize("point", POINTS, ids=label)
-def test_lookup_against_ngspice(point, direct):
+def test_lookup_against_ngspice(point, direct, figure):
     errors = {}
     for quantity in QUANTITIES:
         value = looked_up(point.device, point.corner).lookup(
             quantity, point.width, point.length, point.temp, point.vgs, point.vds, point.vsb)
         errors[quantity] = value.item() / direct[point][quantity] - 1
+    name, error = worst(errors)
+    figure("tables: ID, gm and gds at the off-grid points against ngspice, worst",
+           f"{error * 100:+.3f}% ({name}, {label(point)})", error)
     assert max(abs(error) for error in errors.values()) < TOLERANCE, errors
 
 
 # SELF-CONSISTENCY
 
 @pytest.mark.parametrize("device", DEVICES)
-def test_conductances_are_derivatives(device):
+def test_conductances_are_derivatives(device, figure):
     data = raw(device)
     grid = json.loads(str(data["manifest"]))["grid"]
     place = (index(grid["widths"], 4.0), index(grid["lengths"], 0.15),
@@ -97,11 +105,14 @@ def test_conductances_are_derivatives(device):
                    / (grid["vds"][drain + 1] - grid["vds"][drain - 1]))
     errors = {"gm": data["gm"][place][gate, drain] / gate_slope - 1,
               "gds": data["gds"][place][gate, drain] / drain_slope - 1}
+    name, error = worst(errors)
+    figure("tables: gm and gds against differences of the tabulated ID, worst",
+           f"{error * 100:+.3f}% ({name}, {device})", error)
     assert max(abs(error) for error in errors.values()) < TOLERANCE, errors
 
 
 @pytest.mark.parametrize("device", DEVICES)
-def test_weak_inversion_gm_over_id(device):
+def test_weak_inversion_gm_over_id(device, figure):
     data = raw(device)
     grid = json.loads(str(data["manifest"]))["grid"]
     place = (index(grid["widths"], 4.0), index(grid["lengths"], 0.5),
@@ -121,18 +132,27 @@ def test_weak_inversion_gm_over_id(device):
     middle = (grid["vgs"][low] + grid["vgs"][high]) / 2
     values = {quantity: looked_up(device).lookup(quantity, 4.0, 0.5, 27, middle, 0.9)
               for quantity in ("gm", "id")}
-    assert values["gm"] / values["id"] == pytest.approx(1 / (n * thermal), rel=0.1)
+    error = values["gm"] / values["id"] * n * thermal - 1
+    figure("tables: weak-inversion gm/ID against 1/(n UT)",
+           f"{device}: n = {n:.3f}, {error * 100:+.3f}%")
+    assert abs(error) < 0.1
 
 
 # WIDTH
 
 @pytest.mark.parametrize("device", DEVICES)
-def test_current_per_micron_every_width(device, direct):
+def test_current_per_micron_every_width(device, direct, figure):
     errors = {}
+    per_micron = {}
     for point in (point for point in WIDTH_POINTS if point.device == device):
         tabulated = looked_up(device).lookup("id", point.width, point.length, point.temp,
                                              point.vgs, point.vds, point.vsb) / point.width
+        per_micron[point.width] = tabulated.item()
         errors[point.width] = tabulated.item() / (direct[point]["id"] / point.width) - 1
+    width, error = worst(errors)
+    figure(f"tables: ID per micron of every finger width, {device}",
+           ", ".join(f"{value * 1e6:.3g}" for value in per_micron.values())
+           + f" uA/um; worst {error * 100:+.2g}% against ngspice ({width:g} um)")
     assert max(abs(error) for error in errors.values()) < TOLERANCE, errors
 
 
@@ -157,8 +177,17 @@ def test_lookup_keeps_query_shape():
 # REFUSED QUERIES
 
 QUERY = {"width": 4.0, "length": 0.15, "temp": 27, "vgs": 0.9, "vds": 0.9, "vsb": 0.0}
-UNTABULATED = [{"width": 5.0}, {"width": 3.3}, {"length": 0.2}, {"temp": 25}]
-OUTSIDE = [{"vgs": 2.1}, {"vds": 0.01}, {"vsb": 1.2}, {"vgs": [0.9, 2.1]}]
+UNTABULATED = [{"width": 5.0}, {"width": 3.3}, {"width": 4.01}, {"width": 3.99}, {"length": 0.2},
+               {"length": 0.16}, {"temp": 25}]
+# The look-up clips rounding of up to 1 nV at the grid's edges; 10 nV past an edge is refused.
+PAST = 1e-8
+INSIDE = 5e-10
+OUTSIDE = [{"vgs": 2.1}, {"vds": 0.01}, {"vsb": 1.2}, {"vgs": [0.9, 2.1]},
+           {"vds": tables.VDS[0] - PAST}, {"vds": tables.VDS[-1] + PAST},
+           {"vgs": tables.VGS[-1] + PAST}, {"vgs": tables.VGS[0] - PAST},
+           {"vsb": tables.VSB[-1] + PAST}, {"vsb": tables.VSB[0] - PAST}]
+EDGES = [{"vds": tables.VDS[0] - INSIDE}, {"vgs": tables.VGS[-1] + INSIDE},
+         {"vsb": tables.VSB[-1] + INSIDE}]
 
 
 def change_label(change):
@@ -177,6 +206,13 @@ def test_outside_grid(change):
         looked_up("pfet_01v8").lookup("gm", **(QUERY | change))
 
 
+@pytest.mark.parametrize("change", EDGES, ids=change_label)
+def test_rounding_at_edge_is_clipped(change):
+    pfet = looked_up("pfet_01v8")
+    edge = {name: round(value, 6) for name, value in change.items()}
+    assert pfet.lookup("gm", **(QUERY | change)) == pfet.lookup("gm", **(QUERY | edge))
+
+
 def test_unknown_quantity():
     with pytest.raises(TableError, match="unknown quantity"):
         looked_up("nfet_01v8").lookup("vdsat", **QUERY)
@@ -190,6 +226,20 @@ def test_noise_refusals():
         nfet.noise(5.0, 0.15, 27, 1e3, 0.9, 0.81)
     with pytest.raises(TableError, match="outside the table's grid"):
         nfet.noise(4.0, 0.15, 27, 1e3, 0.9, 1.9)
+
+
+NOISE_OUTSIDE = [(0.9, tables.NOISE_VDS[0] - PAST), (0.9, tables.NOISE_VDS[-1] + PAST),
+                 (tables.NOISE_VGS[-1] + PAST, 0.81), (tables.NOISE_VGS[0] - PAST, 0.81)]
+
+
+@pytest.mark.parametrize("vgs, vds", NOISE_OUTSIDE, ids=lambda value: f"{value:.9g}")
+def test_noise_grid_edges(vgs, vds):
+    nfet = looked_up("nfet_01v8")
+    with pytest.raises(TableError, match="outside the table's grid"):
+        nfet.noise(4.0, 0.15, 27, 1e3, vgs, vds)
+    inside = (min(max(vgs, tables.NOISE_VGS[0]), tables.NOISE_VGS[-1]),
+              min(max(vds, tables.NOISE_VDS[0]), tables.NOISE_VDS[-1]))
+    assert nfet.noise(4.0, 0.15, 27, 1e3, *inside) > 0
 
 
 # REFUSED TABLES

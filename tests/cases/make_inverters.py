@@ -15,13 +15,21 @@ RAILS = (0.8, 1.1, 1.4, 1.8)
 CORNERS = ("tt", "ss", "ff")
 TEMPERATURES = (-40, 27, 125)
 
+# The skewed corners read the two devices at opposite corners, which a mirrored look-up
+# gets wrong. One family for each finger width is enough to show it.
+SKEWED_CORNERS = ("sf", "fs")
+SKEWED_FAMILIES = ("w1_2", "w5_10", "w10_20_f2", "unit")
+
 
 def main():
     lines = ["# written by tests/cases/make_inverters.py",
              "name,nmos_width,nmos_fingers,pmos_width,pmos_fingers,length,rail,corner,temp"]
-    for corner in CORNERS:
+    chosen = [(corner, FAMILIES) for corner in CORNERS]
+    chosen += [(corner, [family for family in FAMILIES if family[0] in SKEWED_FAMILIES])
+               for corner in SKEWED_CORNERS]
+    for corner, families in chosen:
         for temp in TEMPERATURES:
-            for family, nmos_width, nmos_fingers, pmos_width, pmos_fingers in FAMILIES:
+            for family, nmos_width, nmos_fingers, pmos_width, pmos_fingers in families:
                 for length in LENGTHS:
                     for rail in RAILS:
                         name = f"{family}_l{length:g}_r{rail:g}_{corner}_{temp}".replace("-", "m")

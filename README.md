@@ -2,9 +2,9 @@
 
 CESIA is a Python tool that sizes pseudo-differential inverter OTAs and the constant-gm bias that feeds them on SKY130. It stands on its own device tables and inverter model, built from ngspice runs of the kit's models, and it writes its sizes into xschem schematics and klayout.db layouts.
 
-The tool is proven on one block: a fully differential two-stage inverter OTA with constant-gm bias, start-up and enable, driving 1 pF per side. The block uses `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8`, `sky130_fd_pr__res_high_po`, and MIM capacitors for Miller compensation only. It must meet its specification (`signoff/ota.limits.toml`) over corners and mismatch after extraction.
+The block that the tool is to be proven on is a fully differential two-stage inverter OTA with constant-gm bias, start-up and enable, driving 1 pF per side. It uses `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8`, `sky130_fd_pr__res_high_po`, and MIM capacitors for Miller compensation only, and it must meet its specification (`signoff/ota.limits.toml`) over corners and mismatch after extraction. That block does not exist yet, so nothing here is proven on it.
 
-So far the repository holds the device tables and their look-up, the inverter solver with its proof against ngspice, and the first cell of the block, `inv_pair`, the pair of input inverters of the common-mode rejection stage. The cell is drawn in xschem, laid out by the tool's own primitives and taken through DRC, LVS, extraction and its own bench. Everything not built yet is listed in `signoff/pending`, which CI prints.
+What exists is the device tables and their look-up, the inverter solver with its proof against ngspice, and the first cell of the block, `inv_pair`, the pair of input inverters of the common-mode rejection stage. The cell is drawn in xschem, laid out by the tool's own primitives and taken through DRC, LVS, extraction and its own bench. Everything not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Use
 

@@ -22,7 +22,10 @@ The sizes of the schematic and the layout both come from `design/inv_pair.toml`.
 | units per inverter | 14 |
 | devices per inverter | NMOS 28 fingers (112 um), PMOS 56 fingers (224 um) |
 | dummies | 2 fingers at each row end |
-| cell | 39.68 um x 21.92 um, 989 um2 |
+| p+ ring, outer edge | 39.68 um x 21.92 um, 870 um2 |
+| bounding box | 41.56 um x 23.80 um, 989 um2 |
+
+The bounding box is larger than the ring because the VSS metal on the p+ ring reaches 0.94 um past the ring's outer edge on every side. `cesia layout` prints both boxes, and signoff's `inv_pair.area_um2` (989.1 um2 in the run of commit COMMIT) is the bounding box.
 
 The unit finger was picked with `ngspice -b design/unit_scan.sp`, which self-biases an inverter of one NMOS finger and two PMOS fingers at ss, -40 C on a 1.50 V rail for every allowed finger width.
 
@@ -37,7 +40,7 @@ We chose 4 um. Fourteen units give 1.40 mS, and 14 finger pairs per inverter is 
 
 ## Finger widths
 
-The nfet_01v8 and pfet_01v8 models of the combined SKY130 library are binned in width at 0.42, 0.55, 1, 3, 5 and 7 um, read from the model file. The allowed finger widths are 0.75, 2, 4 and 10 um, each at least 25% of its own width away from the nearest edge. The 5 to 7 um bin has no allowed width, because its centre is only 17% away from both edges and the model steps hard across it. `cesia.kit.check_finger_width` refuses any other width, and the layout primitives call it for every row.
+The nfet_01v8 and pfet_01v8 models of the combined SKY130 library are binned in width at 0.42, 0.55, 1, 3, 5 and 7 um, read from the model file. The allowed finger widths are 0.75, 2, 4 and 10 um, each at least 25% of its own width away from the nearest edge (`cesia.kit.BIN_MARGIN`). The 4 um finger sits exactly at that margin, 1 um from the edge at 5 um. The 5 to 7 um bin has no allowed width, because its centre is only 17% away from both edges and the model steps hard across it. `cesia.kit.check_finger_width` refuses any other width, and the layout primitives call it for every row.
 
 ngspice bins a device with nf fingers on its total width, so a 112 um device with nf = 28 takes the model of the widest bin and carries 33% more current than 28 separate 4 um devices at tt. The schematic therefore draws each device at its finger width with `m` fingers, which is what Magic extracts from the layout.
 

@@ -47,7 +47,9 @@ The tests in `tests/test_tables.py` run in `make test`.
 | ID per micron of every finger width, L = 0.15 um, VGS = 0.81 V, VDS = 0.9 V, tt, 27 C | ngspice .op at the same width | 2% | below 0.0001% (the point is on the grid) |
 | every refusal above, and a build at the made-up corner `nokit` | | must fail | all fail |
 
-The tests pass in the CI run of commit f95f126. The worst figures were printed by a script that repeats the same cases, on tables built by `make tables` from commit bbc5abc, whose table code f95f126 still has.
+Each refusal of a voltage is tested 10 nV past the grid's edge on VGS, VDS and VSB, and on both noise axes, because the look-up clips rounding of up to 1 nV. Widths 0.01 um off an allowed finger and lengths 0.01 um off a tabulated one are refused too.
+
+The worst figures are those that `make unit` prints in its figures section, in `HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit COMMIT.
 
 ID per micron at that bias shows why the width axis exists. It is 13.7, 17.6, 20.0 and 23.0 uA/um for nfet fingers of 0.75, 2, 4 and 10 um, and 5.95, 4.87, 4.03 and 3.93 uA/um for the pfet. The fault `width_axis_dropped` (`tests/faults/width_axis_dropped.patch`) sweeps the 4 um finger only and scales it by width, and signoff runs the width check on it with `make test-width`, which must fail.
 

@@ -17,7 +17,7 @@ make test    # everything from source, unit tests, then signoff run signoff/ota.
 
 `make tables` builds the device tables alone (about two minutes on two cores), `make proof` holds the inverter solver against ngspice, and `make plots` redraws the plots in `doc/`. `python -m cesia inverter --help` shows how to solve one inverter from the tables.
 
-`make test` is the test command, and `.ci/run` calls it. Both create a venv under `build/venv` with numpy, scipy, spicelib, klayout, pytest and matplotlib (for the plots) from PyPI. Every generated file goes under `build/`. On this machine, `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of commit bbc5abc, held to two cores, took 10 minutes 38 seconds.
+`make test` is the test command, and `.ci/run` calls it. Both create a venv under `build/venv` with numpy, scipy, spicelib, klayout, pytest and matplotlib (for the plots) from PyPI. Every generated file goes under `build/`. On this machine, `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of commit 90bb386, held to two cores, spent 1091 s (18 minutes) in `make test`, of which 775 s went to signoff's fault runs.
 
 ## Tools
 

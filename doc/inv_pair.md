@@ -25,7 +25,7 @@ The sizes of the schematic and the layout both come from `design/inv_pair.toml`.
 | p+ ring, outer edge | 39.68 um x 21.92 um, 870 um2 |
 | bounding box | 41.56 um x 23.80 um, 989 um2 |
 
-The bounding box is larger than the ring because the VSS metal on the p+ ring reaches 0.94 um past the ring's outer edge on every side. `cesia layout` prints both boxes, and signoff's `inv_pair.area_um2` (989.1 um2 in the run of commit COMMIT) is the bounding box.
+The bounding box is larger than the ring because the VSS metal on the p+ ring reaches 0.94 um past the ring's outer edge on every side. `cesia layout` prints both boxes, and signoff's `inv_pair.area_um2` (989.1 um2 in the run of commit 90bb386) is the bounding box.
 
 The unit finger was picked with `ngspice -b design/unit_scan.sp`, which self-biases an inverter of one NMOS finger and two PMOS fingers at ss, -40 C on a 1.50 V rail for every allowed finger width.
 

@@ -39,7 +39,7 @@ The 1044 cases are seven families of finger widths and counts, each at L = 0.15,
 
 The plan asked for inverters of Wn/Wp = 1/2, 5/10, 7/14 and 10/20 um. Widths of 1, 5 and 7 um lie exactly on the model's bin edges, which the tool refuses by design, so the families take the nearest tabulated fingers. Every tabulated finger width is used by both devices, and 10/20 um is built three ways, from 10, 2 and 0.75 um fingers, which is the case that showed the width binning in the design review.
 
-Results of `make proof` in `HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit COMMIT:
+Results of `make proof` in `HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit 90bb386:
 
 | corner | cases | worst trip point error | median | worst gm error | median |
 |---|---|---|---|---|---|
@@ -74,7 +74,7 @@ The solver gives gmn = 1.310 uS, gmp = 0.778 uS and gm = 2.0875 uS, and ngspice 
 - An AC run at 1 MHz for the unit inverter at tt, 27 C, 1.2 V and for a 3 x 0.75 um / 2 x 2 um inverter at ss, -40 C, 1.5 V. Driving the input gives the input capacitance from the imaginary part of its current and gm from the real part of the output current. Driving the output gives the output capacitance and gds. The limit is 5% for each.
 - A .noise run for the unit inverter at tt, 27 C, 1.2 V, where a noiseless current-controlled voltage source turns the current into the output's holding source into a voltage. The drain current noise density and the input-referred noise are compared at 1 kHz and 1 MHz, with a limit of 5%.
 
-`make unit` prints the errors in its figures section. In `HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit COMMIT they were:
+`make unit` prints the errors in its figures section. In `HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit 90bb386 they were:
 
 | figure | tt, 27 C, 1.2 V | ss, -40 C, 1.5 V |
 |---|---|---|

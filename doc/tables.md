@@ -49,7 +49,7 @@ The tests in `tests/test_tables.py` run in `make test`.
 
 Each refusal of a voltage is tested 10 nV past the grid's edge on VGS, VDS and VSB, and on both noise axes, because the look-up clips rounding of up to 1 nV. Widths 0.01 um off an allowed finger and lengths 0.01 um off a tabulated one are refused too.
 
-The worst figures are those that `make unit` prints in its figures section, in `HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit COMMIT.
+The worst figures are those that `make unit` prints in its figures section, in `HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit 90bb386.
 
 ID per micron at that bias shows why the width axis exists. It is 13.7, 17.6, 20.0 and 23.0 uA/um for nfet fingers of 0.75, 2, 4 and 10 um, and 5.95, 4.87, 4.03 and 3.93 uA/um for the pfet. The fault `width_axis_dropped` (`tests/faults/width_axis_dropped.patch`) sweeps the 4 um finger only and scales it by width, and signoff runs the width check on it with `make test-width`, which must fail.
 

@@ -2,13 +2,15 @@ PYTHON ?= python3
 VENV := build/venv
 PY := $(VENV)/bin/python
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := inv_pair
+CELLS := inv_pair cgm_bias
+LAYOUT_CELLS := inv_pair
 LAYOUT_SOURCES := $(wildcard cesia/*.py cesia/layout/*.py)
 
 SCHEMATICS := $(CELLS:%=build/xschem/%.spice)
-LAYOUTS := $(CELLS:%=build/gds/%.gds)
+LAYOUTS := $(LAYOUT_CELLS:%=build/gds/%.gds)
 
 TABLES := build/tables/manifest.json
+RESISTOR_TABLE := build/tables/res_high_po.npz
 
 .PHONY: all venv tables plots schematics layout signoff unit proof test test-width test-ac clean
 .DELETE_ON_ERROR:
@@ -32,10 +34,14 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 # DEVICE TABLES
-tables: $(TABLES)
+tables: $(TABLES) $(RESISTOR_TABLE)
 
 $(TABLES): cesia/tables.py cesia/kit.py $(VENV)/.installed
 	$(PY) -m cesia tables --output build/tables
+
+# The MOS build replaces the whole folder, so the resistor table is written after it.
+$(RESISTOR_TABLE): cesia/resistor.py cesia/tables.py cesia/kit.py $(TABLES)
+	$(PY) -m cesia resistor --output build/tables
 
 # Written by cesia.plots from the tables and committed in doc/.
 plots: $(TABLES)
@@ -48,11 +54,17 @@ schematics: $(SCHEMATICS)
 build/xschem/%.sch: xschem/%.sch design/%.toml cesia/annotate.py cesia/sizes.py $(VENV)/.installed
 	$(PY) -m cesia annotate $* --record design/$*.toml --schematic $< --output $@
 
-# xschem exits 1 without a netlist when HOME has no .xschem folder.
+# The bias takes the input stage's unit and count from the stage's record.
+build/xschem/cgm_bias.sch: design/inv_pair.toml cesia/bias.py
+
+# xschem exits 1 without a netlist when HOME has no .xschem folder. Its LVS netlist gives a
+# kit MOS only m, but the kit scales threshold mismatch by the mult parameter, so m is copied
+# into mult; netgen drops mult before it compares.
 build/xschem/%.spice: build/xschem/%.sch
 	mkdir -p "$(HOME)/.xschem"
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_subckt 1; set lvs_netlist 1; set undo_type memory' \
 	  -o build/xschem --netlist_filename $*.spice $<
+	sed -i -E '/ sky130_fd_pr__[np]fet_01v8 /s/ m=([0-9]+)$$/ m=\1 mult=\1/' $@
 	grep -q '^\.subckt $* ' $@
 
 # LAYOUT
@@ -66,7 +78,7 @@ signoff: tables schematics layout
 	signoff run signoff/ota.toml
 
 # TESTS
-unit: $(VENV)/.installed $(TABLES)
+unit: $(VENV)/.installed $(TABLES) $(RESISTOR_TABLE)
 	$(PY) -m pytest -q tests
 
 # Inverter solver against ngspice .op over tests/cases/inverters.csv

@@ -23,17 +23,45 @@ def layout_command(args):
 
 
 def annotate_command(args):
-    from cesia.annotate import annotate_file, inv_pair_sizes
-    from cesia.sizes import read_inv_pair
+    from cesia.annotate import annotate_file, bias_sizes, inv_pair_sizes
+    from cesia.sizes import read_bias, read_inv_pair
 
-    annotate_file(args.schematic, args.output, inv_pair_sizes(read_inv_pair(args.record)))
+    if args.cell == "cgm_bias":
+        sizes = bias_sizes(read_bias(args.record, args.input_stage))
+    else:
+        sizes = inv_pair_sizes(read_inv_pair(args.record))
+    annotate_file(args.schematic, args.output, sizes)
     print(f"sizes from {args.record} written to {args.output}")
+
+
+def size_command(args):
+    from cesia import bias, spec
+    from cesia.sizes import read_inv_pair, write_bias
+
+    stage = read_inv_pair(args.input_stage)
+    spread = spec.points("gm_spread", args.limits)
+    corners = spec.corner_points(args.limits)
+    points = spread + corners
+    design = bias.size(stage.unit, stage.units, spread, corners)
+    write_bias(design, args.record, "python -m cesia size bias")
+    print(f"size bias: written to {args.record}")
+    print(bias.budget(design, spec.corner_points(args.limits)))
+    found = bias.check(design, points)
+    for line in found:
+        print(f"size bias: {line}", file=sys.stderr)
+    return 1 if found else 0
 
 
 def tables_command(args):
     from cesia import tables
 
     tables.build(args.output, workers=args.workers)
+
+
+def resistor_command(args):
+    from cesia import resistor
+
+    resistor.build(args.output, workers=args.workers)
 
 
 def plots_command(args):
@@ -71,16 +99,31 @@ def main(argv=None):
     layout.set_defaults(run=layout_command)
 
     annotate = commands.add_parser("annotate", help="write sizes into a schematic")
-    annotate.add_argument("cell", choices=["inv_pair"])
+    annotate.add_argument("cell", choices=["inv_pair", "cgm_bias"])
     annotate.add_argument("--record", required=True)
+    annotate.add_argument("--input-stage", default="design/inv_pair.toml",
+                          help="record of the input stage, for cgm_bias")
     annotate.add_argument("--schematic", required=True)
     annotate.add_argument("--output", required=True)
     annotate.set_defaults(run=annotate_command)
+
+    sizing = commands.add_parser("size", help="size a cell and write its size record")
+    sizing.add_argument("cell", choices=["bias"])
+    sizing.add_argument("--record", default="design/cgm_bias.toml")
+    sizing.add_argument("--input-stage", default="design/inv_pair.toml")
+    sizing.add_argument("--limits", default="signoff/ota.limits.toml")
+    sizing.set_defaults(run=size_command)
 
     build = commands.add_parser("tables", help="sweep the kit's devices into look-up tables")
     build.add_argument("--output", default="build/tables")
     build.add_argument("--workers", type=int, default=None, help="default: one per core")
     build.set_defaults(run=tables_command)
+
+    resistor = commands.add_parser("resistor", help="tabulate res_high_po at the resistor corners")
+    resistor.add_argument("--output", default="build/tables")
+    resistor.add_argument("--workers", type=int, default=None,
+                          help="default: one per corner, at most one per core")
+    resistor.set_defaults(run=resistor_command)
 
     solver = commands.add_parser("inverter", help="an inverter at its switching point")
     solver.add_argument("--nmos-width", type=float, required=True, help="finger width, um")
@@ -100,11 +143,10 @@ def main(argv=None):
 
     args = parser.parse_args(argv)
     try:
-        args.run(args)
+        return args.run(args) or 0
     except (SizeError, ValueError, RuntimeError) as error:
         print(f"cesia: {error}", file=sys.stderr)
         return 1
-    return 0
 
 
 if __name__ == "__main__":

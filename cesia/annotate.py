@@ -13,6 +13,36 @@ def inv_pair_sizes(pair):
     return {"MN1": nmos, "MN2": nmos, "MP1": pmos, "MP2": pmos}
 
 
+# instance of cgm_bias.sch and the device of the size record it draws
+BIAS_INSTANCES = {
+    "MS": "dv_source", "MB": "bias_pass", "MI": "input_pass", "MCB": "bias_cap", "MCI": "input_cap",
+    "MT": "tail", "M1": "pair", "M2": "pair", "M3": "load", "M4": "load", "M5": "second",
+    "M6": "second_load", "MR": "reference", "MRS": "reference_switch", "MRM": "reference_mirror",
+    "MRN": "reference_nmos", "MUP": "startup_mirror", "MUN": "startup_threshold",
+    "MUS": "startup_source", "MUE": "startup_enable", "MENP": "enable_inverter_p",
+    "MENN": "enable_inverter_n",
+    "MDG": "vpg_off", "MDR": "pref_off", "MDB": "vmb_off", "MDI": "vmi_off", "MDC": "vcm_off",
+    "MDX": "vx_off", "MDU": "x_off"}
+
+
+def _fingers(count, width, length):
+    return {"L": length, "W": width, "nf": 1, "mult": count}
+
+
+def bias_sizes(design):
+    unit, units = design.unit, design.replica_units
+    sizes = {name: _fingers(units * unit.nmos_fingers, unit.nmos_width, unit.length) for name in ("MPN", "MQN")}
+    sizes |= {name: _fingers(units * unit.pmos_fingers, unit.pmos_width, unit.length) for name in ("MPP", "MQP")}
+    for name, device in BIAS_INSTANCES.items():
+        mos = getattr(design, device)
+        sizes[name] = _fingers(mos.fingers, mos.width, mos.length)
+    sizes["XR"] = {"W": design.resistor_width, "L": design.resistor_length, "mult": 1}
+    sizes["XRR"] = {"W": design.reference_width, "L": design.reference_length, "mult": 1}
+    sizes["CC"] = {"W": design.compensation[0], "L": design.compensation[1], "MF": 1}
+    sizes["XRZ"] = {"W": design.nulling_width, "L": design.nulling_length, "mult": 1}
+    return sizes
+
+
 def _set(attrs, key, value):
     pattern = re.compile(rf"(^|\s){key}=\S+")
     if not pattern.search(attrs):

@@ -111,7 +111,10 @@ class Table:
                                  self.grid["vds"]).ev(vgs.ravel(), vds.ravel())
 
         bias = self.grid["vsb"]
-        on_plane = [index for index, value in enumerate(bias) if np.all(np.abs(vsb - value) < 1e-9)]
+        first = vsb.flat[0] if vsb.size else 0.0
+        on_plane = []
+        if np.all(np.abs(vsb - first) < 1e-9):
+            on_plane = [index for index, value in enumerate(bias) if abs(first - value) < 1e-9]
         if on_plane:
             result = plane(on_plane[0])
         else:

@@ -56,7 +56,77 @@ def inv_pair(log_text):
                         values["trip_vop1_v"])
 
 
-BENCHES = {"inv_pair": inv_pair}
+# BIAS: bench figures beside the tool's prediction for the run's point
+
+BIAS_RECORD = "design/cgm_bias.toml"
+INPUT_STAGE = "design/inv_pair.toml"
+
+
+def run_point(environ, limits="signoff/ota.limits.toml"):
+    """The corner, temperature and supply of a signoff run, from its environment."""
+    from cesia import spec
+
+    names = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_TEMP", "SIGNOFF_VDD")
+    missing = [name for name in names if not environ.get(name)]
+    if missing:
+        raise FigureError("the run's point is not set: " + ", ".join(missing))
+    corners = spec.corners(limits)
+    corner = environ["SIGNOFF_CORNER"]
+    if corner not in corners:
+        raise FigureError(f"corner {corner} is not in {limits}")
+    try:
+        temp, vdd = float(environ["SIGNOFF_TEMP"]), float(environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise FigureError("SIGNOFF_TEMP and SIGNOFF_VDD must be numbers") from None
+    if temp != int(temp):
+        raise FigureError(f"temperature {temp:g} C is not a whole number of degrees")
+    return spec.Point(corner, environ["SIGNOFF_PROCESS"], int(temp), vdd, corners[corner].res)
+
+
+def predicted(point, record=BIAS_RECORD, input_stage=INPUT_STAGE):
+    from cesia import bias
+    from cesia.sizes import read_bias
+
+    design = read_bias(record, input_stage)
+    (row,) = bias.solve_points(design, [point])
+    if row["reason"]:
+        raise FigureError(f"the tool has no operating point at {point}: {row['reason']}")
+    return design, row
+
+
+def worst(errors):
+    """The error of largest magnitude; the first one on a tie."""
+    if not errors:
+        raise FigureError("no errors to pick from")
+    return max(errors, key=abs)
+
+
+BIAS_OP = ("vmb_v", "vcm_v", "vmi_v", "tail_vds_mv", "pass_vds_mv")
+BOLTZMANN = 8.617333262e-5     # k/q, V/K
+
+
+def bias_op(log_text, point, record=BIAS_RECORD, input_stage=INPUT_STAGE):
+    values = read_figures(log_text, BIAS_OP)
+    _, row = predicted(point, record, input_stage)
+    thermal = BOLTZMANN * (point.temp + 273.15) * 1000
+    return {"rail_err_mv": worst([(row["vmb"] - values["vmb_v"]) * 1000, (row["vmi"] - values["vmi_v"]) * 1000]),
+            "vcm_err_mv": (row["vcm"] - values["vcm_v"]) * 1000,
+            "tail_vds_ut": values["tail_vds_mv"] / thermal, "pass_vds_ut": values["pass_vds_mv"] / thermal,
+            "tool_vmb_v": row["vmb"], "tool_vcm_v": row["vcm"]}
+
+
+def gm(log_text, point, record=BIAS_RECORD, input_stage=INPUT_STAGE):
+    values = read_figures(log_text, ("gm_us",))
+    if values["gm_us"] <= 0:
+        raise FigureError(f"gm must be positive, not {values['gm_us']}")
+    design, row = predicted(point, record, input_stage)
+    measured = (values["gm_us"] * 1e-6 / design.target_gm - 1) * 100
+    return {"gm_dev_pct": measured, "gm_pred_pct": row["gm_dev_pct"],
+            "gm_pred_err_pp": measured - row["gm_dev_pct"]}
+
+
+BENCHES = {"inv_pair": inv_pair, "bias_op": bias_op, "gm": gm}
+POINTED = ("bias_op", "gm")
 
 
 def main(argv=None):
@@ -73,11 +143,15 @@ def main(argv=None):
         print("figures: no log given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        figures = BENCHES[argv[0]](log.read_text())
+        text = log.read_text()
+        if argv[0] in POINTED:
+            figures = BENCHES[argv[0]](text, run_point(os.environ))
+        else:
+            figures = BENCHES[argv[0]](text)
     except OSError as error:
         print(f"figures: cannot read {log} ({error.strerror})", file=sys.stderr)
         return 1
-    except FigureError as error:
+    except (FigureError, ValueError) as error:
         print(f"figures: {log}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

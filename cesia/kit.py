@@ -13,6 +13,9 @@ BIN_MARGIN = 0.25
 
 LENGTHS = (0.15, 0.18, 0.25, 0.35, 0.5, 1.0)
 
+# Widths of Magic's fixed res_high_po devices, _0p35 to _5p73 in sky130A.tech (um).
+RESISTOR_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
+
 
 class SizeError(ValueError):
     pass
@@ -25,6 +28,15 @@ def check_finger_width(width):
     raise SizeError(
         f"finger width {width} um is not tabulated; allowed widths are "
         + ", ".join(f"{value:g}" for value in FINGER_WIDTHS) + " um")
+
+
+def check_resistor_width(width):
+    for allowed in RESISTOR_WIDTHS:
+        if math.isclose(width, allowed, abs_tol=1e-9):
+            return allowed
+    raise SizeError(
+        f"resistor width {width} um is not drawn in this kit; res_high_po widths are "
+        + ", ".join(f"{value:g}" for value in RESISTOR_WIDTHS) + " um")
 
 
 def check_length(length):

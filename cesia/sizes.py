@@ -56,11 +56,11 @@ def read_record(path):
         raise SizeError(f"{path}: the size record does not parse ({error})") from None
 
 
-def read_unit(record, where):
-    table = record.get("unit")
+def read_unit(record, where, key="unit"):
+    table = record.get(key)
     if not isinstance(table, dict):
-        raise SizeError(f"{where}: the [unit] table is missing")
-    where = f"{where} [unit]"
+        raise SizeError(f"{where}: the [{key}] table is missing")
+    where = f"{where} [{key}]"
     unit = Unit(
         length=_number(table, "length", float, where),
         nmos_finger_width=_number(table, "nmos_finger_width", float, where),
@@ -83,3 +83,105 @@ def read_inv_pair(path):
     where = f"{path} [inv_pair]"
     return InvPair(unit=unit, units=_number(table, "units", int, where),
                    dummies=_number(table, "dummies", int, where))
+
+
+# CONSTANT-GM BIAS
+
+def _mos(table, key, where):
+    value = table.get(key)
+    if (not isinstance(value, list) or len(value) != 3 or isinstance(value[0], bool)
+            or not isinstance(value[0], int) or value[0] < 1
+            or not all(isinstance(item, (int, float)) and not isinstance(item, bool) and item > 0
+                       for item in value[1:])):
+        raise SizeError(f"{where}: '{key}' must be [fingers, finger width, length], not {value!r}")
+    from cesia.bias import Mos
+
+    check_finger_width(float(value[1]))
+    check_length(float(value[2]))
+    return Mos(value[0], float(value[1]), float(value[2]))
+
+
+def _inverter(unit, units=1):
+    from cesia.inverter import Inverter
+
+    return Inverter(unit.nmos_finger_width, unit.nmos_fingers * units, unit.pmos_finger_width,
+                    unit.pmos_fingers * units, unit.length)
+
+
+def read_bias(path, input_stage="design/inv_pair.toml"):
+    """The constant-gm bias from its record, with the input stage from the stage's own record."""
+    from cesia.bias import DEVICES, Design
+    from cesia.kit import check_resistor_width
+
+    record = read_record(path)
+    where = str(path)
+    pair = read_inv_pair(input_stage)
+    replica = read_unit(record, where, "replica")
+    units = _number(record.get("replica", {}), "units", int, f"{where} [replica]")
+    devices = record.get("devices")
+    if not isinstance(devices, dict):
+        raise SizeError(f"{where}: the [devices] table is missing")
+    unknown = sorted(set(devices) - set(DEVICES))
+    if unknown:
+        raise SizeError(f"{where} [devices]: unknown devices {', '.join(unknown)}")
+    sizes = {name: _mos(devices, name, f"{where} [devices]") for name in DEVICES}
+    resistors = {}
+    for key in ("resistor", "reference_resistor"):
+        table = record.get(key)
+        if not isinstance(table, dict):
+            raise SizeError(f"{where}: the [{key}] table is missing")
+        width = check_resistor_width(_number(table, "width", float, f"{where} [{key}]"))
+        resistors[key] = (width, _number(table, "length", float, f"{where} [{key}]"))
+    compensation = record.get("compensation")
+    if not isinstance(compensation, dict):
+        raise SizeError(f"{where}: the [compensation] table is missing")
+    capacitor = (_number(compensation, "width", float, f"{where} [compensation]"),
+                 _number(compensation, "length", float, f"{where} [compensation]"))
+    nulling = check_resistor_width(_number(compensation, "resistor_width", float, f"{where} [compensation]"))
+    target = _number(record, "target_gm_us", float, where) * 1e-6
+    return Design(unit=_inverter(replica), replica_units=units, input_unit=_inverter(pair.unit),
+                  input_units=pair.units, resistor_width=resistors["resistor"][0],
+                  resistor_length=resistors["resistor"][1],
+                  reference_width=resistors["reference_resistor"][0],
+                  reference_length=resistors["reference_resistor"][1],
+                  compensation=capacitor, nulling_width=nulling,
+                  nulling_length=_number(compensation, "resistor_length", float, f"{where} [compensation]"),
+                  target_gm=target, **sizes)
+
+
+def write_bias(design, path, command):
+    unit = design.unit
+    lines = [f"# written by {command}",
+             f"target_gm_us = {design.target_gm * 1e6:.6g}          # one input inverter, output at VCM",
+             "",
+             "# The replica unit is a copy of the input stage's unit at sizing time.",
+             "[replica]",
+             f"units = {design.replica_units}",
+             f"length = {unit.length:g}",
+             f"nmos_finger_width = {unit.nmos_width:g}",
+             f"nmos_fingers = {unit.nmos_fingers}",
+             f"pmos_finger_width = {unit.pmos_width:g}",
+             f"pmos_fingers = {unit.pmos_fingers}",
+             "",
+             "[resistor]                # res_high_po from VQO to VQI, um",
+             f"width = {design.resistor_width:g}",
+             f"length = {design.resistor_length:.3f}",
+             "",
+             "[reference_resistor]      # res_high_po from PREF to the EN switch, um",
+             f"width = {design.reference_width:g}",
+             f"length = {design.reference_length:.2f}",
+             "",
+             "[compensation]            # MIM and res_high_po in series across the second stage, um",
+             f"width = {design.compensation[0]:g}",
+             f"length = {design.compensation[1]:g}",
+             f"resistor_width = {design.nulling_width:g}",
+             f"resistor_length = {design.nulling_length:.2f}",
+             "",
+             "[devices]                 # fingers, finger width (um), length (um)"]
+    from cesia.bias import DEVICES
+
+    for name in DEVICES:
+        mos = getattr(design, name)
+        lines.append(f"{name} = [{mos.fingers}, {mos.width:g}, {mos.length:g}]")
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")

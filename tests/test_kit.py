@@ -4,10 +4,12 @@ from pathlib import Path
 
 import pytest
 
-from cesia.kit import (BIN_EDGES, BIN_MARGIN, DEVICES, FINGER_WIDTHS, LENGTHS, SizeError,
-                       bin_margin, check_finger_width, check_length)
+from cesia.kit import (BIN_EDGES, BIN_MARGIN, DEVICES, FINGER_WIDTHS, LENGTHS, RESISTOR_WIDTHS,
+                       SizeError, bin_margin, check_finger_width, check_length,
+                       check_resistor_width)
 
 MODELS = "sky130A/libs.tech/combined/continuous/models_fet.spice"
+MAGIC = "sky130A/libs.tech/magic/sky130A.tech"
 
 
 def model_bin_edges(device):
@@ -62,3 +64,31 @@ def test_untabulated_width(width):
 def test_untabulated_length(length):
     with pytest.raises(SizeError, match=re.escape(f"length {length} um")):
         check_length(length)
+
+
+# RESISTOR WIDTHS
+
+def magic_resistor_widths():
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set, so Magic's tech file cannot be read"
+    text = (Path(root) / MAGIC).read_text()
+    names = re.findall(r"^\s*device\s+rsubcircuit\s+sky130_fd_pr__res_high_po_(\d+)p(\d+)\s", text, re.M)
+    assert names, f"{MAGIC} extracts no fixed-width res_high_po"
+    return {float(f"{whole}.{fraction}") for whole, fraction in names}
+
+
+def test_resistor_widths_match_magic():
+    assert magic_resistor_widths() == set(RESISTOR_WIDTHS)
+
+
+@pytest.mark.parametrize("width", RESISTOR_WIDTHS)
+def test_allowed_resistor_width(width):
+    assert check_resistor_width(width + 1e-12) == width
+    assert check_resistor_width(width - 1e-12) == width
+
+
+@pytest.mark.parametrize("width", [0.34, 0.36, 0.68, 0.70, 1.40, 1.42, 2.84, 2.86, 5.72, 5.74,
+                                   1.0, 0.0, 10.0, float("nan")])
+def test_refused_resistor_width(width):
+    with pytest.raises(SizeError, match=re.escape(f"resistor width {width} um")):
+        check_resistor_width(width)

@@ -1,0 +1,667 @@
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from cesia import device, resistor
+from cesia.inverter import Inverter
+from cesia.kit import SizeError
+
+BOLTZMANN = 8.617333262e-5     # k/q, V/K
+GRID = 0.005                   # VMB grid of the loop solve, V
+RAIL_RANGE = (0.5, 1.95)       # where the loop solve looks for VMB, V
+BISECTIONS = 26
+HEADROOM = 4                   # least tail and pass |VDS|, in UT
+TABLE_FLOOR = 0.045            # least |VDS| of the tables
+VPG_FLOOR = 0.3                # lowest VPG that the error amplifier is asked to reach
+MIN_GAIN_DB = 60.0
+
+# Threshold shifts that the mismatch prediction perturbs, V
+SHIFTS = ("p_nmos", "p_pmos", "q_nmos", "q_pmos", "input_nmos", "input_pmos", "dv_source",
+          "bias_pass", "input_pass", "offset")
+VCM_LOAD = 1e-6                # largest DC current of the VCM pin, A; the benches sink it
+
+
+class LoopError(SizeError):
+    pass
+
+
+def thermal_voltage(temp):
+    return BOLTZMANN * (temp + 273.15)
+
+
+# SIZES
+
+@dataclass(frozen=True)
+class Mos:
+    fingers: int
+    width: float
+    length: float
+
+
+@dataclass(frozen=True)
+class Design:
+    unit: Inverter                 # replica unit, a copy of the input stage's unit
+    replica_units: int
+    input_unit: Inverter           # the input stage's own unit, from its record
+    input_units: int               # per input inverter
+    resistor_width: float          # res_high_po from VQO to VQI
+    resistor_length: float
+    reference_width: float         # res_high_po of the reference branch
+    reference_length: float
+    compensation: tuple            # MIM width and length, um
+    nulling_width: float           # res_high_po in series with the MIM
+    nulling_length: float
+    target_gm: float               # one input inverter, S
+    dv_source: Mos                 # pfet, gate VCM, source VMB, drain VQI
+    bias_pass: Mos                 # pfet from VDD to VMB
+    input_pass: Mos                # pfet from VDD to the input pair's rail
+    bias_cap: Mos                  # nfet capacitor on VMB
+    input_cap: Mos                 # nfet capacitor on the input pair's rail
+    pair: Mos                      # error amplifier input pair, each side
+    load: Mos                      # nfet mirror, each side
+    tail: Mos                      # pfet from PREF
+    second: Mos                    # nfet common source driving VPG
+    second_load: Mos               # pfet from PREF
+    reference: Mos                 # pfet diode PREF
+    reference_switch: Mos          # nfet, gate EN, in series with the reference resistor
+    reference_mirror: Mos          # pfet from PREF into NREF
+    reference_nmos: Mos            # nfet diode NREF
+    startup_mirror: Mos            # pfet copy of the bias pass device
+    startup_threshold: Mos         # nfet sink from NREF
+    startup_source: Mos            # pfet into VQO, gate X
+    startup_enable: Mos            # pfet in series with it, gate ENB
+    enable_inverter_n: Mos         # EN to ENB
+    enable_inverter_p: Mos
+    vpg_off: Mos                   # pfet, VPG to VDD while EN is low
+    pref_off: Mos                  # pfet, PREF to VDD
+    vmb_off: Mos                   # nfet, VMB to VSS while ENB is high
+    vmi_off: Mos
+    vcm_off: Mos
+    vx_off: Mos
+    x_off: Mos                     # holds X low, so the start-up source is the only one left on
+
+
+DEVICES = tuple(name for name, kind in Design.__annotations__.items() if kind is Mos)
+
+
+# DEVICE CURRENTS
+
+def _tables(process):
+    return device.table("nfet_01v8", process), device.table("pfet_01v8", process)
+
+
+def _clip(vgs, vds):
+    return np.clip(vgs, 0.0, 1.98), np.clip(vds, TABLE_FLOOR, 1.98)
+
+
+def _look(table, quantity, mos, temp, vgs, vds, shift=0.0):
+    """quantity of a fingered device, its threshold raised by shift."""
+    vgs, vds = _clip(np.asarray(vgs) - shift, vds)
+    return mos.fingers * table.lookup(quantity, mos.width, mos.length, temp, vgs, vds)
+
+
+def _inverter_currents(nmos, pmos, unit, temp, vin, vout, rail, shift_n=0.0, shift_p=0.0):
+    """Pull-down and pull-up current of one unit with input and output held."""
+    down = _look(nmos, "id", Mos(unit.nmos_fingers, unit.nmos_width, unit.length), temp, vin, vout, shift_n)
+    up = _look(pmos, "id", Mos(unit.pmos_fingers, unit.pmos_width, unit.length), temp,
+               rail - vin, rail - vout, shift_p)
+    return down, up
+
+
+def _bisect(function, low, high, count, steps=BISECTIONS):
+    """Root of a function that rises from low to high, elementwise."""
+    low = np.broadcast_to(np.asarray(low, dtype=float), (count,)).copy()
+    high = np.broadcast_to(np.asarray(high, dtype=float), (count,)).copy()
+    for _ in range(steps):
+        middle = (low + high) / 2
+        above = function(middle) > 0
+        high = np.where(above, middle, high)
+        low = np.where(above, low, middle)
+    return (low + high) / 2
+
+
+def _refine(function, low, high, at_low, at_high, steps=6):
+    """Root of a rising function inside a bracket, by regula falsi with the Illinois step."""
+    low, high = low.copy(), high.copy()
+    at_low, at_high = at_low.copy(), at_high.copy()
+    side = np.zeros(low.shape)
+    for _ in range(steps):
+        span = np.where(at_high - at_low == 0, 1.0, at_high - at_low)
+        middle = np.clip(low - at_low * (high - low) / span, low, high)
+        value = function(middle)
+        above = value > 0
+        high = np.where(above, middle, high)
+        at_high = np.where(above, value, np.where(side < 0, at_high / 2, at_high))
+        low = np.where(above, low, middle)
+        at_low = np.where(above, np.where(side > 0, at_low / 2, at_low), value)
+        side = np.where(above, 1.0, -1.0)
+    span = np.where(at_high - at_low == 0, 1.0, at_high - at_low)
+    return np.clip(low - at_low * (high - low) / span, low, high)
+
+
+# LOOP
+
+def _trip(nmos, pmos, design, temp, rail, shifts):
+    """VCM: replica P's output, which also carries the load of the VCM pin."""
+    def imbalance(voltage):
+        down, up = _inverter_currents(nmos, pmos, design.unit, temp, voltage, voltage, rail,
+                                      shifts["p_nmos"], shifts["p_pmos"])
+        return np.log(down + shifts["vcm_load"] / design.replica_units) - np.log(up)
+    return _bisect(imbalance, TABLE_FLOOR, rail - TABLE_FLOOR, np.size(rail), 28)
+
+
+def _loop_error(nmos, pmos, design, temp, vmb, resistance, shifts):
+    """Q's excess pull-down less the dV source current, with VQO held at VCM plus the offset."""
+    vcm = _trip(nmos, pmos, design, temp, vmb, shifts)
+    vqo = vcm + shifts["offset"]
+    source = _look(pmos, "id", design.dv_source, temp, vmb - vcm, vmb - vcm - 0.06, shifts["dv_source"])
+    for _ in range(4):
+        vqi = vqo + source * resistance
+        source = _look(pmos, "id", design.dv_source, temp, vmb - vcm, vmb - vqi, shifts["dv_source"])
+    vqi = vqo + source * resistance
+    down, up = _inverter_currents(nmos, pmos, design.unit, temp, vqi, vqo, vmb,
+                                  shifts["q_nmos"], shifts["q_pmos"])
+    return design.replica_units * (down - up) - source, vcm, vqi, source, design.replica_units * up
+
+
+@dataclass
+class Loop:
+    """The bias at a set of conditions of one process corner and temperature, an entry each."""
+    process: str
+    temp: int
+    vdd: np.ndarray
+    res: np.ndarray
+    resistance: np.ndarray
+    vmb: np.ndarray
+    vcm: np.ndarray
+    vqi: np.ndarray
+    unit_current: np.ndarray       # one replica unit
+    source_current: np.ndarray     # dV source, through R
+    bias_current: np.ndarray       # through the bias pass device into VMB
+    vpg: np.ndarray
+    vmi: np.ndarray                # rail of the input pair
+    input_current: np.ndarray      # into the input pair's rail
+    gm: np.ndarray                 # one input inverter, output held at VCM
+    pass_vds: np.ndarray
+    pass_vdsat: np.ndarray         # 2 ID / gm of the bias pass device
+    target_gm: float
+    reasons: list                  # why a condition is out of range, '' where it is in
+
+    @property
+    def dv(self):
+        return self.vqi - self.vcm
+
+    @property
+    def gm_dev_pct(self):
+        return (self.gm / self.target_gm - 1) * 100
+
+    @property
+    def in_range(self):
+        return np.array([not reason for reason in self.reasons])
+
+
+def solve(design, process, temp, vdd, res="nominal", vcm_load=VCM_LOAD, **shift):
+    """The constant-gm loop at one process corner and temperature, vectorised over VDD and the
+    resistor corner. Threshold shifts of the SHIFTS devices (V) and the error amplifier's offset
+    (VQO less VCM) are keyword arguments; vcm_load is the current sunk from the VCM pin."""
+    unknown = set(shift) - set(SHIFTS)
+    if unknown:
+        raise ValueError(f"unknown shifts {sorted(unknown)}")
+    vdd = np.atleast_1d(np.asarray(vdd, dtype=float))
+    res = np.array(np.broadcast_to(np.asarray(res, dtype=object), vdd.shape))
+    count = vdd.size
+    shifts = {name: np.broadcast_to(np.asarray(value, dtype=float), vdd.shape)
+              for name, value in (dict.fromkeys(SHIFTS, 0.0) | shift | {"vcm_load": vcm_load}).items()}
+    nmos, pmos = _tables(process)
+    resistance = np.array([float(resistor.resistance(design.resistor_width, design.resistor_length,
+                                                     temp, corner)) for corner in res])
+
+    # the VMB at which gm_Q * R = 1 over the secant drive
+    grid = np.arange(RAIL_RANGE[0], RAIL_RANGE[1] + GRID / 2, GRID)
+    reasons = [""] * count
+    low = np.empty(count)
+    ends = np.empty((2, count))
+    for index, value in enumerate(resistance):
+        own = {name: values[index] for name, values in shifts.items()}
+        error = _loop_error(nmos, pmos, design, temp, grid, value, own)[0]
+        crossing = np.flatnonzero((error[:-1] < 0) & (error[1:] >= 0))
+        if crossing.size == 0:
+            reasons[index] = (f"the loop has no balance for VMB between {RAIL_RANGE[0]:g} V and"
+                              f" {RAIL_RANGE[1]:g} V")
+            crossing = [0]
+        low[index] = grid[crossing[0]]
+        ends[:, index] = error[crossing[0]], error[crossing[0] + 1]
+    vmb = _refine(lambda rail: _loop_error(nmos, pmos, design, temp, rail, resistance, shifts)[0],
+                  low, low + GRID, *ends)
+    _, vcm, vqi, source, q_pmos = _loop_error(nmos, pmos, design, temp, vmb, resistance, shifts)
+    _, unit_current = _inverter_currents(nmos, pmos, design.unit, temp, vcm, vcm, vmb,
+                                         shifts["p_nmos"], shifts["p_pmos"])
+    bias_current = design.replica_units * unit_current + q_pmos + source
+
+    # VPG from the bias pass device, then the input pair's rail from its own
+    vds = vdd - vmb
+    vsg = _bisect(lambda vsg: _look(pmos, "id", design.bias_pass, temp, vsg, vds, shifts["bias_pass"])
+                  - bias_current, 0.0, vdd, count)
+    vpg = vdd - vsg
+    gm_pass = _look(pmos, "gm", design.bias_pass, temp, vsg, vds, shifts["bias_pass"])
+
+    def input_load(rail):
+        _, up = _inverter_currents(nmos, pmos, design.input_unit, temp, vcm, vcm, rail,
+                                   shifts["input_nmos"], shifts["input_pmos"])
+        return 2 * design.input_units * up
+
+    vmi = _bisect(lambda rail: input_load(rail)
+                  - _look(pmos, "id", design.input_pass, temp, vsg, vdd - rail, shifts["input_pass"]),
+                  vcm + TABLE_FLOOR, vdd - TABLE_FLOOR, count)
+    unit = design.input_unit
+    gm = design.input_units * (
+        _look(nmos, "gm", Mos(unit.nmos_fingers, unit.nmos_width, unit.length), temp, vcm, vcm,
+              shifts["input_nmos"])
+        + _look(pmos, "gm", Mos(unit.pmos_fingers, unit.pmos_width, unit.length), temp, vmi - vcm,
+                vmi - vcm, shifts["input_pmos"]))
+
+    least = max(HEADROOM * thermal_voltage(temp), TABLE_FLOOR)
+    for index in range(count):
+        if reasons[index]:
+            continue
+        if vds[index] < least:
+            reasons[index] = (f"the bias pass device has {vds[index] * 1000:.0f} mV across it,"
+                              f" under {least * 1000:.0f} mV")
+        elif vpg[index] < VPG_FLOOR:
+            reasons[index] = (f"VPG must fall to {vpg[index]:.3f} V, under the {VPG_FLOOR:g} V"
+                              " that the error amplifier reaches")
+        elif vdd[index] - vmi[index] < least:
+            reasons[index] = (f"the input pair's pass device has {(vdd[index] - vmi[index]) * 1000:.0f} mV"
+                              f" across it, under {least * 1000:.0f} mV")
+    return Loop(process=process, temp=temp, vdd=vdd, res=res, resistance=resistance, vmb=vmb, vcm=vcm,
+                vqi=vqi, unit_current=unit_current, source_current=source, bias_current=bias_current,
+                vpg=vpg, vmi=vmi, input_current=input_load(vmi), gm=gm, pass_vds=vds,
+                pass_vdsat=2 * bias_current / gm_pass, target_gm=design.target_gm, reasons=reasons)
+
+
+# ERROR AMPLIFIER, REFERENCE AND START-UP
+
+@dataclass
+class Support:
+    """Reference branch, error amplifier and start-up detector at the loop's conditions."""
+    reference_current: np.ndarray
+    tail_current: np.ndarray
+    tail_vds: np.ndarray
+    least_vds: np.ndarray          # 4 UT
+    pair_vsg: np.ndarray
+    gain_db: np.ndarray
+    systematic_offset: np.ndarray  # input referred, VQO less VCM, V
+    second_current: np.ndarray
+    threshold_current: np.ndarray  # start-up sink
+    release_current: np.ndarray    # bias pass current at which the start-up lets go
+    idle_margin: np.ndarray        # bias pass current over the release current
+    supply_current: np.ndarray     # reference, amplifier and start-up from VDD
+    gm_ratio: np.ndarray           # gm of the mirror over gm of the pair
+    second_gm: np.ndarray
+
+
+def support(design, loop):
+    nmos, pmos = _tables(loop.process)
+    temp, vdd = loop.temp, loop.vdd
+    count = vdd.size
+    resistance = np.array([float(resistor.resistance(design.reference_width, design.reference_length,
+                                                     temp, corner)) for corner in loop.res])
+
+    # reference: PMOS diode into the resistor
+    vref = _bisect(lambda vsg: _look(pmos, "id", design.reference, temp, vsg, vsg)
+                   - (vdd - vsg) / resistance, 0.0, vdd, count)
+    reference = _look(pmos, "id", design.reference, temp, vref, vref)
+
+    # stage 1: tail, pair and NMOS mirror, solved for the tail's drain voltage
+    tail_vds = np.full(count, 0.3)
+    for _ in range(6):
+        tail = _look(pmos, "id", design.tail, temp, vref, tail_vds)
+        side = tail / 2
+        diode = _bisect(lambda vgs: _look(nmos, "id", design.load, temp, vgs, vgs) - side, 0.0, 1.5, count)
+        vsg = np.empty(count)
+        for _ in range(3):
+            pair_vds = np.maximum(vdd - tail_vds - diode, TABLE_FLOOR)
+            vsg = _bisect(lambda value: _look(pmos, "id", design.pair, temp, value, pair_vds) - side,
+                          0.0, 1.5, count)
+            tail_vds = np.maximum(vdd - loop.vcm - vsg, TABLE_FLOOR)
+    pair_vds = np.maximum(loop.vcm + vsg - diode, TABLE_FLOOR)
+    gm_pair = _look(pmos, "gm", design.pair, temp, vsg, pair_vds)
+    gds_pair = _look(pmos, "gds", design.pair, temp, vsg, pair_vds)
+    gds_load = _look(nmos, "gds", design.load, temp, diode, diode)
+    gm_load = _look(nmos, "gm", design.load, temp, diode, diode)
+    first = gm_pair / (gds_pair + gds_load)
+
+    # stage 2: NMOS common source against the PMOS source from PREF
+    second = _look(pmos, "id", design.second_load, temp, vref, vdd - loop.vpg)
+    vgs = _bisect(lambda value: _look(nmos, "id", design.second, temp, value, loop.vpg) - second,
+                  0.0, 1.5, count)
+    gm_second = _look(nmos, "gm", design.second, temp, vgs, loop.vpg)
+    gds_second = (_look(nmos, "gds", design.second, temp, vgs, loop.vpg)
+                  + _look(pmos, "gds", design.second_load, temp, vref, vdd - loop.vpg))
+    gain = first * gm_second / gds_second
+
+    # start-up: pass mirror against the threshold sink from NREF
+    mirrored = lambda vgs: _look(pmos, "id", design.reference_mirror, temp, vref, vdd - vgs)
+    nref = _bisect(lambda vgs: _look(nmos, "id", design.reference_nmos, temp, vgs, vgs) - mirrored(vgs),
+                   0.0, 1.5, count)
+    threshold = _look(nmos, "id", design.startup_threshold, temp, nref, vdd / 2)
+    pass_vsg = vdd - loop.vpg
+    per_mirror = (_look(pmos, "id", design.bias_pass, temp, pass_vsg, loop.pass_vds)
+                  / _look(pmos, "id", design.startup_mirror, temp, pass_vsg, vdd / 2))
+    release = threshold * per_mirror
+    supply = reference + tail + second + mirrored(nref) + threshold
+    return Support(reference_current=reference, tail_current=tail, tail_vds=tail_vds,
+                   least_vds=np.full(count, HEADROOM * thermal_voltage(temp)), pair_vsg=vsg,
+                   gain_db=20 * np.log10(gain), systematic_offset=(vgs - diode) / first,
+                   second_current=second, threshold_current=threshold, release_current=release,
+                   idle_margin=loop.bias_current / release, supply_current=supply,
+                   gm_ratio=gm_load / gm_pair, second_gm=gm_second)
+
+
+def problems(loop, parts):
+    """Every condition out of range, with its reason."""
+    found = []
+    for index in range(loop.vdd.size):
+        where = (f"{loop.process}, {loop.temp} C, {loop.vdd[index]:g} V, resistor {loop.res[index]}")
+        if loop.reasons[index]:
+            found.append(f"{where}: {loop.reasons[index]}")
+            continue
+        if parts.tail_vds[index] < parts.least_vds[index]:
+            found.append(f"{where}: the error amplifier's tail has {parts.tail_vds[index] * 1000:.0f} mV,"
+                         f" under 4 UT ({parts.least_vds[index] * 1000:.0f} mV)")
+        if parts.gain_db[index] < MIN_GAIN_DB:
+            found.append(f"{where}: the error amplifier's gain is {parts.gain_db[index]:.1f} dB,"
+                         f" under {MIN_GAIN_DB:g} dB")
+        if parts.idle_margin[index] <= 1:
+            found.append(f"{where}: the start-up detector is not idle (margin {parts.idle_margin[index]:.2f})")
+    return found
+
+
+def solve_points(design, points, **shift):
+    """Loop and support at every spec.Point, as one dict of scalars per point, in order."""
+    rows = [None] * len(points)
+    groups = {}
+    for index, point in enumerate(points):
+        groups.setdefault((point.process, point.temp), []).append(index)
+    for (process, temp), indices in groups.items():
+        vdd = [points[index].vdd for index in indices]
+        res = [points[index].res for index in indices]
+        loop = solve(design, process, temp, vdd, res, **shift)
+        parts = support(design, loop)
+        if "offset" not in shift:
+            # the error amplifier's own systematic offset, from a first pass
+            loop = solve(design, process, temp, vdd, res, **(shift | {"offset": parts.systematic_offset}))
+            parts = support(design, loop)
+        found = problems(loop, parts)
+        for position, index in enumerate(indices):
+            row = {"point": points[index]}
+            for source in (loop, parts):
+                for name, value in vars(source).items():
+                    if isinstance(value, np.ndarray) and value.shape == loop.vdd.shape:
+                        row[name] = value[position].item() if value.dtype != object else value[position]
+            row["dv"] = loop.dv[position].item()
+            row["gm_dev_pct"] = loop.gm_dev_pct[position].item()
+            row["reason"] = loop.reasons[position]
+            row["problems"] = [line for line in found if line.startswith(
+                f"{process}, {temp} C, {loop.vdd[position]:g} V, resistor {loop.res[position]}:")]
+            rows[index] = row
+    return rows
+
+
+# MISMATCH
+
+def _finger_sigma(name, mos):
+    from cesia import mismatch
+    return mismatch.threshold_sigma(name, mos.width, mos.length, 1) * 1e-3
+
+
+def shift_sigmas(design):
+    """Threshold sigma (V) of every device group that SHIFTS perturbs, the offset included."""
+    unit, source = design.unit, design.input_unit
+    replica_n = Mos(design.replica_units * unit.nmos_fingers, unit.nmos_width, unit.length)
+    replica_p = Mos(design.replica_units * unit.pmos_fingers, unit.pmos_width, unit.length)
+    input_n = Mos(design.input_units * source.nmos_fingers, source.nmos_width, source.length)
+    input_p = Mos(design.input_units * source.pmos_fingers, source.pmos_width, source.length)
+    groups = {"p_nmos": ("nfet_01v8", replica_n), "p_pmos": ("pfet_01v8", replica_p),
+              "q_nmos": ("nfet_01v8", replica_n), "q_pmos": ("pfet_01v8", replica_p),
+              "input_nmos": ("nfet_01v8", input_n), "input_pmos": ("pfet_01v8", input_p),
+              "dv_source": ("pfet_01v8", design.dv_source), "bias_pass": ("pfet_01v8", design.bias_pass),
+              "input_pass": ("pfet_01v8", design.input_pass)}
+    sigmas = {name: _finger_sigma(kind, mos) / math.sqrt(mos.fingers) for name, (kind, mos) in groups.items()}
+    sigmas["offset"] = offset_sigma(design)
+    return sigmas
+
+
+def offset_sigma(design, process="tt", temp=27, vdd=1.8):
+    """Input-referred offset sigma of the error amplifier from its pair and its mirror."""
+    loop = solve(design, process, temp, vdd)
+    parts = support(design, loop)
+    pair = _finger_sigma("pfet_01v8", design.pair) / math.sqrt(design.pair.fingers)
+    load = _finger_sigma("nfet_01v8", design.load) / math.sqrt(design.load.fingers)
+    return math.sqrt(2) * math.hypot(pair, load * parts.gm_ratio.item())
+
+
+def gm_sigma(design, process="tt", temp=27, vdd=1.8, res="nominal", step=1e-3):
+    """Predicted sigma of the input inverter's gm in percent, and each term's share."""
+    sigmas = shift_sigmas(design)
+    base = solve(design, process, temp, vdd, res).gm.item()
+    terms = {}
+    for name, sigma in sigmas.items():
+        up = solve(design, process, temp, vdd, res, **{name: step}).gm.item()
+        down = solve(design, process, temp, vdd, res, **{name: -step}).gm.item()
+        terms[name] = (up - down) / (2 * step) * sigma / base * 100
+    return math.sqrt(sum(value ** 2 for value in terms.values())), terms, sigmas
+
+
+# SIZING
+
+REPLICA_UNITS = 9
+DV_TARGET = 0.06               # at the design point, V
+RESISTOR_WIDTH = 2.85
+REFERENCE_WIDTH = 0.69
+REFERENCE_CURRENT = 4e-6       # at the design point
+TARGET_GM_PER_UNIT = 100e-6    # the unit's gm at ss, -40 C on a 1.50 V rail
+OFFSET_PAIR = 0.4e-3           # shares of the error amplifier's 0.5 mV offset sigma, V
+OFFSET_LOAD = 0.3e-3
+VPG_MARGIN = 0.1               # above VPG_FLOOR at every condition, V
+RELEASE_FRACTION = 0.1         # of the bias pass current at ss, -40 C, 1.62 V
+LEAST_PASS_FINGERS = 8         # so that the input pass device's ratio rounds within a few percent
+DESIGN_POINT = ("tt", 27, 1.8, "nominal")
+STARTUP_POINT = ("ss", -40, 1.62, "nominal")
+PASS = (4.0, 0.5)
+PAIR = (10.0, 0.18)
+LOAD = (10.0, 1.0)
+CURRENT_SOURCE = (4.0, 1.0)
+CAP = (10.0, 1.0)
+SWITCH_N = Mos(1, 0.75, 0.15)
+SWITCH_P = Mos(1, 2.0, 0.15)
+FIXED = {"bias_cap": Mos(16, *CAP), "input_cap": Mos(16, *CAP), "reference_switch": Mos(1, 2.0, 0.15),
+         "startup_source": Mos(1, 2.0, 1.0), "startup_enable": SWITCH_P,
+         "enable_inverter_n": SWITCH_N, "enable_inverter_p": SWITCH_P, "vpg_off": SWITCH_P,
+         "pref_off": SWITCH_P, "vmb_off": Mos(1, 2.0, 0.15), "vmi_off": Mos(1, 2.0, 0.15),
+         "vcm_off": SWITCH_N, "vx_off": SWITCH_N, "x_off": SWITCH_N}
+# The mirror that the offset asks for puts a pole near 5 MHz, so the Miller capacitor is large
+# and the nulling resistor, 4 / gm of the second stage, sets a zero below the crossover.
+COMPENSATION = (50.0, 50.0)
+NULLING_WIDTH = 0.69
+NULLING_FACTOR = 4.0
+TAIL_RATIO = 4                 # tail fingers per reference finger
+SECOND_RATIO = 2               # second-stage source fingers per reference finger
+
+
+def _at(design, point, **shift):
+    process, temp, vdd, res = point
+    return solve(design, process, temp, vdd, res, **shift)
+
+
+def size(input_unit, input_units, spread_points, corner_points, log=print):
+    """Size the bias for an input stage of input_units units of input_unit. gm is centred over
+    spread_points, and the pass devices hold VPG at every one of both lists."""
+    from dataclasses import replace
+
+    source = _inverter_of(input_unit)
+    process, temp, vdd, res = DESIGN_POINT
+    length = float(resistor.length_for(1 / (REPLICA_UNITS * TARGET_GM_PER_UNIT * 1.4), RESISTOR_WIDTH,
+                                       temp, res))
+    design = Design(
+        unit=source, replica_units=REPLICA_UNITS, input_unit=source, input_units=input_units,
+        resistor_width=RESISTOR_WIDTH, resistor_length=length, reference_width=REFERENCE_WIDTH,
+        reference_length=100.0, compensation=COMPENSATION, nulling_width=NULLING_WIDTH,
+        nulling_length=10.0,
+        target_gm=TARGET_GM_PER_UNIT * input_units, dv_source=Mos(100, source.pmos_width, source.length),
+        bias_pass=Mos(LEAST_PASS_FINGERS, *PASS), input_pass=Mos(LEAST_PASS_FINGERS, *PASS),
+        pair=Mos(40, *PAIR), load=Mos(4, *LOAD), tail=Mos(2 * TAIL_RATIO, *CURRENT_SOURCE),
+        second=Mos(4, *LOAD), second_load=Mos(2 * SECOND_RATIO, *CURRENT_SOURCE),
+        reference=Mos(2, *CURRENT_SOURCE),
+        reference_mirror=Mos(2, *CURRENT_SOURCE), reference_nmos=Mos(2, *CURRENT_SOURCE),
+        startup_mirror=Mos(1, *PASS), startup_threshold=Mos(1, *CURRENT_SOURCE), **FIXED)
+
+    for _ in range(2):
+        design = _calibrate(design, spread_points, log)
+        design = _pass_devices(design, spread_points + corner_points, log)
+    design = _calibrate(design, spread_points, log)
+
+    # error amplifier: pair and mirror from their offset shares, the mirror's referred by its gm over
+    # the pair's; the second stage carries what one side of the pair does, at the mirror's density
+    pair = math.ceil((math.sqrt(2) * _finger_sigma("pfet_01v8", Mos(1, *PAIR)) / OFFSET_PAIR) ** 2)
+    design = replace(design, pair=Mos(pair, *PAIR))
+    for _ in range(3):
+        ratio = support(design, _at(design, DESIGN_POINT)).gm_ratio.item()
+        load = math.ceil((math.sqrt(2) * _finger_sigma("nfet_01v8", Mos(1, *LOAD)) * ratio
+                          / OFFSET_LOAD) ** 2)
+        design = replace(design, load=Mos(load, *LOAD), second=Mos(load, *LOAD))
+    log(f"size bias: error amplifier pair {pair} and mirror {load} fingers,"
+        f" offset sigma {offset_sigma(design) * 1000:.3f} mV")
+
+    # reference resistor for the design point's current
+    reference_length = design.reference_length
+    for _ in range(12):
+        parts = support(design, _at(design, DESIGN_POINT))
+        reference_length *= parts.reference_current.item() / REFERENCE_CURRENT
+        design = replace(design, reference_length=reference_length)
+
+    # nulling resistor from the second stage's gm at the design point
+    gm_second = support(design, _at(design, DESIGN_POINT)).second_gm.item()
+    process, temp, vdd, res = DESIGN_POINT
+    design = replace(design, nulling_length=float(resistor.length_for(NULLING_FACTOR / gm_second,
+                                                                      NULLING_WIDTH, temp, res)))
+
+    # start-up threshold: the sink that releases at the fraction of the start-up point's current
+    return _threshold(design)
+
+
+def _calibrate(design, points, log):
+    """R and the dV source for the target gm and dV at the design point, then R for a centred spread."""
+    from dataclasses import replace
+
+    process, temp, vdd, res = DESIGN_POINT
+    resistance = float(resistor.resistance(design.resistor_width, design.resistor_length, temp, res))
+    fingers = float(design.dv_source.fingers)
+    for _ in range(12):
+        loop = _at(design, DESIGN_POINT)
+        resistance *= loop.gm.item() / design.target_gm
+        fingers *= DV_TARGET / loop.dv.item()
+        design = replace(design, resistor_length=float(resistor.length_for(resistance, design.resistor_width,
+                                                                            temp, res)),
+                         dv_source=replace(design.dv_source, fingers=max(1, round(fingers))))
+    # gm follows 1/R closely, so R moves by the geometric mean of the extremes
+    for _ in range(3):
+        deviation = _spread(design, points)
+        resistance *= math.sqrt((1 + deviation.max() / 100) * (1 + deviation.min() / 100))
+        design = replace(design, resistor_length=float(resistor.length_for(resistance, design.resistor_width,
+                                                                            temp, res)))
+    deviation = _spread(design, points)
+    log(f"size bias: R {resistance:.1f} Ohm ({design.resistor_width:g} x {design.resistor_length:.3f} um),"
+        f" dV source {design.dv_source.fingers} fingers, gm {deviation.min():+.2f}% to {deviation.max():+.2f}%")
+    return design
+
+
+def _pass_devices(design, points, log):
+    """The bias pass device from the least VPG over the points, the input pair's from the current ratio."""
+    from dataclasses import replace
+
+    needed = []
+    ratio = []
+    for (process, temp), group in _groups(points).items():
+        loop = solve(design, process, temp, [point.vdd for point in group], [point.res for point in group])
+        nmos, pmos = _tables(process)
+        vsg = loop.vdd - VPG_FLOOR - VPG_MARGIN
+        finger = _look(pmos, "id", Mos(1, *PASS), temp, vsg, loop.pass_vds)
+        needed.extend(loop.bias_current / finger)
+        _, up = _inverter_currents(nmos, pmos, design.input_unit, temp, loop.vcm, loop.vcm, loop.vmb)
+        ratio.extend(2 * design.input_units * up / loop.bias_current)
+    bias_fingers = max(LEAST_PASS_FINGERS, math.ceil(max(needed)))
+    input_fingers = max(1, round(bias_fingers * float(np.median(ratio))))
+    log(f"size bias: pass devices {bias_fingers} and {input_fingers} fingers, input to bias current"
+        f" {min(ratio):.3f} to {max(ratio):.3f}")
+    return replace(design, bias_pass=Mos(bias_fingers, *PASS), input_pass=Mos(input_fingers, *PASS))
+
+
+def _inverter_of(unit):
+    return Inverter(unit.nmos_width, unit.nmos_fingers, unit.pmos_width, unit.pmos_fingers, unit.length) \
+        if isinstance(unit, Inverter) else Inverter(unit.nmos_finger_width, unit.nmos_fingers,
+                                                     unit.pmos_finger_width, unit.pmos_fingers, unit.length)
+
+
+def _groups(points):
+    groups = {}
+    for point in points:
+        groups.setdefault((point.process, point.temp), []).append(point)
+    return groups
+
+
+def _spread(design, points):
+    values = []
+    for (process, temp), group in _groups(points).items():
+        loop = solve(design, process, temp, [point.vdd for point in group], [point.res for point in group])
+        values.extend(loop.gm_dev_pct)
+    return np.array(values)
+
+
+def _threshold(design):
+    """NREF and the threshold sink share one geometry, so the release follows the reference."""
+    from dataclasses import replace
+
+    loop = _at(design, STARTUP_POINT)
+    wanted = RELEASE_FRACTION * loop.bias_current.item()
+    best = None
+    for diode in range(1, 17):
+        for sink in range(1, 5):
+            trial = replace(design, reference_nmos=Mos(diode, *CURRENT_SOURCE),
+                            startup_threshold=Mos(sink, *CURRENT_SOURCE))
+            release = support(trial, loop).release_current.item()
+            error = abs(math.log(release / wanted))
+            if best is None or error < best[0] - 1e-9:
+                best = (error, trial)
+    return best[1]
+
+
+# REPORT
+
+def check(design, points):
+    """Every problem of the design at the points: out-of-range loops, headroom, gain, start-up."""
+    found = []
+    for row in solve_points(design, points):
+        found.extend(row["problems"])
+    return found
+
+
+def budget(design, points):
+    rows = solve_points(design, points)
+    lines = ["corner   VDD   VMB    VCM    dV    VPG    VMI    gm dev  Ibias  pass VDS/VDSAT  tail VDS"
+             "  gain   release  margin",
+             "         V     V      V      mV    V      V      %       uA     V               V"
+             "         dB     uA"]
+    for row in rows:
+        point = row["point"]
+        lines.append(
+            f"{point.corner:8s} {point.vdd:<5g} {row['vmb']:.3f}  {row['vcm']:.3f}  {row['dv'] * 1e3:4.1f}"
+            f"  {row['vpg']:.3f}  {row['vmi']:.3f}  {row['gm_dev_pct']:+6.2f}  {row['bias_current'] * 1e6:5.1f}"
+            f"  {row['pass_vds']:.3f}/{row['pass_vdsat']:.3f}     {row['tail_vds']:.3f}    {row['gain_db']:4.1f}"
+            f"   {row['release_current'] * 1e6:5.1f}    {row['idle_margin']:4.1f}")
+    sigma, terms, _ = gm_sigma(design)
+    share = ", ".join(f"{name} {value:+.2f}%" for name, value in sorted(terms.items(), key=lambda item: -abs(item[1])))
+    lines.append(f"sigma(gm) at tt, 27 C, 1.8 V: {sigma:.2f}% ({share})")
+    lines.append(f"error amplifier offset sigma: {offset_sigma(design) * 1e3:.3f} mV")
+    return "\n".join(lines)

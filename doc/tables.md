@@ -63,3 +63,51 @@ The tables of this change were built from an empty `build/tables` in 111 s with 
 
 ![nfet_01v8](gm_id_nfet_01v8.png)
 ![pfet_01v8](gm_id_pfet_01v8.png)
+
+## Resistor table
+
+The block's resistors are `sky130_fd_pr__res_high_po`, which the kit models in `continuous/models_resistors.spice` as a head resistor and a body resistor in series. The head is rhead_ps = 345.83 Ohm divided by weff + 0.1558 um and does not change with temperature. The body is the sheet resistance of 325 Ohm/sq over leff / weff, with leff = l + 0.247 um, and has tc1 = 0.514e-3 and tc2 = 0.122e-5 about 30 C. The effective width weff is w - 0.001 um, less 0.0672 (0.69 um - w) below 0.69 um. Each end carries half of the poly-to-substrate capacitance to b, 1.06e-4 F/m2 over weff (l + 2.08 um). The voltage coefficients are commented out in the kit, so both the resistance and the capacitance are straight lines in length, and the table holds those lines rather than a grid.
+
+| axis | values |
+|---|---|
+| width | 0.35, 0.69, 1.41, 2.85, 5.73 um |
+| length | 0.5, 2, 10, 50, 200, 500 um for the fit, looked up anywhere from 0.5 to 500 um |
+| resistor corner | nominal (`.lib` section tt), high (hh), low (ll) |
+| temperature | -40, 27, 125 C |
+
+For every width, corner and temperature the table holds the resistance at zero length and the resistance per micron, and the same two figures for the capacitance to b. The values at zero length include the body's 0.247 um and the capacitor's 2.08 um extensions. The values measured at the six lengths are kept beside the lines.
+
+Only the five widths are drawn. Magic's `sky130A.tech` extracts res_high_po into the fixed devices `sky130_fd_pr__res_high_po_0p35` to `_5p73`, each within 0.01 um of its width, `sky130A.tcl` gives each generator equal wmin and wmax and an lmin of 0.5 um, and the combined library wraps the same five widths in `rescap/sky130_fd_pr__model__res.model.spice`. `cesia.kit.RESISTOR_WIDTHS` holds them, and `check_resistor_width` refuses any other width.
+
+The sections hh and ll were chosen because they keep the MOS parameters at tt, so the poly CD and with it weff stay nominal, and they move the capacitors with the resistor as the specification's ss_hot and ff_cold corners do. hl and lh differ from them in the capacitor corner only. At 0.35/5 um they agreed with hh and ll in resistance to all ten printed digits at -40 and 125 C, while their capacitance came from the other capacitor corner, 19% below nominal for hl and 19% above for lh.
+
+### Building
+
+`make tables` runs `python -m cesia resistor` after the MOS build and writes `build/tables/res_high_po.npz`, with a manifest that carries the library path, the model hash of `cesia.tables.model_hash`, the grid and the sections. The MOS build replaces the whole folder, so the Makefile rebuilds the resistor table whenever the MOS tables change. There is one deck for each corner, run by ngspice in batch mode on one thread. It instantiates all 30 widths and lengths twice. One copy sits between a 1 V source and ground and gives the resistance from `op`. The other has both ends on one AC source, so that its current at 1 MHz is that of the capacitance to b alone, and gives the total capacitance from `ac`. Both analyses are run at each temperature with `option temp`.
+
+A straight line is fitted over length for every width, corner and temperature, and the build fails if it misses any tabulated length by more than 0.1%. In this build the worst miss was 4.6e-12 of the resistance and 1.6e-14 of the capacitance. A failed ngspice run, an error line in its log, a missing raw file or a value that is not positive and finite fails the build as well, and leaves no resistor table behind.
+
+The three decks run as three ngspice processes at once. The table was built in 6 s by `taskset -c 4-7 make -o build/tables/manifest.json tables` on this machine, and in 10 s by `python -m cesia resistor` held to two cores with `taskset -c 4,5`. A single process that loaded the three sections in turn took 35 s, because every further load of the combined library in the same process took longer than the one before it. Parsing the library takes about 5 s of each process, so the build cannot get much faster than that.
+
+### Look-up
+
+`cesia.resistor.resistance(width, length, temp, corner)` and `capacitance(width, length, temp, corner)` return ohms and farads and are vectorised over length. `length_for(resistance, width, temp, corner)` returns the length that gives a wanted resistance and is vectorised over the resistance. `ResistorTable(folder)` does the same for a table in another folder. The look-up raises `SizeError` for a width that is not drawn, a length outside 0.5 to 500 um (rounding of up to 1e-9 um is clipped), a temperature that is not tabulated and a resistance that no length in the range reaches. It raises `TableError` for a corner that the table does not hold, a missing table, a table that does not load, lacks an array or holds values that are not finite and positive, and a table whose model hash differs from the kit on the machine.
+
+### Checks
+
+The tests in `tests/test_resistor.py` and the width tests in `tests/test_kit.py` run in `make unit`.
+
+| check | against | limit | worst figure |
+|---|---|---|---|
+| resistance and capacitance at 1.41/17.3 um (between the tabulated 10 and 50 um), high and low, -40 and 125 C | ngspice `op` and `ac` on one resistor at `.temp`, read by `print` | 0.1% | 2.3e-10% (resistance, high, 125 C) |
+| resistance and capacitance at 0.35/5 um, nominal, 125 C | the hand calculation below | 0.5% | 1e-10% (resistance), 4.4e-14% (capacitance) |
+| length for 10 kOhm at 0.35 um, nominal, 125 C | the hand calculation below, 8.542 um | 0.5% | 6.3e-11% |
+| high above nominal above low, resistance and capacitance, every width and temperature, 17.3 um | the largest and smallest corner, picked from the corners in both orders | must hold | holds, with +13.78% and -14.65% in resistance and +19.00% and -19.00% in capacitance at 1.41/17.3 um and 27 C |
+| RESISTOR_WIDTHS | the fixed-width res_high_po devices in `sky130A.tech` | equal | equal |
+| widths 0.01 um either side of an allowed one, lengths 1 nm outside the range, temperatures 25, 26 and 28 C, the corner `nokit`, a resistance 1 ppm past either end of its range | | must fail | all fail |
+| a missing table, a text file, an empty or truncated table, a broken manifest, a missing array, a NaN, negative or misshapen array, another model hash | | must fail | all fail |
+| a miss of the line just past 0.1%, a 1% bow at the first or the last length, a NaN or zero value, a build at the made-up section `nokit` | | must fail | all fail, and the build writes no table |
+
+The hand calculation takes the tt values of the model. weff = 0.35 - 0.001 - 0.0672 x 0.34 = 0.326152 um. The head is 345.8312 / (0.326152 + 0.1558) = 717.56 Ohm. At 125 C the body is multiplied by 1 + 0.514e-3 x 95 + 0.122e-5 x 95^2 = 1.05984, so it is 325 x 5.247 / 0.326152 x 1.05984 = 5541.3 Ohm, and the resistance is 6258.9 Ohm. The capacitance is 0.326152 x 7.08 um2 x 1.06e-4 F/m2 = 0.2448 fF. The length for 10 kOhm is (10000 - 717.56) / (325 / 0.326152 x 1.05984) - 0.247 = 8.542 um.
+
+The figures are those that `taskset -c 4-7 make -o build/tables/manifest.json unit` printed in its figures section on the uncommitted working tree. `-o` kept the MOS tables of the earlier build, which a change to `cesia/kit.py` would otherwise rebuild.

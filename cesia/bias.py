@@ -1,11 +1,10 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
-from cesia import device, resistor
+from cesia import device, mismatch, resistor
 from cesia.inverter import Inverter
-from cesia.kit import SizeError
 
 BOLTZMANN = 8.617333262e-5     # k/q, V/K
 GRID = 0.005                   # VMB grid of the loop solve, V
@@ -20,10 +19,6 @@ MIN_GAIN_DB = 60.0
 SHIFTS = ("p_nmos", "p_pmos", "q_nmos", "q_pmos", "input_nmos", "input_pmos", "dv_source",
           "bias_pass", "input_pass", "offset")
 VCM_LOAD = 1e-6                # largest DC current of the VCM pin, A; the benches sink it
-
-
-class LoopError(SizeError):
-    pass
 
 
 def thermal_voltage(temp):
@@ -147,7 +142,7 @@ def _trip(nmos, pmos, design, temp, rail, shifts):
     def imbalance(voltage):
         down, up = _inverter_currents(nmos, pmos, design.unit, temp, voltage, voltage, rail,
                                       shifts["p_nmos"], shifts["p_pmos"])
-        return np.log(down + shifts["vcm_load"] / design.replica_units) - np.log(up)
+        return down + shifts["vcm_load"] / design.replica_units - up
     return _bisect(imbalance, TABLE_FLOOR, rail - TABLE_FLOOR, np.size(rail), 28)
 
 
@@ -288,7 +283,7 @@ class Support:
     reference_current: np.ndarray
     tail_current: np.ndarray
     tail_vds: np.ndarray
-    least_vds: np.ndarray          # 4 UT
+    least_vds: np.ndarray          # HEADROOM x UT
     pair_vsg: np.ndarray
     gain_db: np.ndarray
     systematic_offset: np.ndarray  # input referred, VQO less VCM, V
@@ -342,7 +337,9 @@ def support(design, loop):
     gain = first * gm_second / gds_second
 
     # start-up: pass mirror against the threshold sink from NREF
-    mirrored = lambda vgs: _look(pmos, "id", design.reference_mirror, temp, vref, vdd - vgs)
+    def mirrored(vgs):
+        return _look(pmos, "id", design.reference_mirror, temp, vref, vdd - vgs)
+
     nref = _bisect(lambda vgs: _look(nmos, "id", design.reference_nmos, temp, vgs, vgs) - mirrored(vgs),
                    0.0, 1.5, count)
     threshold = _look(nmos, "id", design.startup_threshold, temp, nref, vdd / 2)
@@ -369,7 +366,7 @@ def problems(loop, parts):
             continue
         if parts.tail_vds[index] < parts.least_vds[index]:
             found.append(f"{where}: the error amplifier's tail has {parts.tail_vds[index] * 1000:.0f} mV,"
-                         f" under 4 UT ({parts.least_vds[index] * 1000:.0f} mV)")
+                         f" under {HEADROOM:g} UT ({parts.least_vds[index] * 1000:.0f} mV)")
         if parts.gain_db[index] < MIN_GAIN_DB:
             found.append(f"{where}: the error amplifier's gain is {parts.gain_db[index]:.1f} dB,"
                          f" under {MIN_GAIN_DB:g} dB")
@@ -412,7 +409,6 @@ def solve_points(design, points, **shift):
 # MISMATCH
 
 def _finger_sigma(name, mos):
-    from cesia import mismatch
     return mismatch.threshold_sigma(name, mos.width, mos.length, 1) * 1e-3
 
 
@@ -498,8 +494,6 @@ def _at(design, point, **shift):
 def size(input_unit, input_units, spread_points, corner_points, log=print):
     """Size the bias for an input stage of input_units units of input_unit. gm is centred over
     spread_points, and the pass devices hold VPG at every one of both lists."""
-    from dataclasses import replace
-
     source = _inverter_of(input_unit)
     process, temp, vdd, res = DESIGN_POINT
     length = float(resistor.length_for(1 / (REPLICA_UNITS * TARGET_GM_PER_UNIT * 1.4), RESISTOR_WIDTH,
@@ -522,6 +516,13 @@ def size(input_unit, input_units, spread_points, corner_points, log=print):
         design = _pass_devices(design, spread_points + corner_points, log)
     design = _calibrate(design, spread_points, log)
 
+    # reference resistor for the design point's current
+    reference_length = design.reference_length
+    for _ in range(12):
+        parts = support(design, _at(design, DESIGN_POINT))
+        reference_length *= parts.reference_current.item() / REFERENCE_CURRENT
+        design = replace(design, reference_length=reference_length)
+
     # error amplifier: pair and mirror from their offset shares, the mirror's referred by its gm over
     # the pair's; the second stage carries what one side of the pair does, at the mirror's density
     pair = math.ceil((math.sqrt(2) * _finger_sigma("pfet_01v8", Mos(1, *PAIR)) / OFFSET_PAIR) ** 2)
@@ -533,13 +534,6 @@ def size(input_unit, input_units, spread_points, corner_points, log=print):
         design = replace(design, load=Mos(load, *LOAD), second=Mos(load, *LOAD))
     log(f"size bias: error amplifier pair {pair} and mirror {load} fingers,"
         f" offset sigma {offset_sigma(design) * 1000:.3f} mV")
-
-    # reference resistor for the design point's current
-    reference_length = design.reference_length
-    for _ in range(12):
-        parts = support(design, _at(design, DESIGN_POINT))
-        reference_length *= parts.reference_current.item() / REFERENCE_CURRENT
-        design = replace(design, reference_length=reference_length)
 
     # nulling resistor from the second stage's gm at the design point
     gm_second = support(design, _at(design, DESIGN_POINT)).second_gm.item()
@@ -553,8 +547,6 @@ def size(input_unit, input_units, spread_points, corner_points, log=print):
 
 def _calibrate(design, points, log):
     """R and the dV source for the target gm and dV at the design point, then R for a centred spread."""
-    from dataclasses import replace
-
     process, temp, vdd, res = DESIGN_POINT
     resistance = float(resistor.resistance(design.resistor_width, design.resistor_length, temp, res))
     fingers = float(design.dv_source.fingers)
@@ -579,8 +571,6 @@ def _calibrate(design, points, log):
 
 def _pass_devices(design, points, log):
     """The bias pass device from the least VPG over the points, the input pair's from the current ratio."""
-    from dataclasses import replace
-
     needed = []
     ratio = []
     for (process, temp), group in _groups(points).items():
@@ -621,8 +611,6 @@ def _spread(design, points):
 
 def _threshold(design):
     """NREF and the threshold sink share one geometry, so the release follows the reference."""
-    from dataclasses import replace
-
     loop = _at(design, STARTUP_POINT)
     wanted = RELEASE_FRACTION * loop.bias_current.item()
     best = None

@@ -71,9 +71,14 @@ the pending list that holds it.
        error amplifier must reach an offset sigma of at most 0.5 mV and a gain
        of at least 60 dB, and the tool predicts sigma(gm). The lock adds the
        gm_spread_mc and gbw_mc rows.
-     - The gm and ac benches with 40 fixed-seed samples at tt, under
-       ``ota:spec:gm_spread_mc`` and ``ota:spec:gbw_mc``. The sigma(gm)
-       prediction waits under ``cesia:bias_sizing``.
+     - The gm bench with 40 fixed-seed samples at tt judges
+       ``gm_spread_mc`` on the bias schematic (item
+       ``gm_spread_mc/schematic``), and ``bias.gm_sigma`` predicts sigma(gm)
+       from the mismatch table, both in the cell note of cgm_bias. The
+       replicas are 9 units each, dV is 60 mV at tt from a source that
+       tracks the unit current, and the error amplifier is sized to
+       0.49 mV. The common-centroid array waits for the layout under
+       ``cesia:layout:cgm_bias``, and ``gbw_mc`` under ``ota:spec:gbw_mc``.
    * - 4
      - A cascoded gain stage copied from the unit cannot balance. DIBL leaves
        30 mV for the NMOS cascode on the 0.79 V ff_hot rail, the best gain
@@ -123,10 +128,14 @@ the pending list that holds it.
      - The ranges are corrected, and amplifiers at VCM use PMOS inputs at
        L = 0.15 um. The tool checks every tail and cascode VDS against 4 UT at
        every corner.
-     - The crossing study under ``cesia:crossings``, and the op bench printing
-       VCM, rails and tail VDS under ``ota:spec:total_current``. The tool test
-       that fails below 4 UT waits under ``cesia:bias_sizing`` and
-       ``cesia:ota_sizing``.
+     - The tool refuses a tail or pass |VDS| under 4 UT at every condition
+       it solves, tested just either side of the limit in
+       ``tests/test_bias.py``. The bias_op bench prints VCM, the rails and
+       the tail and pass |VDS| in UT, held by the project rows
+       ``bias_tail_headroom`` and ``bias_pass_headroom`` at all seven
+       corners on the bias schematic. The gain-stage cascodes wait under
+       ``cesia:ota_sizing`` and the crossing study under
+       ``cesia:crossings``.
    * - 8
      - Start-up released on a VMB threshold. At ss, -40 C the replicas carry
        0.2% of their final current at 1.0 V and about 4e-7 of it at 0.5 V, so
@@ -138,11 +147,16 @@ the pending list that holds it.
        res_high_po reference branch, which also biases the error amplifier and
        the dV source. The tool states the release current and the idle margin
        at ff_hot.
-     - Wake, rewake (EN low for 50 ns) and ramp at ss_cold and ff_hot, under
+     - The bias compares a mirror of its pass current with the reference
+       branch, and the tool states the release current and the idle margin
+       at every corner. The bias_op bench shows the detector idle at all
+       seven corners, held by the project row ``bias_startup_idle``. The
+       start-up pushes current into VQO rather than pulling VPG low, because
+       with the Miller-compensated amplifier the pull on VPG started a
+       relaxation oscillation in transient runs. Wake, rewake and ramp wait
+       under ``cesia:bias_wake`` for the bias and under
        ``ota:spec:wake_time``, ``ota:spec:rewake_time`` and
-       ``ota:spec:supply_ramp_start``. The op bench showing the detector idle
-       at every corner runs under ``ota:spec:total_current``, and the release
-       current and idle margin wait under ``cesia:bias_sizing``.
+       ``ota:spec:supply_ramp_start`` for the block.
    * - 9
      - Settling was judged against a final value that can be zero. With the
        ramp bench inputs at VCM the final differential output is the offset,
@@ -181,8 +195,8 @@ Cases from a second review
 
 A second review read the plan and the specification and found three more
 cases, without simulating them. Each holds for the plan as written, by
-reading. None of the parts involved is built yet, so none could be run, and
-each rule below goes into the part when it is built.
+reading. Each rule below goes into the part when it is built. Only the bias
+of case 3 exists so far, and the last column says how it holds the rule.
 
 .. list-table::
    :header-rows: 1
@@ -224,4 +238,7 @@ each rule below goes into the part when it is built.
      - VCM is buffered from replica P's node, or the pin table states its
        maximum DC current and capacitance and the gm, op, wake and ramp
        benches apply that load.
-     - ``cesia:bias_sizing:vcm_load``
+     - VCM is not buffered. The pin table of cgm_bias allows 1 uA of DC
+       load, the gm and bias_op benches sink it, and the tool carries it.
+       Its capacitance bound waits for the wake benches under
+       ``cesia:bias_wake``.

@@ -1,0 +1,274 @@
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from cesia import figures, spec
+
+ROOT = Path(__file__).resolve().parents[1]
+NETLISTS = ROOT / "build/xschem"
+CELLS = ("cgm_bias", "inv_pair")
+BENCH = ROOT / "benches/bias_op.sp"
+RECORD = ROOT / "design/cgm_bias.toml"
+STAGE = ROOT / "design/inv_pair.toml"
+LIMITS = ROOT / "signoff/ota.limits.toml"
+LIBRARY = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\n"
+TT = spec.Point("tt", "tt", 27, 1.8, "nominal")
+LOOP_CORNERS = ("tt", "ss_cold", "ff_hot")
+POINTS_PER_DECADE = 20
+FREQUENCIES = (1.0, 1e9)
+MIN_LOOP_GAIN_DB = 50.0
+MIN_PHASE_MARGIN = 45.0
+# limits of the tool against the bench's .op, V
+OP_LIMITS = {"vmb": 0.005, "vmi": 0.005, "vcm": 0.002, "vpg": 0.010}
+
+
+class AcError(ValueError):
+    pass
+
+
+# DECKS
+
+def copy_netlists(folder, source=NETLISTS):
+    missing = [cell for cell in CELLS if not (source / f"{cell}.spice").is_file()]
+    if missing:
+        raise AssertionError(f"no netlist of {', '.join(missing)} in {source}; run make schematics")
+    for cell in CELLS:
+        shutil.copy(source / f"{cell}.spice", folder / f"{cell}.spice")
+
+
+def break_loop(folder):
+    """Move the gate of the error amplifier's XM1 off VQO to G1, with the injection source between."""
+    path = folder / "cgm_bias.spice"
+    text, moved = re.subn(r"^(XM1 \S+ )VQO( )", r"\1G1\2", path.read_text(), flags=re.M)
+    text, injected = re.subn(r"^\.ends\b", "VINJ G1 VQO dc 0 ac 1\n.ends", text, flags=re.M)
+    if (moved, injected) != (1, 1):
+        raise AssertionError(f"{path}: XM1 with its gate on VQO and one .ends are needed to break the loop,"
+                             f" found {moved} and {injected}")
+    path.write_text(text)
+
+
+def header(process, temp, vdd):
+    return [f".lib {LIBRARY} {process}", f".temp {temp}", f".param vdd={vdd:g}", ".option reltol=1e-4",
+            *(f".include {cell}.spice" for cell in CELLS)]
+
+
+def bias_op_deck(process, temp, vdd):
+    lines = BENCH.read_text().splitlines()
+    return "\n".join(lines[:1] + header(process, temp, vdd) + lines[1:]) + "\n"
+
+
+def loop_deck(process, temp, vdd):
+    lines = BENCH.read_text().splitlines()
+    circuit = lines[1:lines.index(".control")]
+    start, stop = FREQUENCIES
+    return "\n".join(lines[:1] + header(process, temp, vdd) + circuit + [
+        ".control", "set num_threads=1",
+        f"ac dec {POINTS_PER_DECADE} {start:g} {stop:g}",
+        "let loop = -(v(xbias.vqo) - v(vcm)) / (v(xbias.g1) - v(vcm))",
+        "wrdata loop.txt loop",
+        ".endc", ".end"]) + "\n"
+
+
+def ngspice(folder, deck):
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "deck.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                            timeout=120)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0 and "error" not in output.lower(), output[-2000:]
+    assert "Compatibility modes selected: hs a" in output, output[-2000:]
+    return result.stdout
+
+
+# LOOP GAIN
+
+def read_loop(path):
+    """Frequencies and complex loop gain from wrdata's columns: frequency, real, imaginary."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise AcError(f"{path}: no ac output ({error.strerror})") from None
+    rows = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        try:
+            if len(fields) != 3:
+                raise ValueError
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise AcError(f"{path}:{number}: not a frequency, real and imaginary part: {line!r}") from None
+    if len(rows) < 2:
+        raise AcError(f"{path}: fewer than two frequencies")
+    values = np.array(rows)
+    return values[:, 0], values[:, 1] + 1j * values[:, 2]
+
+
+def margins(frequencies, loop_gain):
+    """DC loop gain in dB at the lowest frequency, the first frequency at which |T| falls through 1,
+    and the phase margin there, interpolated in log frequency."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if frequencies.ndim != 1 or frequencies.size < 2 or loop_gain.shape != frequencies.shape:
+        raise AcError("the loop gain needs two frequencies or more, each with one value")
+    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(loop_gain)) and np.all(loop_gain != 0)):
+        raise AcError("the loop gain is not finite and non-zero at every frequency")
+    if frequencies[0] <= 0 or np.any(np.diff(frequencies) <= 0):
+        raise AcError("the frequencies do not rise from above 0 Hz")
+    if loop_gain[0].real <= 0:
+        raise AcError(f"the loop gain at {frequencies[0]:g} Hz is {loop_gain[0]:.4g}; the feedback is not negative")
+
+    magnitude = 20 * np.log10(np.abs(loop_gain))
+    falls = np.flatnonzero((magnitude[:-1] >= 0) & (magnitude[1:] < 0))
+    if not falls.size:
+        raise AcError(f"|T| does not fall through 1 between {frequencies[0]:g} Hz and {frequencies[-1]:g} Hz")
+    index = falls[0]
+    share = magnitude[index] / (magnitude[index] - magnitude[index + 1])
+    logs = np.log10(frequencies)
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    crossing = 10 ** (logs[index] + share * (logs[index + 1] - logs[index]))
+    margin = 180 + phase[index] + share * (phase[index + 1] - phase[index])
+    return magnitude[0], crossing, margin
+
+
+def stability_problems(gain_db, crossing, margin):
+    found = []
+    if gain_db < MIN_LOOP_GAIN_DB:
+        found.append(f"DC loop gain {gain_db:.2f} dB, under {MIN_LOOP_GAIN_DB:g} dB")
+    if margin < MIN_PHASE_MARGIN:
+        found.append(f"phase margin {margin:.2f} deg at {crossing / 1e6:.3g} MHz, under {MIN_PHASE_MARGIN:g} deg")
+    return found
+
+
+# SYNTHETIC LOOPS
+
+def frequencies():
+    start, stop = FREQUENCIES
+    decades = round(math.log10(stop / start))
+    return np.logspace(math.log10(start), math.log10(stop), decades * POINTS_PER_DECADE + 1)
+
+
+def one_pole(gain_db, pole):
+    return 10 ** (gain_db / 20) / (1 + 1j * frequencies() / pole)
+
+
+def two_pole(crossing, margin, first=1e3):
+    """Two poles placed so that |T| is 1 at crossing with the given phase margin."""
+    second = crossing / math.tan(math.radians(180 - margin) - math.atan(crossing / first))
+    gain = abs((1 + 1j * crossing / first) * (1 + 1j * crossing / second))
+    return gain / ((1 + 1j * frequencies() / first) * (1 + 1j * frequencies() / second))
+
+
+def test_one_pole():
+    gain_db, crossing, margin = margins(frequencies(), one_pole(60.0, 1e3))
+    assert gain_db == pytest.approx(60.0, abs=1e-4)
+    assert crossing == pytest.approx(1e3 * math.sqrt(1e6 - 1), rel=1e-3)
+    assert margin == pytest.approx(180 - math.degrees(math.atan(math.sqrt(1e6 - 1))), abs=0.02)
+
+
+@pytest.mark.parametrize("target", [44.9, 45.1, 60.0])
+def test_two_pole(target):
+    _, crossing, margin = margins(frequencies(), two_pole(1.234e6, target))
+    assert crossing == pytest.approx(1.234e6, rel=1e-3)
+    assert margin == pytest.approx(target, abs=0.02)
+
+
+def test_phase_margin_just_past():
+    (found,) = stability_problems(*margins(frequencies(), two_pole(1.234e6, 44.9)))
+    assert found.startswith("phase margin 44.9")
+    assert stability_problems(*margins(frequencies(), two_pole(1.234e6, 45.1))) == []
+
+
+def test_loop_gain_just_past():
+    (found,) = stability_problems(*margins(frequencies(), one_pole(49.9, 1e3)))
+    assert found.startswith("DC loop gain 49.90 dB")
+    assert stability_problems(*margins(frequencies(), one_pole(50.1, 1e3))) == []
+
+
+@pytest.mark.parametrize("loop_gain", [-one_pole(60.0, 1e3), one_pole(-6.0, 1e3), one_pole(60.0, 1e12)],
+                         ids=["positive feedback", "under unity", "no crossing"])
+def test_no_margin_refused(loop_gain):
+    with pytest.raises(AcError):
+        margins(frequencies(), loop_gain)
+
+
+def test_unsorted_frequencies_refused():
+    with pytest.raises(AcError, match="do not rise"):
+        margins(frequencies()[::-1], one_pole(60.0, 1e3))
+
+
+# AC OUTPUT
+
+def write(tmp_path, text):
+    path = tmp_path / "loop.txt"
+    path.write_text(text)
+    return path
+
+
+def test_read_loop(tmp_path):
+    found, loop_gain = read_loop(write(tmp_path, " 1.0e+00  1.2e+03 -5.8e-01 \n 1.1e+00  1.2e+03 -6.5e-01 \n"))
+    assert list(found) == [1.0, 1.1]
+    assert loop_gain[1] == pytest.approx(1.2e3 - 0.65j)
+
+
+def test_missing_ac_output(tmp_path):
+    with pytest.raises(AcError, match="no ac output"):
+        read_loop(tmp_path / "loop.txt")
+
+
+@pytest.mark.parametrize("text", ["", " 1.0e+00  1.2e+03 -5.8e-01\n", " 1.0e+00  1.2e+03\n 1.1e+00  1.2e+03\n",
+                                  " 1.0e+00  1.2e+03 -5.8e-01\n 1.1e+00  abc -6.5e-01\n"],
+                         ids=["empty", "one row", "two columns", "letters"])
+def test_garbled_ac_output(text, tmp_path):
+    with pytest.raises(AcError):
+        read_loop(write(tmp_path, text))
+
+
+# NETLISTS
+
+def test_missing_netlists(tmp_path):
+    with pytest.raises(AssertionError, match="run make schematics"):
+        copy_netlists(tmp_path, tmp_path / "none")
+
+
+def test_loop_cannot_break_without_the_gate(tmp_path):
+    copy_netlists(tmp_path)
+    path = tmp_path / "cgm_bias.spice"
+    path.write_text(re.sub(r"^XM1 ", "XM9 ", path.read_text(), flags=re.M))
+    with pytest.raises(AssertionError, match="XM1"):
+        break_loop(tmp_path)
+
+
+# SECOND SIMULATION: the schematic's .op against the tool
+
+def test_bias_op_against_tool(tmp_path, figure):
+    copy_netlists(tmp_path)
+    text = ngspice(tmp_path, bias_op_deck(TT.process, TT.temp, TT.vdd))
+    simulated = figures.read_figures(text, ("vmb_v", "vcm_v", "vpg_v", "vmi_v"))
+    _, row = figures.predicted(TT, RECORD, STAGE)
+    errors = {name: row[name] - simulated[f"{name}_v"] for name in OP_LIMITS}
+    figure("bias tool against the schematic's .op, tt 27 C 1.8 V",
+           ", ".join(f"{name.upper()} {row[name]:.4f} V ({error * 1000:+.2f} mV)" for name, error in errors.items()))
+    for name, limit in OP_LIMITS.items():
+        assert abs(errors[name]) < limit, (name, errors)
+
+
+# LOOP STABILITY
+# Above a few hundred MHz the pair's gate capacitance loads VQO through VINJ, and the measured
+# |T| rises past 1 again; the first fall through 1 is the loop's crossing.
+
+@pytest.mark.parametrize("name", LOOP_CORNERS)
+def test_loop_stability(name, tmp_path, figure):
+    corner = spec.corners(LIMITS)[name]
+    copy_netlists(tmp_path)
+    break_loop(tmp_path)
+    ngspice(tmp_path, loop_deck(corner.process, corner.temp, corner.vdd))
+    gain_db, crossing, margin = margins(*read_loop(tmp_path / "loop.txt"))
+    figure(f"bias loop at {name} ({corner.process}, {corner.temp} C, {corner.vdd:g} V)",
+           f"DC gain {gain_db:.1f} dB, unity at {crossing / 1e6:.2f} MHz, phase margin {margin:.1f} deg")
+    assert stability_problems(gain_db, crossing, margin) == []

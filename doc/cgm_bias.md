@@ -1,0 +1,88 @@
+# cgm_bias
+
+`cgm_bias` is the constant-gm bias of the OTA, following "Constant gm Biasing" in the tutorial *Inverter-based OTA design techniques*. It regulates the rail of a replica inverter so that the replica's gm times a poly resistor is one, and it feeds every inverter stage from VDD through its own PMOS pass device whose gate is the loop's output VPG. The stages are whole numbers of the replica's unit, so they run at the replica's current density and their gm follows the replica's.
+
+## Loop
+
+Replica P (9 units) sits on the bias rail VMB with its input tied to its output, so its output is the unit's trip point. That node is VCM, the common mode of the whole block. Replica Q (9 units) shares VMB. A PMOS dV source, gate at VCM and source at VMB, pushes a current Is into Q's input node VQI, and the res_high_po R joins VQI to Q's output VQO. All of Is flows through R, so VQI sits Is R above VQO. The error amplifier compares VQO with VCM and drives VPG. At balance VQO equals VCM, Q is driven dV = Is R above its trip point, and Q's extra pull-down current equals Is, so
+
+gm_Q,secant x R = Is / dV x R = 1,
+
+whatever Is is. The loop sets the secant gm over the drive dV, not the small-signal gm. The dV source is a copy of the replica's PMOS at the replica's bias, so Is follows the unit current and dV times gm/ID stays nearly constant over corners. The ratio of secant to tangent gm then stays nearly constant too, and the tool folds it into R. A fixed dV would leave that ratio to follow gm/ID, which falls from about 47 to 28 per volt between -40 C and 125 C at the unit's bias. dV is 60 mV at tt, 27 C and runs from 46 mV (cold) to 78 mV (hot).
+
+| node | what sets it |
+|---|---|
+| VMB | the bias pass device, at the current the loop asks for |
+| VCM | P's trip point on VMB |
+| VQI | VQO + Is R |
+| VQO | held at VCM by the error amplifier |
+| VPG | the error amplifier's output, the gate of every pass device |
+| VMI | the input pair's rail, fed by its own pass device from VPG |
+
+The pass devices are PMOS current sources from VDD. The input pair's pass device is sized from the ratio of the input pair's current to the bias pass current that the tool solves at each condition (0.700 to 0.735, rounded to 19 fingers against 27), so VMI sits within 5 mV of VMB at every corner. Each rail has an NMOS capacitor to VSS with its gate on the rail.
+
+### Error amplifier
+
+The amplifier is a two-stage Miller amplifier with a PMOS input pair, because its inputs sit at VCM (0.48 V to 0.67 V). The pair is 229 fingers of 10 um x 0.18 um on each side, and the NMOS mirror 56 fingers of 10 um x 1 um, sized by the tool from the mismatch table so that the offset sigma is 0.499 mV (pair 0.40 mV, mirror 0.30 mV referred to the input). The second stage is an NMOS common source at the mirror's current density, which keeps the systematic offset under 0.55 mV at every corner. The tail and the second stage's source mirror the reference branch (4 and 2 times its current).
+
+The mirror that the offset needs is large, and its pole lies near 5 MHz. The Miller capacitor is therefore a 50 um x 50 um MIM, and a res_high_po in series with it (4/gm of the second stage, 41.96 um of 0.69 um) puts a zero below the crossover. In transient runs during the design, a 20 um MIM without the resistor oscillated at about 4 MHz at every corner.
+
+### Reference branch and start-up
+
+The reference branch is a PMOS diode PREF from VDD into a res_high_po and an NMOS switch on EN. It biases the amplifier and the start-up detector, so both are alive before the loop carries current. Its current is 4 uA at tt and 2.4 uA to 5.4 uA over the corners.
+
+The loop also balances with no current at all, so it needs a start-up. A mirror of the bias pass device (one finger of it) is compared at node X with a sink that copies the reference through NREF. While the pass current is under the release current, X is low and a PMOS from VDD pushes current into VQO. The amplifier then sees Q's output above VCM, as it does whenever gm is too low, and lowers VPG by itself. The tool places the release at 10% of the bias current at ss, -40 C, 1.62 V (9.4 uA) and gives the idle margin, the bias current over the release current, at every corner.
+
+The first start-up pulled VPG low directly, as the plan drew it. With the Miller capacitor that pull also dragged the amplifier's first stage down, and on release the loop overshot, dropped under the release current and started again. This relaxation oscillation went on for more than 1 us at tt and ss, -40 C in transient runs. Pulling the amplifier's first stage up gave the same result. Pushing current into VQO lets the amplifier bring the loop up once, without that oscillation, in the same runs. The wake time itself is not yet measured by a bench.
+
+### Power-down
+
+EN low turns off the reference branch, pulls PREF and VPG to VDD and grounds VMB, VMI, VCM, the amplifier's first stage output and X through NMOS switches. ENB comes from an inverter inside the cell.
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| EN | in | high enables, low powers down (CMOS levels) |
+| VCM | out | common-mode reference, replica P's output; drives gates only, at most 1 uA DC either way |
+| VPG | out | gate of the stages' pass devices |
+| VMI | out | rail of the input pair, from its own pass device |
+| VDD | supply | 1.62 V to 1.98 V |
+| VSS | supply | ground |
+
+VCM is replica P's node and the loop's reference, so a load on it moves gm (second review, case 3). It is not buffered. The pin may carry at most 1 uA of DC load, and the gm and bias_op benches sink that 1 uA, which the tool also carries in its solve (`bias.VCM_LOAD`). At tt, 27 C the tool's solve moves gm from -0.08% with no load to +0.61% with the 1 uA sink and -0.83% with 1 uA sourced. The capacitance on VCM has no stated bound yet, because the loop's stability has only been checked with the cell's own gates on the node.
+
+## Sizes
+
+`python -m cesia size bias` writes `design/cgm_bias.toml` from the input stage's record, `design/inv_pair.toml`, and `cesia annotate` writes the record into the schematic. The replica unit is copied into the bias record, so a change to the input stage's record alone does not move the replicas. The target gm of one input inverter, 1400 uS (14 units of 100 uS), is written in the record once, and every bench and post script reads it there.
+
+| device | fingers | finger (um) | notes |
+|---|---|---|---|
+| replicas P and Q | 9 units each | NMOS 2 x 4/0.15, PMOS 4 x 4/0.15 | the input stage's unit |
+| R | | 2.85 x 5.813 res_high_po | 805 Ohm at tt, 27 C |
+| dV source | 118 | 4/0.15 PMOS | about 60 mV at tt |
+| bias pass | 27 | 4/0.5 PMOS | |
+| input pair pass | 19 | 4/0.5 PMOS | |
+| rail capacitors | 16 each | 10/1 NMOS | VMB and VMI |
+| error amplifier pair | 229 each side | 10/0.18 PMOS | |
+| mirror and second stage | 56 each | 10/1 NMOS | |
+| tail, second-stage source | 8, 4 | 4/1 PMOS | |
+| compensation | | 50 x 50 MIM, 0.69 x 41.96 res_high_po | |
+| reference | 2 | 4/1 PMOS diode, 0.69 x 373.5 res_high_po | |
+| start-up | 1, 2, 13 | 4/0.5 pass copy, 4/1 sink and NREF | release at 10% of the bias current at ss, -40 C, 1.62 V |
+
+The record holds every device, switches included.
+
+## Figures
+
+The tool's budget at the seven corners of the specification (`python -m cesia size bias`, on the tables of commit COMMIT):
+
+BUDGET
+
+The rail is highest at ss, -40 C, 1.62 V, where VMB must reach 1.505 V. There the bias pass device has 115 mV across it against 4 UT (80 mV), and VPG is 0.432 V against the 0.3 V that the tool allows the amplifier's output. VPG is lowest at sf, -40 C, 1.62 V (0.401 V). The pass device's 2 ID/gm is 140 mV at ss, -40 C, so it runs in triode, which holds the current ratio to the input pair's pass device because both see nearly the same VDS. A bias pass device of one finger is refused there.
+
+GMSPREAD
+
+## Tests
+
+TESTS

@@ -458,7 +458,7 @@ RESISTOR_WIDTH = 2.85
 REFERENCE_WIDTH = 0.69
 REFERENCE_CURRENT = 4e-6       # at the design point
 TARGET_GM_PER_UNIT = 100e-6    # the unit's gm at ss, -40 C on a 1.50 V rail
-OFFSET_PAIR = 0.4e-3           # shares of the error amplifier's 0.5 mV offset sigma, V
+OFFSET_PAIR = 0.35e-3          # shares of the error amplifier's offset sigma, 0.46 mV against 0.5 mV, V
 OFFSET_LOAD = 0.3e-3
 VPG_MARGIN = 0.1               # above VPG_FLOOR at every condition, V
 RELEASE_FRACTION = 0.1         # of the bias pass current at ss, -40 C, 1.62 V
@@ -478,10 +478,10 @@ FIXED = {"bias_cap": Mos(16, *CAP), "input_cap": Mos(16, *CAP), "reference_switc
          "pref_off": SWITCH_P, "vmb_off": Mos(1, 2.0, 0.15), "vmi_off": Mos(1, 2.0, 0.15),
          "vcm_off": SWITCH_N, "vx_off": SWITCH_N, "x_off": SWITCH_N}
 # The mirror that the offset asks for puts a pole near 5 MHz, so the Miller capacitor is large
-# and the nulling resistor, 4 / gm of the second stage, sets a zero below the crossover.
+# and the nulling resistor, 3 / gm of the second stage, sets a zero below the crossover.
 COMPENSATION = (50.0, 50.0)
 NULLING_WIDTH = 0.69
-NULLING_FACTOR = 4.0
+NULLING_FACTOR = 3.0
 TAIL_RATIO = 4                 # tail fingers per reference finger
 SECOND_RATIO = 2               # second-stage source fingers per reference finger
 

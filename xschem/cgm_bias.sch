@@ -246,7 +246,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 260 -670 0 0 {name=M1
 L=0.18
 W=10
 nf=1
-mult=229
+mult=298
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -268,7 +268,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 420 -670 0 0 {name=M2
 L=0.18
 W=10
 nf=1
-mult=229
+mult=298
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -290,7 +290,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 580 -670 0 0 {name=M3
 L=1
 W=10
 nf=1
-mult=56
+mult=53
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -312,7 +312,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 740 -670 0 0 {name=M4
 L=1
 W=10
 nf=1
-mult=56
+mult=53
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -356,7 +356,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1060 -670 0 0 {name=M5
 L=1
 W=10
 nf=1
-mult=56
+mult=53
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -381,7 +381,7 @@ N 1220 -640 1220 -620 {lab=CZ}
 C {devices/lab_pin.sym} 1220 -620 1 0 {name=l69 sig_type=std_logic lab=CZ}
 C {sky130_fd_pr/res_high_po.sym} 1380 -670 0 0 {name=XRZ
 W=0.69
-L=41.96
+L=31.26
 model=res_high_po
 spiceprefix=X
 mult=1}

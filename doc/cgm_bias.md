@@ -23,9 +23,9 @@ The pass devices are PMOS current sources from VDD. The input pair's pass device
 
 ### Error amplifier
 
-The amplifier is a two-stage Miller amplifier with a PMOS input pair, because its inputs sit at VCM (0.48 V to 0.67 V). The pair is 229 fingers of 10 um x 0.18 um on each side, and the NMOS mirror 56 fingers of 10 um x 1 um, sized by the tool from the mismatch table so that the offset sigma is 0.499 mV (pair 0.40 mV, mirror 0.30 mV referred to the input). The second stage is an NMOS common source at the mirror's current density, which keeps the systematic offset under 0.55 mV at every corner. The tail and the second stage's source mirror the reference branch (4 and 2 times its current).
+The amplifier is a two-stage Miller amplifier with a PMOS input pair, because its inputs sit at VCM (0.48 V to 0.67 V). The pair is 298 fingers of 10 um x 0.18 um on each side, and the NMOS mirror 53 fingers of 10 um x 1 um, sized by the tool from the mismatch table so that the offset sigma is 0.46 mV (pair 0.35 mV, mirror 0.30 mV referred to the input) against the plan's 0.5 mV. The second stage is an NMOS common source at the mirror's current density, which keeps the systematic offset under 0.55 mV at every corner. The tail and the second stage's source mirror the reference branch (4 and 2 times its current).
 
-The mirror that the offset needs is large, and its pole lies near 5 MHz. The Miller capacitor is therefore a 50 um x 50 um MIM, and a res_high_po in series with it (4/gm of the second stage, 41.96 um of 0.69 um) puts a zero below the crossover. In transient runs during the design, a 20 um MIM without the resistor oscillated at about 4 MHz at every corner.
+The mirror that the offset needs is large, and its pole lies near 5 MHz. The Miller capacitor is therefore a 50 um x 50 um MIM, and a res_high_po in series with it (3/gm of the second stage, 31.26 um of 0.69 um) puts a zero below the crossover. In transient runs during the design, a 20 um MIM without the resistor oscillated at about 4 MHz at every corner.
 
 ### Reference branch and start-up
 
@@ -64,10 +64,10 @@ VCM is replica P's node and the loop's reference, so a load on it moves gm (seco
 | bias pass | 27 | 4/0.5 PMOS | |
 | input pair pass | 19 | 4/0.5 PMOS | |
 | rail capacitors | 16 each | 10/1 NMOS | VMB and VMI |
-| error amplifier pair | 229 each side | 10/0.18 PMOS | |
-| mirror and second stage | 56 each | 10/1 NMOS | |
+| error amplifier pair | 298 each side | 10/0.18 PMOS | |
+| mirror and second stage | 53 each | 10/1 NMOS | |
 | tail, second-stage source | 8, 4 | 4/1 PMOS | |
-| compensation | | 50 x 50 MIM, 0.69 x 41.96 res_high_po | |
+| compensation | | 50 x 50 MIM, 0.69 x 31.26 res_high_po | |
 | reference | 2 | 4/1 PMOS diode, 0.69 x 373.5 res_high_po | |
 | start-up | 1, 2, 13 | 4/0.5 pass copy, 4/1 sink and NREF | release at 10% of the bias current at ss, -40 C, 1.62 V |
 

@@ -23,7 +23,7 @@ The pass devices are PMOS current sources from VDD. The input pair's pass device
 
 ### Error amplifier
 
-The amplifier is a two-stage Miller amplifier with a PMOS input pair, because its inputs sit at VCM (0.48 V to 0.67 V). The pair is 298 fingers of 10 um x 0.18 um on each side, and the NMOS mirror 53 fingers of 10 um x 1 um, sized by the tool from the mismatch table so that the offset sigma is 0.46 mV (pair 0.35 mV, mirror 0.30 mV referred to the input) against the plan's 0.5 mV. The second stage is an NMOS common source at the mirror's current density, which keeps the systematic offset under 0.55 mV at every corner. The tail and the second stage's source mirror the reference branch (4 and 2 times its current).
+The amplifier is a two-stage Miller amplifier with a PMOS input pair, because its inputs sit at VCM (0.48 V to 0.67 V). The pair is 298 fingers of 10 um x 0.18 um on each side, and the NMOS mirror 53 fingers of 10 um x 1 um, sized by the tool from the mismatch table so that the offset sigma is 0.46 mV (pair 0.35 mV, mirror 0.30 mV referred to the input) against the plan's 0.5 mV. The second stage is an NMOS common source at the mirror's current density, which keeps the systematic offset within 0.51 mV at every corner (-0.505 mV at ff_hot, 0.14 mV or less elsewhere). The tail and the second stage's source mirror the reference branch (4 and 2 times its current).
 
 The mirror that the offset needs is large, and its pole lies near 5 MHz. The Miller capacitor is therefore a 50 um x 50 um MIM, and a res_high_po in series with it (3/gm of the second stage, 31.26 um of 0.69 um) puts a zero below the crossover. In transient runs during the design, a 20 um MIM without the resistor oscillated at about 4 MHz at every corner.
 
@@ -33,7 +33,7 @@ The reference branch is a PMOS diode PREF from VDD into a res_high_po and an NMO
 
 The loop also balances with no current at all, so it needs a start-up. A mirror of the bias pass device (one finger of it) is compared at node X with a sink that copies the reference through NREF. While the pass current is under the release current, X is low and a PMOS from VDD pushes current into VQO. The amplifier then sees Q's output above VCM, as it does whenever gm is too low, and lowers VPG by itself. The tool places the release at 10% of the bias current at ss, -40 C, 1.62 V (9.4 uA) and gives the idle margin, the bias current over the release current, at every corner.
 
-The first start-up pulled VPG low directly, as the plan drew it. With the Miller capacitor that pull also dragged the amplifier's first stage down, and on release the loop overshot, dropped under the release current and started again. This relaxation oscillation went on for more than 1 us at tt and ss, -40 C in transient runs. Pulling the amplifier's first stage up gave the same result. Pushing current into VQO lets the amplifier bring the loop up once, without that oscillation, in the same runs. The wake time itself is not yet measured by a bench.
+The first start-up pulled VPG low directly, as the plan drew it. With the Miller capacitor that pull also dragged the amplifier's first stage down, and on release the loop overshot, dropped under the release current and started again. This relaxation oscillation went on for more than 1 us at tt and ss, -40 C in transient runs. A strong pull-up on the amplifier's first stage gave the same result. Pushing current into VQO lets the amplifier bring the loop up once, without that oscillation, in the same runs. The wake time itself is not yet measured by a bench.
 
 ### Power-down
 
@@ -75,14 +75,51 @@ The record holds every device, switches included.
 
 ## Figures
 
-The tool's budget at the seven corners of the specification (`python -m cesia size bias`, on the tables of commit COMMIT):
+The tool's budget at the seven corners of the specification, as `python -m cesia size bias` prints it on commit a3d9d9a:
 
-BUDGET
+| corner | VDD (V) | VMB (V) | VCM (V) | dV (mV) | VPG (V) | VMI (V) | gm dev (%) | bias current (uA) | pass VDS / 2 ID/gm (V) | tail VDS (V) | gain (dB) | release (uA) | idle margin |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.8 | 1.203 | 0.586 | 59.8 | 0.736 | 1.202 | +0.79 | 110.2 | 0.597 / 0.156 | 0.746 | 66.2 | 17.1 | 6.4 |
+| ss_hot | 1.62 | 0.994 | 0.544 | 77.7 | 0.698 | 0.994 | -16.44 | 118.3 | 0.626 / 0.192 | 0.801 | 67.6 | 13.8 | 8.6 |
+| ss_cold | 1.62 | 1.505 | 0.669 | 49.4 | 0.432 | 1.505 | +4.90 | 91.5 | 0.115 / 0.140 | 0.272 | 67.7 | 9.4 | 9.7 |
+| ff_cold | 1.98 | 1.304 | 0.597 | 45.9 | 0.826 | 1.302 | +21.88 | 103.3 | 0.676 / 0.128 | 0.745 | 64.4 | 23.1 | 4.5 |
+| ff_hot | 1.98 | 0.800 | 0.480 | 75.9 | 1.087 | 0.796 | -3.76 | 136.1 | 1.180 / 0.194 | 1.324 | 63.2 | 25.0 | 5.4 |
+| sf_cold | 1.62 | 1.442 | 0.595 | 48.2 | 0.401 | 1.441 | +4.39 | 90.6 | 0.178 / 0.128 | 0.319 | 65.4 | 9.4 | 9.6 |
+| fs_cold | 1.62 | 1.376 | 0.675 | 47.9 | 0.505 | 1.375 | +4.37 | 89.9 | 0.244 / 0.126 | 0.366 | 65.9 | 11.3 | 8.0 |
+
+The bias current is what flows through the bias pass device. The reference branch, the amplifier and the start-up add 19 uA to 45 uA from VDD. gm dev at ss_hot and ff_cold follows the resistor corner (high and low), which the gm_spread row leaves out. At ff, 125 C the release current is 25.0 uA against 136.1 uA, an idle margin of 5.4.
 
 The rail is highest at ss, -40 C, 1.62 V, where VMB must reach 1.505 V. There the bias pass device has 115 mV across it against 4 UT (80 mV), and VPG is 0.432 V against the 0.3 V that the tool allows the amplifier's output. VPG is lowest at sf, -40 C, 1.62 V (0.401 V). The pass device's 2 ID/gm is 140 mV at ss, -40 C, so it runs in triode, which holds the current ratio to the input pair's pass device because both see nearly the same VDS. A bias pass device of one finger is refused there.
 
-GMSPREAD
+The benches ran on the bias schematic with the extracted `inv_pair` in `HOME=$(mktemp -d) taskset -c 2,3 bash .ci/run` on a clean clone of commit a3d9d9a, with the locked files beside it. The verdict was SIGNOFF OPEN, and every item below passed on the schematic (the `/schematic` items, see the pending list).
+
+| figure | bench | result |
+|---|---|---|
+| gm_spread, 45 points | gm | -5.02% to +5.15%, against +/-20% |
+| gm_spread_mc, 40 samples at tt | gm | -6.98% to +7.02%, mean +0.29%, sigma 3.10% |
+| sigma(gm) predicted by `bias.gm_sigma` | | 3.30%, 7% above the 40 samples |
+| error amplifier offset sigma, 40 samples (bias_amp_offset) | bias_op | 0.474 mV against 0.5 mV, 0.460 mV predicted |
+| tool against bench, VMB and VMI (bias_rail_error) | bias_op | worst -0.82 mV (ss_hot), against 30 mV |
+| tool against bench, VCM (bias_vcm_error) | bias_op | worst -0.23 mV (ss_hot), against 15 mV |
+| tool against bench, gm_dev_pct (bias_gm_prediction) | gm | worst -1.14 points (ff_cold), against 5 |
+| error amplifier tail (bias_tail_headroom) | bias_op | least 13.1 UT (ss_cold), against 4 |
+| bias pass device (bias_pass_headroom) | bias_op | least 5.72 UT (ss_cold), against 4 |
+| start-up source VGS with EN high (bias_startup_idle) | bias_op | at most 20 mV (ff_hot), against 0.1 V |
+
+The sigma of gm is shared as the tool lists it: Q's NMOS 2.59%, the input inverter's own NMOS 1.61%, the error amplifier's offset 0.85%, P's NMOS 0.58%, the two pass devices 0.52% and 0.44%, and the rest under 0.3% each. Q's NMOS leads because it carries the dV source's current as well as the unit's, so its gm is the largest in the loop.
+
+The fault `input_nmos_halved_gm` (`tests/faults/input_nmos_halved_gm.patch`) draws the input stage's NMOS fingers at 2 um in the input stage's record only, so the replicas keep their 4 um. In the same CI run it was caught by `gm_spread/schematic` at -25.95% to -40.68% over the 45 points. The design review expected about -29%. Until the bias has a layout, the fault names the schematic item, because the `gm_spread` item fails for want of the layout.
+
+The loop gain, broken at the gate of the amplifier's input device on VQO, is in the figures section of `make unit` in the same run. It gave 61.9 dB, 3.47 MHz and 91.9 degrees at tt, 61.3 dB, 1.57 MHz and 85.0 degrees at ss_cold, and 56.9 dB, 5.34 MHz and 88.5 degrees at ff_hot.
 
 ## Tests
 
-TESTS
+| file | holds |
+|---|---|
+| `tests/test_bias.py` | each limit of the tool just either side (VPG floor, 4 UT on the tail and the pass device, 60 dB, the start-up's idle margin), a one-finger pass device and a resistor too long for any balance, broken and missing records, the hand calculation below, and the records and schematic against each other and against a fresh sizing |
+| `tests/test_bias_spice.py` | ngspice .op of the schematic netlists at tt against the tool (within 0.01 mV in that run), and the loop gain and phase margin at tt, ss_cold and ff_hot, with the crossing finder tested on one- and two-pole cases |
+| `tests/test_bias_figures.py` | the post scripts of bias_op and gm, the pick of the worse rail error in both orders, and every missing or garbled input |
+| `tests/test_spec.py` | the corners and points read from the specification |
+| `tests/test_resistor.py`, `tests/test_mismatch.py` | the resistor table and the mismatch table (device tables note, mismatch note) |
+
+The hand calculation takes the tool's VMB, VCM, VQI and R at tt, 27 C, 1.8 V (1.2029 V, 0.5856 V, 0.6454 V and 805.3 Ohm). Q's extra pull-down from the device tables, 9 units with the input at VQI and the output at VCM, is 74.26 uA, and (VQI - VCM)/R is 59.80 mV / 805.3 Ohm = 74.26 uA, so the secant gm times R is 1.000. The tangent gm of Q times R is 0.73, so the secant is 1.36 times the tangent at this drive, and R is that much smaller than 1/gm_Q.

@@ -7,8 +7,9 @@ XBIAS en vcm vpg vmix vdd vss cgm_bias
 VRAIL vmix vmi 0
 XPAIR vcm vcm vop1 vom1 vmi vss inv_pair
 
-* VCM LOAD: the largest DC current of the pin table
+* VCM LOAD: the largest DC current and capacitance of the pin table
 IVCM vcm vss 1u
+CVCM vcm vss 5p
 
 * OUTPUTS: held at VCM
 EVOM vom1 0 vcm 0 1

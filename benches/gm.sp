@@ -6,8 +6,9 @@ VEN en 0 {vdd}
 XBIAS en vcm vpg vmi vdd vss cgm_bias
 XPAIR vip vim vop1 vom1 vmi vss inv_pair
 
-* VCM LOAD: the largest DC current of the pin table
+* VCM LOAD: the largest DC current and capacitance of the pin table
 IVCM vcm vss 1u
+CVCM vcm vss 5p
 
 * INPUTS: VCM plus and minus the step, differential as in the block
 VSTEP step 0 0

@@ -44,13 +44,13 @@ EN low turns off the reference branch, pulls PREF and VPG to VDD and grounds VMB
 | pin | direction | description |
 |---|---|---|
 | EN | in | high enables, low powers down (CMOS levels) |
-| VCM | out | common-mode reference, replica P's output; drives gates only, at most 1 uA DC either way |
+| VCM | out | common-mode reference, replica P's output; drives gates only, at most 1 uA DC either way and 5 pF |
 | VPG | out | gate of the stages' pass devices |
 | VMI | out | rail of the input pair, from its own pass device |
 | VDD | supply | 1.62 V to 1.98 V |
 | VSS | supply | ground |
 
-VCM is replica P's node and the loop's reference, so a load on it moves gm (second review, case 3). It is not buffered. The pin may carry at most 1 uA of DC load, and the gm and bias_op benches sink that 1 uA, which the tool also carries in its solve (`bias.VCM_LOAD`). At tt, 27 C the tool's solve moves gm from -0.08% with no load to +0.61% with the 1 uA sink and -0.83% with 1 uA sourced. The capacitance on VCM has no stated bound yet, because the loop's stability has only been checked with the cell's own gates on the node.
+VCM is replica P's node and the loop's reference, so a load on it moves gm (second review, case 3). It is not buffered. The pin may carry at most 1 uA of DC load and 5 pF. The gm and bias_op benches sink that 1 uA, which the tool also carries in its solve (`bias.VCM_LOAD`), and put the 5 pF on the pin, which the loop-gain test of `tests/test_bias_spice.py` inherits from the bias_op bench. At tt, 27 C the tool's solve moves gm from -0.08% with no load to +0.61% with the 1 uA sink and -0.83% with 1 uA sourced. With 5 pF the phase margin fell by 5 to 9 degrees at tt, ss_cold, ff_hot and ff_cold in a loop-gain run during the design, and with 10 pF by 10 to 13 degrees.
 
 ## Sizes
 
@@ -110,7 +110,7 @@ The sigma of gm is shared as the tool lists it: Q's NMOS 2.59%, the input invert
 
 The fault `input_nmos_halved_gm` (`tests/faults/input_nmos_halved_gm.patch`) draws the input stage's NMOS fingers at 2 um in the input stage's record only, so the replicas keep their 4 um. In the same CI run it was caught by `gm_spread/schematic` at -25.95% to -40.68% over the 45 points. The design review expected about -29%. Until the bias has a layout, the fault names the schematic item, because the `gm_spread` item fails for want of the layout.
 
-The loop gain, broken at the gate of the amplifier's input device on VQO, is in the figures section of `make unit` in the same run. It gave 61.9 dB, 3.47 MHz and 91.9 degrees at tt, 61.3 dB, 1.57 MHz and 85.0 degrees at ss_cold, and 56.9 dB, 5.34 MHz and 88.5 degrees at ff_hot.
+The loop gain, broken at the gate of the amplifier's input device on VQO, is in the figures section of `make unit`. With 5 pF on VCM it gave 61.9 dB, 3.41 MHz and 84.8 degrees at tt, 61.3 dB, 1.56 MHz and 81.9 degrees at ss_cold, and 56.9 dB, 5.16 MHz and 78.5 degrees at ff_hot, in `make unit` on the working tree of the commit after a3d9d9a. The CI run of a3d9d9a, without the capacitor, gave 91.9, 85.0 and 88.5 degrees.
 
 ## Tests
 

@@ -110,7 +110,7 @@ The sigma of gm is shared as the tool lists it: Q's NMOS 2.59%, the input invert
 
 The fault `input_nmos_halved_gm` (`tests/faults/input_nmos_halved_gm.patch`) draws the input stage's NMOS fingers at 2 um in the input stage's record only, so the replicas keep their 4 um. In the same CI run it was caught by `gm_spread/schematic` at -25.95% to -40.68% over the 45 points. The design review expected about -29%. Until the bias has a layout, the fault names the schematic item, because the `gm_spread` item fails for want of the layout.
 
-The loop gain, broken at the gate of the amplifier's input device on VQO, is in the figures section of `make unit`. With 5 pF on VCM it gave 61.9 dB, 3.41 MHz and 84.8 degrees at tt, 61.3 dB, 1.56 MHz and 81.9 degrees at ss_cold, and 56.9 dB, 5.16 MHz and 78.5 degrees at ff_hot, in `make unit` on the working tree of the commit after a3d9d9a. The CI run of a3d9d9a, without the capacitor, gave 91.9, 85.0 and 88.5 degrees.
+The loop gain, broken at the gate of the amplifier's input device on VQO, is in the figures section of `make unit`. With 5 pF on VCM it gave 61.9 dB, 3.41 MHz and 84.8 degrees at tt, 61.3 dB, 1.56 MHz and 81.9 degrees at ss_cold, and 56.9 dB, 5.16 MHz and 78.5 degrees at ff_hot, in the CI run of 813a69a, run as that of a3d9d9a was. The CI run of a3d9d9a, without the capacitor, gave 91.9, 85.0 and 88.5 degrees.
 
 ## Tests
 

@@ -10,7 +10,9 @@ SCHEMATICS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := $(LAYOUT_CELLS:%=build/gds/%.gds)
 
 TABLES := build/tables/manifest.json
+WAKE_RUNS := build/signoff/ota.sim.bias_wake/spec/bias_wake
 RESISTOR_TABLE := build/tables/res_high_po.npz
+CAPACITOR_TABLE := build/tables/cap_mim_m3_1.npz
 
 .PHONY: all venv tables plots schematics layout signoff unit proof test test-width test-ac clean
 .DELETE_ON_ERROR:
@@ -34,7 +36,7 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 # DEVICE TABLES
-tables: $(TABLES) $(RESISTOR_TABLE)
+tables: $(TABLES) $(RESISTOR_TABLE) $(CAPACITOR_TABLE)
 
 $(TABLES): cesia/tables.py cesia/kit.py $(VENV)/.installed
 	$(PY) -m cesia tables --output build/tables
@@ -43,10 +45,17 @@ $(TABLES): cesia/tables.py cesia/kit.py $(VENV)/.installed
 $(RESISTOR_TABLE): cesia/resistor.py cesia/tables.py cesia/kit.py $(TABLES)
 	$(PY) -m cesia resistor --output build/tables
 
+$(CAPACITOR_TABLE): cesia/capacitor.py cesia/resistor.py cesia/tables.py $(TABLES)
+	$(PY) -m cesia capacitor --output build/tables
+
 # Written by cesia.plots from the tables and committed in doc/.
 plots: $(TABLES)
 	test -f build/proof/results.csv || $(MAKE) proof
-	$(PY) -m cesia plots --output doc --proof build/proof/results.csv
+	$(MAKE) schematics
+	# signoff sim exits 1 when a row misses; the plot needs only the waveforms of both runs
+	signoff sim signoff/ota.toml bias_wake --schematic --corner ss_cold,ff_hot; \
+	  test -f $(WAKE_RUNS)/ss_cold/waves.txt && test -f $(WAKE_RUNS)/ff_hot/waves.txt
+	$(PY) -m cesia plots --output doc --proof build/proof/results.csv --wake $(WAKE_RUNS)
 
 # SCHEMATICS: sizes from the size record, netlist from xschem
 schematics: $(SCHEMATICS)
@@ -78,7 +87,7 @@ signoff: tables schematics layout
 	signoff run signoff/ota.toml
 
 # TESTS
-unit: $(VENV)/.installed $(TABLES) $(RESISTOR_TABLE)
+unit: $(VENV)/.installed $(TABLES) $(RESISTOR_TABLE) $(CAPACITOR_TABLE)
 	$(PY) -m pytest -q tests
 
 # Inverter solver against ngspice .op over tests/cases/inverters.csv

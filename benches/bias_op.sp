@@ -9,7 +9,7 @@ XPAIR vcm vcm vop1 vom1 vmi vss inv_pair
 
 * VCM LOAD: the largest DC current and capacitance of the pin table
 IVCM vcm vss 1u
-CVCM vcm vss 5p
+CVCM vcm vss 2p
 
 * OUTPUTS: held at VCM
 EVOM vom1 0 vcm 0 1

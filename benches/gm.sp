@@ -8,7 +8,7 @@ XPAIR vip vim vop1 vom1 vmi vss inv_pair
 
 * VCM LOAD: the largest DC current and capacitance of the pin table
 IVCM vcm vss 1u
-CVCM vcm vss 5p
+CVCM vcm vss 2p
 
 * INPUTS: VCM plus and minus the step, differential as in the block
 VSTEP step 0 0

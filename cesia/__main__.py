@@ -64,12 +64,20 @@ def resistor_command(args):
     resistor.build(args.output, workers=args.workers)
 
 
+def capacitor_command(args):
+    from cesia import capacitor
+
+    capacitor.build(args.output, workers=args.workers)
+
+
 def plots_command(args):
     from cesia import plots
 
     written = plots.gm_over_id(args.output)
     if args.proof:
         written.append(plots.proof_scatter(args.proof, args.output))
+    if args.wake:
+        written.append(plots.bias_wake(args.wake, args.output))
     for path in written:
         print(f"written {path}")
 
@@ -125,6 +133,12 @@ def main(argv=None):
                           help="default: one per corner, at most one per core")
     resistor.set_defaults(run=resistor_command)
 
+    capacitor = commands.add_parser("capacitor", help="tabulate cap_mim_m3_1 at the capacitor corners")
+    capacitor.add_argument("--output", default="build/tables")
+    capacitor.add_argument("--workers", type=int, default=None,
+                           help="default: one per corner, at most one per core")
+    capacitor.set_defaults(run=capacitor_command)
+
     solver = commands.add_parser("inverter", help="an inverter at its switching point")
     solver.add_argument("--nmos-width", type=float, required=True, help="finger width, um")
     solver.add_argument("--nmos-fingers", type=int, required=True)
@@ -139,6 +153,7 @@ def main(argv=None):
     plot = commands.add_parser("plots", help="gm/ID plots from the tables")
     plot.add_argument("--output", default="doc")
     plot.add_argument("--proof", default=None, help="results of the inverter proof, as CSV")
+    plot.add_argument("--wake", default=None, help="run folders of signoff sim for the bias_wake bench")
     plot.set_defaults(run=plots_command)
 
     args = parser.parse_args(argv)

@@ -19,7 +19,8 @@ BIAS_INSTANCES = {
     "MT": "tail", "M1": "pair", "M2": "pair", "M3": "load", "M4": "load", "M5": "second",
     "M6": "second_load", "MR": "reference", "MRS": "reference_switch", "MRM": "reference_mirror",
     "MRN": "reference_nmos", "MUP": "startup_mirror", "MUN": "startup_threshold",
-    "MUS": "startup_source", "MUE": "startup_enable", "MENP": "enable_inverter_p",
+    "MUE": "startup_enable", "MUQ": "startup_vqo", "MUX": "startup_vx", "MUT": "startup_tail",
+    "MENP": "enable_inverter_p",
     "MENN": "enable_inverter_n",
     "MDG": "vpg_off", "MDR": "pref_off", "MDB": "vmb_off", "MDI": "vmi_off", "MDC": "vcm_off",
     "MDX": "vx_off", "MDU": "x_off"}
@@ -38,7 +39,7 @@ def bias_sizes(design):
         sizes[name] = _fingers(mos.fingers, mos.width, mos.length)
     sizes["XR"] = {"W": design.resistor_width, "L": design.resistor_length, "mult": 1}
     sizes["XRR"] = {"W": design.reference_width, "L": design.reference_length, "mult": 1}
-    sizes["CC"] = {"W": design.compensation[0], "L": design.compensation[1], "MF": 1}
+    sizes["CC"] = {"W": design.compensation[0], "L": design.compensation[1], "MF": design.compensation[2]}
     sizes["XRZ"] = {"W": design.nulling_width, "L": design.nulling_length, "mult": 1}
     return sizes
 
@@ -51,7 +52,8 @@ def _set(attrs, key, value):
 
 
 def annotate(schematic_text, sizes):
-    """Write sizes into the named instances of an xschem schematic."""
+    """Write sizes into the named instances of an xschem schematic; an instance of no fingers
+    is taken out, and the labels on its pins are left unconnected."""
     seen = set()
 
     def replace(match):
@@ -60,6 +62,8 @@ def annotate(schematic_text, sizes):
         if not name or name.group(1) not in sizes:
             return match.group(0)
         seen.add(name.group(1))
+        if sizes[name.group(1)].get("mult") == 0:
+            return ""
         for key, value in sizes[name.group(1)].items():
             try:
                 attrs = _set(attrs, key, value)

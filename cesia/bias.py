@@ -19,6 +19,7 @@ MIN_GAIN_DB = 60.0
 SHIFTS = ("p_nmos", "p_pmos", "q_nmos", "q_pmos", "input_nmos", "input_pmos", "dv_source",
           "bias_pass", "input_pass", "offset")
 VCM_LOAD = 1e-6                # largest DC current of the VCM pin, A; the benches sink it
+VCM_CAPACITANCE = 2e-12        # largest capacitance on the VCM pin; the benches put it there
 
 
 def thermal_voltage(temp):
@@ -44,7 +45,7 @@ class Design:
     resistor_length: float
     reference_width: float         # res_high_po of the reference branch
     reference_length: float
-    compensation: tuple            # MIM width and length, um
+    compensation: tuple            # MIM width, length (um) and count in parallel
     nulling_width: float           # res_high_po in series with the MIM
     nulling_length: float
     target_gm: float               # one input inverter, S
@@ -64,8 +65,10 @@ class Design:
     reference_nmos: Mos            # nfet diode NREF
     startup_mirror: Mos            # pfet copy of the bias pass device
     startup_threshold: Mos         # nfet sink from NREF
-    startup_source: Mos            # pfet into VQO, gate X
-    startup_enable: Mos            # pfet in series with it, gate ENB
+    startup_enable: Mos            # pfet from VDD to the start-up sources, gate ENB
+    startup_vqo: Mos               # pfet into VQO, gate X
+    startup_vx: Mos                # pfet into the first stage's output, gate X
+    startup_tail: Mos              # pfet into the first stage's tail, gate X
     enable_inverter_n: Mos         # EN to ENB
     enable_inverter_p: Mos
     vpg_off: Mos                   # pfet, VPG to VDD while EN is low
@@ -78,6 +81,7 @@ class Design:
 
 
 DEVICES = tuple(name for name, kind in Design.__annotations__.items() if kind is Mos)
+OPTIONAL = ("startup_vqo", "startup_vx", "startup_tail")   # zero fingers leaves the device undrawn
 
 
 # DEVICE CURRENTS
@@ -294,6 +298,10 @@ class Support:
     supply_current: np.ndarray     # reference, amplifier and start-up from VDD
     gm_ratio: np.ndarray           # gm of the mirror over gm of the pair
     second_gm: np.ndarray
+    pair_gm: np.ndarray            # one side
+    mirror_vgs: np.ndarray
+    second_vgs: np.ndarray
+    reference_vsg: np.ndarray
 
 
 def support(design, loop):
@@ -353,7 +361,8 @@ def support(design, loop):
                    gain_db=20 * np.log10(gain), systematic_offset=(vgs - diode) / first,
                    second_current=second, threshold_current=threshold, release_current=release,
                    idle_margin=loop.bias_current / release, supply_current=supply,
-                   gm_ratio=gm_load / gm_pair, second_gm=gm_second)
+                   gm_ratio=gm_load / gm_pair, second_gm=gm_second, pair_gm=gm_pair,
+                   mirror_vgs=diode, second_vgs=vgs, reference_vsg=vref)
 
 
 def problems(loop, parts):
@@ -456,7 +465,7 @@ REPLICA_UNITS = 9
 DV_TARGET = 0.06               # at the design point, V
 RESISTOR_WIDTH = 2.85
 REFERENCE_WIDTH = 0.69
-REFERENCE_CURRENT = 4e-6       # at the design point
+REFERENCE_CURRENT = 6e-6       # at the design point
 TARGET_GM_PER_UNIT = 100e-6    # the unit's gm at ss, -40 C on a 1.50 V rail
 OFFSET_PAIR = 0.35e-3          # shares of the error amplifier's offset sigma, 0.46 mV against 0.5 mV, V
 OFFSET_LOAD = 0.3e-3
@@ -473,15 +482,16 @@ CAP = (10.0, 1.0)
 SWITCH_N = Mos(1, 0.75, 0.15)
 SWITCH_P = Mos(1, 2.0, 0.15)
 FIXED = {"bias_cap": Mos(16, *CAP), "input_cap": Mos(16, *CAP), "reference_switch": Mos(1, 2.0, 0.15),
-         "startup_source": Mos(1, 2.0, 1.0), "startup_enable": SWITCH_P,
+         "startup_enable": Mos(1, 10.0, 0.5), "startup_vqo": Mos(1, 2.0, 1.0),
+         "startup_vx": Mos(1, 2.0, 1.0), "startup_tail": Mos(1, 0.75, 1.0),
          "enable_inverter_n": SWITCH_N, "enable_inverter_p": SWITCH_P, "vpg_off": SWITCH_P,
          "pref_off": SWITCH_P, "vmb_off": Mos(1, 2.0, 0.15), "vmi_off": Mos(1, 2.0, 0.15),
          "vcm_off": SWITCH_N, "vx_off": SWITCH_N, "x_off": SWITCH_N}
 # The mirror that the offset asks for puts a pole near 5 MHz, so the Miller capacitor is large
-# and the nulling resistor, 3 / gm of the second stage, sets a zero below the crossover.
-COMPENSATION = (50.0, 50.0)
+# and the nulling resistor, 3.5 / gm of the second stage, sets a zero below the crossover.
+COMPENSATION = (28.0, 28.0, 2)  # Magic draws a MIM of at most 30 um a side
 NULLING_WIDTH = 0.69
-NULLING_FACTOR = 3.0
+NULLING_FACTOR = 3.5
 TAIL_RATIO = 4                 # tail fingers per reference finger
 SECOND_RATIO = 2               # second-stage source fingers per reference finger
 
@@ -648,6 +658,16 @@ def budget(design, points):
             f"  {row['vpg']:.3f}  {row['vmi']:.3f}  {row['gm_dev_pct']:+6.2f}  {row['bias_current'] * 1e6:5.1f}"
             f"  {row['pass_vds']:.3f}/{row['pass_vdsat']:.3f}     {row['tail_vds']:.3f}    {row['gain_db']:4.1f}"
             f"   {row['release_current'] * 1e6:5.1f}    {row['idle_margin']:4.1f}")
+    from cesia import wake
+
+    lines += ["", "corner   crossover  phase margin  wake: reference  first stage  slew   rails  settle  total",
+              "         MHz        deg                 ns         ns           ns     ns     ns      us"]
+    for point, predicted in zip(points, wake.predict_points(design, points)):
+        lines.append(
+            f"{point.corner:8s} {predicted['crossover'] / 1e6:6.2f}     {predicted['phase_margin']:5.1f}"
+            f"               {predicted['reference'] * 1e9:5.1f}      {predicted['first_stage'] * 1e9:5.1f}"
+            f"        {predicted['slew'] * 1e9:5.1f}  {predicted['rails'] * 1e9:5.1f}  {predicted['settle'] * 1e9:5.1f}"
+            f"   {predicted['total'] * 1e6:.3f}")
     sigma, terms, _ = gm_sigma(design)
     share = ", ".join(f"{name} {value:+.2f}%" for name, value in sorted(terms.items(), key=lambda item: -abs(item[1])))
     lines.append(f"sigma(gm) at tt, 27 C, 1.8 V: {sigma:.2f}% ({share})")

@@ -125,7 +125,45 @@ def gm(log_text, point, record=BIAS_RECORD, input_stage=INPUT_STAGE):
             "gm_pred_err_pp": measured - row["gm_dev_pct"]}
 
 
+# SETTLING: the budget of each bench's row, s; a run must last three of them after its event
+SETTLE_BUDGETS = {"bias_wake": 0.8e-6, "bias_rewake": 0.8e-6, "bias_ramp": 5e-6, "bias_held": 5e-6}
+SETTLE_FIGURES = ("healthy_vcm_v", "healthy_vmi_v", "event_s")
+
+
+def bias_settle(bench, log_text, folder):
+    """Time from the bench's event until VCM and the input pair's rail stay within 1% of VCM of
+    their healthy values, which the deck prints from an operating point with EN high."""
+    from cesia import settle
+
+    values = read_figures(log_text, SETTLE_FIGURES)
+    if not values["healthy_vcm_v"] > 0:
+        raise FigureError(f"the healthy VCM must be positive, not {values['healthy_vcm_v']}")
+    band = 0.01 * values["healthy_vcm_v"]
+    try:
+        time, waves = settle.read_waves(Path(folder) / "waves.txt", ("vcm", "vmi"))
+        elapsed, _ = settle.settled(time, waves, {"vcm": values["healthy_vcm_v"], "vmi": values["healthy_vmi_v"]},
+                                    {"vcm": band, "vmi": band}, values["event_s"], SETTLE_BUDGETS[bench])
+    except settle.SettleError as error:
+        raise FigureError(str(error)) from None
+    return {f"{bench}_us": elapsed * 1e6}
+
+
+def bias_wake(log_text, folder, point, record=BIAS_RECORD, input_stage=INPUT_STAGE):
+    """The bench's wake time beside the tool's, and the tool's error against the bench."""
+    from cesia import wake
+    from cesia.sizes import read_bias
+
+    figures = bias_settle("bias_wake", log_text, folder)
+    (predicted_wake,) = wake.predict_points(read_bias(record, input_stage), [point])
+    measured = figures["bias_wake_us"]
+    if not measured > 0:
+        raise FigureError(f"the bias woke in {measured} us, so the tool's error has no meaning")
+    tool = predicted_wake["total"] * 1e6
+    return figures | {"tool_wake_us": tool, "bias_wake_err_pct": (tool / measured - 1) * 100}
+
+
 BENCHES = {"inv_pair": inv_pair, "bias_op": bias_op, "gm": gm}
+BENCHES |= {name: None for name in SETTLE_BUDGETS}
 POINTED = ("bias_op", "gm")
 
 
@@ -144,7 +182,11 @@ def main(argv=None):
         return 2
     try:
         text = log.read_text()
-        if argv[0] in POINTED:
+        if argv[0] == "bias_wake":
+            figures = bias_wake(text, log.parent, run_point(os.environ))
+        elif argv[0] in SETTLE_BUDGETS:
+            figures = bias_settle(argv[0], text, log.parent)
+        elif argv[0] in POINTED:
             figures = BENCHES[argv[0]](text, run_point(os.environ))
         else:
             figures = BENCHES[argv[0]](text)

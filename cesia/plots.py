@@ -70,3 +70,38 @@ def proof_scatter(results, output):
     figure.savefig(path, dpi=110, metadata={"Software": None})
     plt.close(figure)
     return path
+
+
+def bias_wake(runs, output, corners=("ss_cold", "ff_hot")):
+    """VCM and the input pair's rail waking at two corners, from the runs of signoff sim."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    from cesia import figures, settle
+
+    figure, axes = plt.subplots(len(corners), 1, figsize=(6.4, 2.8 * len(corners)), sharex=True)
+    for axis, corner in zip(np.atleast_1d(axes), corners):
+        folder = Path(runs) / corner
+        log = (folder / "run.log").read_text()
+        values = figures.read_figures(log, figures.SETTLE_FIGURES)
+        time, waves = settle.read_waves(folder / "waves.txt", ("vcm", "vmi"))
+        taken = figures.bias_settle("bias_wake", log, folder)["bias_wake_us"]
+        start = values["event_s"] * 1e6
+        band = 0.01 * values["healthy_vcm_v"]
+        for name, healthy in (("vcm", values["healthy_vcm_v"]), ("vmi", values["healthy_vmi_v"])):
+            line, = axis.plot(time * 1e6 - start, waves[name], label=name.upper())
+            axis.axhspan(healthy - band, healthy + band, color=line.get_color(), alpha=0.2)
+        axis.axvline(taken, color="k", linewidth=0.8, linestyle=":", label=f"settled, {taken:.3f} us")
+        axis.set_xlim(-0.1, 1.5)
+        axis.set_ylabel("V")
+        axis.set_title(f"cgm_bias waking at {corner}, EN rising at 0")
+        axis.grid(True, alpha=0.3)
+        axis.legend(loc="lower right")
+    np.atleast_1d(axes)[-1].set_xlabel("time after EN rises (us)")
+    figure.tight_layout()
+    path = Path(output) / "cgm_bias_wake.png"
+    figure.savefig(path, dpi=110, metadata={"Software": None})
+    plt.close(figure)
+    return path

@@ -87,10 +87,10 @@ def read_inv_pair(path):
 
 # CONSTANT-GM BIAS
 
-def _mos(table, key, where):
+def _mos(table, key, where, least=1):
     value = table.get(key)
     if (not isinstance(value, list) or len(value) != 3 or isinstance(value[0], bool)
-            or not isinstance(value[0], int) or value[0] < 1
+            or not isinstance(value[0], int) or value[0] < least
             or not all(isinstance(item, (int, float)) and not isinstance(item, bool) and item > 0
                        for item in value[1:])):
         raise SizeError(f"{where}: '{key}' must be [fingers, finger width, length], not {value!r}")
@@ -110,7 +110,7 @@ def _inverter(unit, units=1):
 
 def read_bias(path, input_stage="design/inv_pair.toml"):
     """The constant-gm bias from its record, with the input stage from the stage's own record."""
-    from cesia.bias import DEVICES, Design
+    from cesia.bias import DEVICES, OPTIONAL, Design
     from cesia.kit import check_resistor_width
 
     record = read_record(path)
@@ -124,7 +124,8 @@ def read_bias(path, input_stage="design/inv_pair.toml"):
     unknown = sorted(set(devices) - set(DEVICES))
     if unknown:
         raise SizeError(f"{where} [devices]: unknown devices {', '.join(unknown)}")
-    sizes = {name: _mos(devices, name, f"{where} [devices]") for name in DEVICES}
+    sizes = {name: _mos(devices, name, f"{where} [devices]", 0 if name in OPTIONAL else 1)
+             for name in DEVICES}
     resistors = {}
     for key in ("resistor", "reference_resistor"):
         table = record.get(key)
@@ -136,7 +137,8 @@ def read_bias(path, input_stage="design/inv_pair.toml"):
     if not isinstance(compensation, dict):
         raise SizeError(f"{where}: the [compensation] table is missing")
     capacitor = (_number(compensation, "width", float, f"{where} [compensation]"),
-                 _number(compensation, "length", float, f"{where} [compensation]"))
+                 _number(compensation, "length", float, f"{where} [compensation]"),
+                 _number(compensation, "count", int, f"{where} [compensation]"))
     nulling = check_resistor_width(_number(compensation, "resistor_width", float, f"{where} [compensation]"))
     target = _number(record, "target_gm_us", float, where) * 1e-6
     return Design(unit=_inverter(replica), replica_units=units, input_unit=_inverter(pair.unit),
@@ -174,6 +176,7 @@ def write_bias(design, path, command):
              "[compensation]            # MIM and res_high_po in series across the second stage, um",
              f"width = {design.compensation[0]:g}",
              f"length = {design.compensation[1]:g}",
+             f"count = {design.compensation[2]}",
              f"resistor_width = {design.nulling_width:g}",
              f"resistor_length = {design.nulling_length:.2f}",
              "",

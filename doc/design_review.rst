@@ -150,13 +150,17 @@ the pending list that holds it.
      - The bias compares a mirror of its pass current with the reference
        branch, and the tool states the release current and the idle margin
        at every corner. The bias_op bench shows the detector idle at all
-       seven corners, held by the project row ``bias_startup_idle``. The
-       start-up pushes current into VQO rather than pulling VPG low, because
-       with the Miller-compensated amplifier the pull on VPG started a
-       relaxation oscillation in transient runs. Wake, rewake and ramp wait
-       under ``cesia:bias_wake`` for the bias and under
-       ``ota:spec:wake_time``, ``ota:spec:rewake_time`` and
-       ``ota:spec:supply_ramp_start`` for the block.
+       seven corners (row ``bias_startup_idle``). The start-up pushes
+       current into VQO and into the amplifier's first stage rather than
+       pulling VPG low, because with the Miller-compensated amplifier the
+       pull on VPG started a relaxation oscillation in transient runs. The
+       benches bias_wake, bias_rewake (EN low for 50 ns) and bias_ramp run
+       at all seven corners and bias_held (the loop held at zero current at
+       full supply) at ss_cold, with the rows ``bias_wake``,
+       ``bias_rewake``, ``bias_ramp`` and ``bias_held``, on the bias
+       schematic (cell note of cgm_bias). The block's own wake, rewake and
+       ramp wait under ``ota:spec:wake_time``, ``ota:spec:rewake_time`` and
+       ``ota:spec:supply_ramp_start``.
    * - 9
      - Settling was judged against a final value that can be zero. With the
        ramp bench inputs at VCM the final differential output is the offset,
@@ -166,8 +170,13 @@ the pending list that holds it.
      - Settling uses absolute bands of 2 mV differential (1% of a 200 mV step)
        and 1% of VCM in common mode. The ramp bench carries the same 200 mV
        input, and transients run at reltol = 1e-4.
-     - Unit tests of the settle code on synthetic waveforms, and wake and ramp
-       at tt agreeing within 2% at half the time step. Both wait under
+     - The settle code (``cesia.settle``) measures against absolute bands
+       and is tested on synthetic waveforms in ``tests/test_settle.py``: a
+       final value of zero, a waveform that re-enters the band, one that
+       ends in the wrong state, one that never settles and time steps that
+       are not uniform. ``tests/test_bias_spice.py`` runs bias_wake at tt at
+       the deck's time step and at half of it, and the two must agree
+       within 2%. The block's wake and ramp benches wait under
        ``ota:spec:wake_time`` and ``ota:spec:supply_ramp_start``.
    * - 10
      - The noise budget left out flicker noise and the gain stage. A .noise run
@@ -195,8 +204,9 @@ Cases from a second review
 
 A second review read the plan and the specification and found three more
 cases, without simulating them. Each holds for the plan as written, by
-reading. Each rule below goes into the part when it is built. Only the bias
-of case 3 exists so far, and the last column says how it holds the rule.
+reading. Each rule below goes into the part when it is built. So far the
+settle code of case 2 and the bias of case 3 exist, and the last column says
+how they hold the rule.
 
 .. list-table::
    :header-rows: 1
@@ -227,8 +237,13 @@ of case 3 exists so far, and the last column says how it holds the rule.
      - The settle measurement fails unless the end-of-run differential
        output is within 2 mV of the ideal 200 mV, and VCM and the bias rail
        agree with the healthy operating point of that corner.
-     - The reasons of ``ota:spec:wake_time``, ``ota:spec:rewake_time`` and
-       ``ota:spec:supply_ramp_start``
+     - The settle code takes the healthy value from an operating point
+       with EN high that the deck prints, never from the end of the same
+       transient, and a waveform that ends out of its band fails the
+       bench. The bias's benches use it now (``tests/test_settle.py``
+       holds a case that ends settled in the wrong state); the block's
+       wait under ``ota:spec:wake_time``, ``ota:spec:rewake_time`` and
+       ``ota:spec:supply_ramp_start``.
    * - 3
      - The VCM pin is replica P's own node and the loop's reference. Nine
        units give about 0.87 kOhm, so a 10 uA load pulls VCM down by about
@@ -239,6 +254,5 @@ of case 3 exists so far, and the last column says how it holds the rule.
        maximum DC current and capacitance and the gm, op, wake and ramp
        benches apply that load.
      - VCM is not buffered. The pin table of cgm_bias allows 1 uA of DC
-       load, the gm and bias_op benches sink it, and the tool carries it.
-       Its capacitance bound waits for the wake benches under
-       ``cesia:bias_wake``.
+       load and 2 pF, every bench of the bias applies both, and the tool
+       carries both.

@@ -1,11 +1,13 @@
+import math
 import os
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from cesia import figures, spec
+from cesia import figures, spec, wake
 from cesia.figures import FigureError
 from cesia.sizes import read_bias
 
@@ -15,6 +17,13 @@ RECORD = ROOT / "design/cgm_bias.toml"
 STAGE = ROOT / "design/inv_pair.toml"
 ENVIRONMENT = {"SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "1.8"}
 TT = spec.Point("tt", "tt", 27, 1.8, "nominal")
+WAKE_POINT = next(point for point in spec.corner_points(LIMITS) if point.corner == "tt")
+NS = 1e-9
+# the wake bench's healthy values and event, and a run as long as the bench's
+HEALTHY = {"vcm": 0.5857, "vmi": 1.2021}
+EVENT = 200.5 * NS
+WAKE_TIME = np.linspace(0, 2650 * NS, 5301)
+WAKE_BAND = 0.01 * HEALTHY["vcm"]
 
 
 @pytest.fixture(scope="module")
@@ -49,6 +58,32 @@ def post(bench, log, environment):
 
 def printed(result):
     return {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+
+
+def wake_log():
+    return (f"Circuit: * bias_wake\nhealthy_vcm_v = {HEALTHY['vcm']!r}\nhealthy_vmi_v = {HEALTHY['vmi']!r}\n"
+            f"event_s = {EVENT!r}\n")
+
+
+def approach(final, tau):
+    """Zero until the event, then an exponential approach to final."""
+    return np.where(WAKE_TIME < EVENT, 0.0, final * (1 - np.exp(-(WAKE_TIME - EVENT) / tau)))
+
+
+def write_waves(folder, vcm, vmi):
+    """VCM and VMI as wrdata writes them with numdgt at 15: a time and a value column each."""
+    (folder / "waves.txt").write_text("".join(f" {time:.15e}  {a:.15e}  {time:.15e}  {b:.15e} \n"
+                                              for time, a, b in zip(WAKE_TIME, vcm, vmi)))
+
+
+def write_wake(folder):
+    write_waves(folder, approach(HEALTHY["vcm"], 30 * NS), approach(HEALTHY["vmi"], 30 * NS))
+
+
+@pytest.fixture(scope="module")
+def tool_wake_us():
+    (found,) = wake.predict_points(read_bias(RECORD, STAGE), [WAKE_POINT])
+    return found["total"] * 1e6
 
 
 # WORST ERROR
@@ -189,3 +224,85 @@ def test_post_without_environment(bench, tool, tmp_path):
     assert result.returncode != 0
     assert "the run's point is not set" in result.stderr
     assert not result.stdout
+
+
+# WAKE POST SCRIPT
+# An approach tau ln(healthy / band) after the event enters the band of 1% of VCM.
+
+@pytest.mark.parametrize("later", ["vcm", "vmi"])
+def test_bias_wake_figures(later, tool_wake_us, tmp_path, figure):
+    taus = {"vcm": 30 * NS, "vmi": 30 * NS} | {later: 45 * NS}
+    write_waves(tmp_path, *(approach(HEALTHY[name], taus[name]) for name in ("vcm", "vmi")))
+    found = figures.bias_wake(wake_log(), tmp_path, WAKE_POINT, RECORD, STAGE)
+    expected = max(taus[name] * math.log(HEALTHY[name] / WAKE_BAND) for name in ("vcm", "vmi")) * 1e6
+    figure(f"bias_wake post on a synthetic wake at {WAKE_POINT.corner}, {later} later",
+           f"bias_wake_us {found['bias_wake_us']:.4f} (analytic {expected:.4f}), tool {found['tool_wake_us']:.4f} us,"
+           f" bias_wake_err_pct {found['bias_wake_err_pct']:+.2f}")
+    assert found["bias_wake_us"] == pytest.approx(expected, rel=1e-4)
+    assert found["tool_wake_us"] == pytest.approx(tool_wake_us, rel=1e-12)
+    assert found["bias_wake_err_pct"] == pytest.approx((tool_wake_us / found["bias_wake_us"] - 1) * 100, rel=1e-12)
+
+
+@pytest.mark.parametrize("name", ["vcm", "vmi"])
+def test_bias_wake_ends_just_outside_band(name, tmp_path):
+    waves = {other: approach(HEALTHY[other], 30 * NS) for other in ("vcm", "vmi")}
+    waves[name] = approach(HEALTHY[name] - 1.001 * WAKE_BAND, 30 * NS)
+    write_waves(tmp_path, waves["vcm"], waves["vmi"])
+    with pytest.raises(FigureError, match=f"{name}: not settled"):
+        figures.bias_wake(wake_log(), tmp_path, WAKE_POINT, RECORD, STAGE)
+
+
+@pytest.mark.parametrize("name", ["vcm", "vmi"])
+def test_bias_wake_ends_just_inside_band(name, tmp_path):
+    final = HEALTHY[name] - 0.999 * WAKE_BAND
+    waves = {other: approach(HEALTHY[other], 30 * NS) for other in ("vcm", "vmi")}
+    waves[name] = approach(final, 30 * NS)
+    write_waves(tmp_path, waves["vcm"], waves["vmi"])
+    found = figures.bias_wake(wake_log(), tmp_path, WAKE_POINT, RECORD, STAGE)
+    assert found["bias_wake_us"] == pytest.approx(30e-3 * math.log(final / (0.001 * WAKE_BAND)), rel=1e-4)
+
+
+def test_bias_wake_missing_waves(tmp_path):
+    with pytest.raises(FigureError, match="cannot read the waveforms"):
+        figures.bias_wake(wake_log(), tmp_path, WAKE_POINT, RECORD, STAGE)
+
+
+def test_bias_wake_garbled_waves(tmp_path):
+    write_wake(tmp_path)
+    path = tmp_path / "waves.txt"
+    path.write_text(path.read_text().replace("e-", "x-", 1))
+    with pytest.raises(FigureError, match="not a number"):
+        figures.bias_wake(wake_log(), tmp_path, WAKE_POINT, RECORD, STAGE)
+
+
+@pytest.mark.parametrize("name", figures.SETTLE_FIGURES)
+def test_bias_wake_lacks_figure(name, tmp_path):
+    write_wake(tmp_path)
+    text = "".join(line + "\n" for line in wake_log().splitlines() if not line.startswith(f"{name} ="))
+    with pytest.raises(FigureError, match=f"missing from the log: {name}"):
+        figures.bias_wake(text, tmp_path, WAKE_POINT, RECORD, STAGE)
+
+
+def test_bias_wake_settled_at_event(tmp_path):
+    write_waves(tmp_path, np.full(WAKE_TIME.size, HEALTHY["vcm"]), np.full(WAKE_TIME.size, HEALTHY["vmi"]))
+    assert figures.bias_settle("bias_wake", wake_log(), tmp_path) == {"bias_wake_us": 0.0}
+    with pytest.raises(FigureError, match="woke in 0.0 us"):
+        figures.bias_wake(wake_log(), tmp_path, WAKE_POINT, RECORD, STAGE)
+
+
+def test_post_bias_wake_without_environment(tmp_path):
+    write_wake(tmp_path)
+    result = post("bias_wake", write(tmp_path, wake_log()), {})
+    assert result.returncode != 0
+    assert "the run's point is not set" in result.stderr
+    assert not result.stdout
+
+
+def test_post_bias_wake(tool_wake_us, tmp_path):
+    write_wake(tmp_path)
+    result = post("bias_wake", write(tmp_path, wake_log()), ENVIRONMENT)
+    assert result.returncode == 0, result.stderr
+    found = printed(result)
+    assert list(found) == ["bias_wake_us", "tool_wake_us", "bias_wake_err_pct"]
+    assert found["bias_wake_us"] == pytest.approx(30e-3 * math.log(HEALTHY["vmi"] / WAKE_BAND), rel=1e-4)
+    assert found["tool_wake_us"] == pytest.approx(tool_wake_us, rel=1e-5)

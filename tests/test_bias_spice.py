@@ -7,25 +7,34 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from cesia import figures, spec
+from cesia import bias, figures, settle, spec, wake
+from cesia.sizes import read_bias
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLISTS = ROOT / "build/xschem"
 CELLS = ("cgm_bias", "inv_pair")
 BENCH = ROOT / "benches/bias_op.sp"
+WAKE_BENCH = ROOT / "benches/bias_wake.sp"
 RECORD = ROOT / "design/cgm_bias.toml"
 STAGE = ROOT / "design/inv_pair.toml"
 LIMITS = ROOT / "signoff/ota.limits.toml"
 LIBRARY = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\n"
 TT = spec.Point("tt", "tt", 27, 1.8, "nominal")
-LOOP_CORNERS = ("tt", "ss_cold", "ff_hot")
+LOOP_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot", "sf_cold", "fs_cold")
 POINTS_PER_DECADE = 20
 FREQUENCIES = (1.0, 1e9)
 MIN_LOOP_GAIN_DB = 50.0
 MIN_PHASE_MARGIN = 45.0
 # limits of the tool against the bench's .op, V
 OP_LIMITS = {"vmb": 0.005, "vmi": 0.005, "vcm": 0.002, "vpg": 0.010}
+# limits of the tool's loop against the bench's
+LOOP_GAIN_TOLERANCE_DB = 3.0
+CROSSOVER_TOLERANCE = 0.30         # relative to the bench's
+PHASE_MARGIN_TOLERANCE = 12.0      # degrees
+# the wake deck's own max_step and half of it, s
+WAKE_STEPS = (2e-9, 1e-9)
+HALF_STEP_AGREEMENT = 0.02
 
 
 class AcError(ValueError):
@@ -58,9 +67,22 @@ def header(process, temp, vdd):
             *(f".include {cell}.spice" for cell in CELLS)]
 
 
-def bias_op_deck(process, temp, vdd):
-    lines = BENCH.read_text().splitlines()
+def bench_deck(bench, process, temp, vdd):
+    lines = bench.read_text().splitlines()
     return "\n".join(lines[:1] + header(process, temp, vdd) + lines[1:]) + "\n"
+
+
+def bias_op_deck(process, temp, vdd):
+    return bench_deck(BENCH, process, temp, vdd)
+
+
+def wake_deck(step, bench=WAKE_BENCH):
+    """The wake bench at tt, 27 C, 1.8 V with its max_step of 2 ns set to step."""
+    deck, count = re.subn(r"^set max_step = 2n$", f"set max_step = {step * 1e9:g}n",
+                          bench_deck(bench, TT.process, TT.temp, TT.vdd), flags=re.M)
+    if count != 1:
+        raise AssertionError(f"{bench}: one 'set max_step = 2n' line is needed, found {count}")
+    return deck
 
 
 def loop_deck(process, temp, vdd):
@@ -136,6 +158,37 @@ def margins(frequencies, loop_gain):
     return magnitude[0], crossing, margin
 
 
+def loop_disagreements(tool, bench):
+    """Where the tool's DC loop gain (dB), crossover (Hz) and phase margin (degrees) are off the bench's."""
+    if not (all(math.isfinite(value) for value in (*tool, *bench)) and tool[1] > 0 and bench[1] > 0):
+        return [f"the loops cannot be compared: tool {tool}, bench {bench}"]
+    found = []
+    gain = tool[0] - bench[0]
+    if abs(gain) > LOOP_GAIN_TOLERANCE_DB:
+        found.append(f"DC loop gain {tool[0]:.2f} dB against {bench[0]:.2f} dB, {gain:+.2f} dB off,"
+                     f" over {LOOP_GAIN_TOLERANCE_DB:g} dB")
+    crossover = tool[1] / bench[1] - 1
+    if abs(crossover) > CROSSOVER_TOLERANCE:
+        found.append(f"crossover {tool[1] / 1e6:.3g} MHz against {bench[1] / 1e6:.3g} MHz, {crossover:+.1%} off,"
+                     f" over {CROSSOVER_TOLERANCE:.0%}")
+    margin = tool[2] - bench[2]
+    if abs(margin) > PHASE_MARGIN_TOLERANCE:
+        found.append(f"phase margin {tool[2]:.2f} deg against {bench[2]:.2f} deg, {margin:+.2f} deg off,"
+                     f" over {PHASE_MARGIN_TOLERANCE:g} deg")
+    return found
+
+
+def half_step_problems(full, half):
+    """Whether the wake times (us) at the deck's max_step and at half of it agree."""
+    if not (math.isfinite(full) and math.isfinite(half) and full > 0 and half > 0):
+        return [f"the wake times cannot be compared: {full} us and {half} us"]
+    change = half / full - 1
+    if abs(change) > HALF_STEP_AGREEMENT:
+        return [f"the wake takes {full:.4f} us at the deck's max_step and {half:.4f} us at half of it,"
+                f" {change:+.2%} apart, over {HALF_STEP_AGREEMENT:.0%}"]
+    return []
+
+
 def stability_problems(gain_db, crossing, margin):
     found = []
     if gain_db < MIN_LOOP_GAIN_DB:
@@ -202,6 +255,63 @@ def test_unsorted_frequencies_refused():
         margins(frequencies()[::-1], one_pole(60.0, 1e3))
 
 
+# TOOL AGAINST BENCH: synthetic loops
+
+BENCH_LOOP = (60.0, 5e6, 60.0)
+
+
+def off(sign, share):
+    """BENCH_LOOP with each figure moved by share of its tolerance, one at a time."""
+    gain, crossing, margin = BENCH_LOOP
+    return [(gain + sign * share * LOOP_GAIN_TOLERANCE_DB, crossing, margin),
+            (gain, crossing * (1 + sign * share * CROSSOVER_TOLERANCE), margin),
+            (gain, crossing, margin + sign * share * PHASE_MARGIN_TOLERANCE)]
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["tool above", "tool below"])
+def test_loop_just_past_tolerance(sign):
+    for tool, name in zip(off(sign, 1.001), ["DC loop gain", "crossover", "phase margin"]):
+        (found,) = loop_disagreements(tool, BENCH_LOOP)
+        assert found.startswith(name), found
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["tool above", "tool below"])
+def test_loop_just_inside_tolerance(sign):
+    for tool in off(sign, 0.999):
+        assert loop_disagreements(tool, BENCH_LOOP) == []
+
+
+@pytest.mark.parametrize("side", ["tool", "bench"])
+@pytest.mark.parametrize("position, value", [(0, math.nan), (1, math.inf), (2, math.nan), (1, 0.0), (1, -5e6)],
+                         ids=["gain nan", "crossover infinite", "margin nan", "crossover zero",
+                              "crossover negative"])
+def test_loops_not_comparable(side, position, value):
+    broken = tuple(value if index == position else figure for index, figure in enumerate(BENCH_LOOP))
+    tool, bench = (broken, BENCH_LOOP) if side == "tool" else (BENCH_LOOP, broken)
+    (found,) = loop_disagreements(tool, bench)
+    assert found.startswith("the loops cannot be compared")
+
+
+# HALF STEP: synthetic wake times, relative to the one at the deck's max_step
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["half longer", "half shorter"])
+def test_half_step_just_past(sign):
+    (found,) = half_step_problems(0.25, 0.25 * (1 + sign * 1.001 * HALF_STEP_AGREEMENT))
+    assert " apart, over 2%" in found
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["half longer", "half shorter"])
+def test_half_step_just_inside(sign):
+    assert half_step_problems(0.25, 0.25 * (1 + sign * 0.999 * HALF_STEP_AGREEMENT)) == []
+
+
+@pytest.mark.parametrize("full, half", [(0.0, 0.25), (0.25, 0.0), (math.nan, 0.25), (0.25, math.inf), (-0.25, -0.25)],
+                         ids=["full zero", "half zero", "full nan", "half infinite", "both negative"])
+def test_half_step_not_comparable(full, half):
+    (found,) = half_step_problems(full, half)
+    assert found.startswith("the wake times cannot be compared")
+
+
 # AC OUTPUT
 
 def write(tmp_path, text):
@@ -262,13 +372,69 @@ def test_bias_op_against_tool(tmp_path, figure):
 # Above a few hundred MHz the pair's gate capacitance loads VQO through VINJ, and the measured
 # |T| rises past 1 again; the first fall through 1 is the loop's crossing.
 
-@pytest.mark.parametrize("name", LOOP_CORNERS)
-def test_loop_stability(name, tmp_path, figure):
-    corner = spec.corners(LIMITS)[name]
-    copy_netlists(tmp_path)
-    break_loop(tmp_path)
-    ngspice(tmp_path, loop_deck(corner.process, corner.temp, corner.vdd))
-    gain_db, crossing, margin = margins(*read_loop(tmp_path / "loop.txt"))
-    figure(f"bias loop at {name} ({corner.process}, {corner.temp} C, {corner.vdd:g} V)",
+@pytest.fixture(scope="module")
+def design():
+    return read_bias(RECORD, STAGE)
+
+
+@pytest.fixture(scope="module", params=LOOP_CORNERS)
+def bench_loop(request, tmp_path_factory):
+    """The loop gain in ngspice at one corner, run once for every test that reads it."""
+    corner = spec.corners(LIMITS)[request.param]
+    folder = tmp_path_factory.mktemp(f"loop_{corner.name}")
+    copy_netlists(folder)
+    break_loop(folder)
+    ngspice(folder, loop_deck(corner.process, corner.temp, corner.vdd))
+    return corner, read_loop(folder / "loop.txt")
+
+
+def test_loop_stability(bench_loop, figure):
+    corner, measured = bench_loop
+    gain_db, crossing, margin = margins(*measured)
+    figure(f"bias loop at {corner.name} ({corner.process}, {corner.temp} C, {corner.vdd:g} V)",
            f"DC gain {gain_db:.1f} dB, unity at {crossing / 1e6:.2f} MHz, phase margin {margin:.1f} deg")
     assert stability_problems(gain_db, crossing, margin) == []
+
+
+def test_loop_against_tool(bench_loop, design, figure):
+    corner, measured = bench_loop
+    bench = margins(*measured)
+    loop = bias.solve(design, corner.process, corner.temp, [corner.vdd], [corner.res])
+    found = wake.loop_gain(wake.network(design, loop, bias.support(design, loop), 0))
+    tool = (found.dc_gain_db, found.crossover, found.phase_margin)
+    figure(f"bias loop, tool against ngspice at {corner.name}",
+           f"DC gain {tool[0]:.1f} / {bench[0]:.1f} dB, unity {tool[1] / 1e6:.2f} / {bench[1] / 1e6:.2f} MHz"
+           f" ({tool[1] / bench[1] - 1:+.1%}), phase margin {tool[2]:.1f} / {bench[2]:.1f} deg")
+    assert loop_disagreements(tool, bench) == []
+
+
+# WAKE AT HALF THE TIME STEP (design review, finding 9)
+
+def test_wake_deck_halved():
+    (line,) = [line for line in wake_deck(1e-9).splitlines() if "max_step =" in line]
+    assert line == "set max_step = 1n"
+
+
+@pytest.mark.parametrize("edit, count", [("set max_step = 3n", 0), ("set max_step = 2n\nset max_step = 2n", 2)],
+                         ids=["other step", "set twice"])
+def test_wake_deck_needs_one_max_step(edit, count, tmp_path):
+    bench = tmp_path / "bias_wake.sp"
+    bench.write_text(WAKE_BENCH.read_text().replace("set max_step = 2n", edit))
+    with pytest.raises(AssertionError, match=f"found {count}"):
+        wake_deck(1e-9, bench)
+
+
+def test_wake_half_step(tmp_path, figure):
+    found = {}
+    for step in WAKE_STEPS:
+        folder = tmp_path / f"step_{step * 1e9:g}n"
+        folder.mkdir()
+        copy_netlists(folder)
+        text = ngspice(folder, wake_deck(step))
+        found[step] = figures.bias_settle("bias_wake", text, folder)["bias_wake_us"]
+        time, _ = settle.read_waves(folder / "waves.txt", ("vcm", "vmi"))
+        assert np.diff(time).max() <= step * (1 + 1e-9), f"steps of up to {np.diff(time).max():g} s, over {step:g} s"
+    full, half = (found[step] for step in WAKE_STEPS)
+    figure("bias_wake at tt, 27 C, 1.8 V, max_step 2 ns and 1 ns",
+           f"{full:.4f} us and {half:.4f} us ({half / full - 1:+.2%})")
+    assert half_step_problems(full, half) == []

@@ -290,7 +290,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 580 -670 0 0 {name=M3
 L=1
 W=10
 nf=1
-mult=53
+mult=56
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -312,7 +312,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 740 -670 0 0 {name=M4
 L=1
 W=10
 nf=1
-mult=53
+mult=56
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -356,7 +356,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1060 -670 0 0 {name=M5
 L=1
 W=10
 nf=1
-mult=53
+mult=56
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -374,14 +374,14 @@ N 1040 -670 1020 -670 {lab=VX}
 C {devices/lab_pin.sym} 1020 -670 0 0 {name=l66 sig_type=std_logic lab=VX}
 N 1080 -670 1100 -670 {lab=VSS}
 C {devices/lab_pin.sym} 1100 -670 2 0 {name=l67 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 -670 0 0 {name=CC model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 -670 0 0 {name=CC model=cap_mim_m3_1 W=28 L=28 MF=2 spiceprefix=X}
 N 1220 -700 1220 -720 {lab=VX}
 C {devices/lab_pin.sym} 1220 -720 3 0 {name=l68 sig_type=std_logic lab=VX}
 N 1220 -640 1220 -620 {lab=CZ}
 C {devices/lab_pin.sym} 1220 -620 1 0 {name=l69 sig_type=std_logic lab=CZ}
 C {sky130_fd_pr/res_high_po.sym} 1380 -670 0 0 {name=XRZ
 W=0.69
-L=31.26
+L=24.42
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -462,7 +462,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 580 -510 0 0 {name=MRN
 L=1
 W=4
 nf=1
-mult=13
+mult=10
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -482,7 +482,7 @@ N 600 -510 620 -510 {lab=VSS}
 C {devices/lab_pin.sym} 620 -510 2 0 {name=l88 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 740 -510 0 0 {name=XRR
 W=0.69
-L=373.5
+L=237.09
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -519,7 +519,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 260 -350 0 0 {name=MUN
 L=1
 W=4
 nf=1
-mult=2
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -537,7 +537,29 @@ N 240 -350 220 -350 {lab=NREF}
 C {devices/lab_pin.sym} 220 -350 0 0 {name=l98 sig_type=std_logic lab=NREF}
 N 280 -350 300 -350 {lab=VSS}
 C {devices/lab_pin.sym} 300 -350 2 0 {name=l99 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 420 -350 0 0 {name=MUS
+C {sky130_fd_pr/pfet_01v8.sym} 420 -350 0 0 {name=MUE
+L=0.5
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 440 -380 440 -400 {lab=VDD}
+C {devices/lab_pin.sym} 440 -400 3 0 {name=l100 sig_type=std_logic lab=VDD}
+N 440 -320 440 -300 {lab=SU}
+C {devices/lab_pin.sym} 440 -300 1 0 {name=l101 sig_type=std_logic lab=SU}
+N 400 -350 380 -350 {lab=ENB}
+C {devices/lab_pin.sym} 380 -350 0 0 {name=l102 sig_type=std_logic lab=ENB}
+N 440 -350 460 -350 {lab=VDD}
+C {devices/lab_pin.sym} 460 -350 2 0 {name=l103 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 580 -350 0 0 {name=MUQ
 L=1
 W=2
 nf=1
@@ -551,16 +573,16 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 440 -380 440 -400 {lab=SU}
-C {devices/lab_pin.sym} 440 -400 3 0 {name=l100 sig_type=std_logic lab=SU}
-N 440 -320 440 -300 {lab=VQO}
-C {devices/lab_pin.sym} 440 -300 1 0 {name=l101 sig_type=std_logic lab=VQO}
-N 400 -350 380 -350 {lab=X}
-C {devices/lab_pin.sym} 380 -350 0 0 {name=l102 sig_type=std_logic lab=X}
-N 440 -350 460 -350 {lab=VDD}
-C {devices/lab_pin.sym} 460 -350 2 0 {name=l103 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 580 -350 0 0 {name=MUE
-L=0.15
+N 600 -380 600 -400 {lab=SU}
+C {devices/lab_pin.sym} 600 -400 3 0 {name=l104 sig_type=std_logic lab=SU}
+N 600 -320 600 -300 {lab=VQO}
+C {devices/lab_pin.sym} 600 -300 1 0 {name=l105 sig_type=std_logic lab=VQO}
+N 560 -350 540 -350 {lab=X}
+C {devices/lab_pin.sym} 540 -350 0 0 {name=l106 sig_type=std_logic lab=X}
+N 600 -350 620 -350 {lab=VDD}
+C {devices/lab_pin.sym} 620 -350 2 0 {name=l107 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 740 -350 0 0 {name=MUX
+L=1
 W=2
 nf=1
 mult=1
@@ -573,14 +595,36 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 600 -380 600 -400 {lab=VDD}
-C {devices/lab_pin.sym} 600 -400 3 0 {name=l104 sig_type=std_logic lab=VDD}
-N 600 -320 600 -300 {lab=SU}
-C {devices/lab_pin.sym} 600 -300 1 0 {name=l105 sig_type=std_logic lab=SU}
-N 560 -350 540 -350 {lab=ENB}
-C {devices/lab_pin.sym} 540 -350 0 0 {name=l106 sig_type=std_logic lab=ENB}
-N 600 -350 620 -350 {lab=VDD}
-C {devices/lab_pin.sym} 620 -350 2 0 {name=l107 sig_type=std_logic lab=VDD}
+N 760 -380 760 -400 {lab=SU}
+C {devices/lab_pin.sym} 760 -400 3 0 {name=l108 sig_type=std_logic lab=SU}
+N 760 -320 760 -300 {lab=VX}
+C {devices/lab_pin.sym} 760 -300 1 0 {name=l109 sig_type=std_logic lab=VX}
+N 720 -350 700 -350 {lab=X}
+C {devices/lab_pin.sym} 700 -350 0 0 {name=l110 sig_type=std_logic lab=X}
+N 760 -350 780 -350 {lab=VDD}
+C {devices/lab_pin.sym} 780 -350 2 0 {name=l111 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -350 0 0 {name=MUT
+L=1
+W=0.75
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 920 -380 920 -400 {lab=SU}
+C {devices/lab_pin.sym} 920 -400 3 0 {name=l112 sig_type=std_logic lab=SU}
+N 920 -320 920 -300 {lab=TAIL}
+C {devices/lab_pin.sym} 920 -300 1 0 {name=l113 sig_type=std_logic lab=TAIL}
+N 880 -350 860 -350 {lab=X}
+C {devices/lab_pin.sym} 860 -350 0 0 {name=l114 sig_type=std_logic lab=X}
+N 920 -350 940 -350 {lab=VDD}
+C {devices/lab_pin.sym} 940 -350 2 0 {name=l115 sig_type=std_logic lab=VDD}
 T {POWER-DOWN} 40 -260 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -190 0 0 {name=MENP
 L=0.15
@@ -597,13 +641,13 @@ model=pfet_01v8
 spiceprefix=X
 }
 N 120 -220 120 -240 {lab=VDD}
-C {devices/lab_pin.sym} 120 -240 3 0 {name=l108 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 120 -240 3 0 {name=l116 sig_type=std_logic lab=VDD}
 N 120 -160 120 -140 {lab=ENB}
-C {devices/lab_pin.sym} 120 -140 1 0 {name=l109 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 120 -140 1 0 {name=l117 sig_type=std_logic lab=ENB}
 N 80 -190 60 -190 {lab=EN}
-C {devices/lab_pin.sym} 60 -190 0 0 {name=l110 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 60 -190 0 0 {name=l118 sig_type=std_logic lab=EN}
 N 120 -190 140 -190 {lab=VDD}
-C {devices/lab_pin.sym} 140 -190 2 0 {name=l111 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 140 -190 2 0 {name=l119 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 260 -190 0 0 {name=MENN
 L=0.15
 W=0.75
@@ -619,13 +663,13 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 280 -220 280 -240 {lab=ENB}
-C {devices/lab_pin.sym} 280 -240 3 0 {name=l112 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 280 -240 3 0 {name=l120 sig_type=std_logic lab=ENB}
 N 280 -160 280 -140 {lab=VSS}
-C {devices/lab_pin.sym} 280 -140 1 0 {name=l113 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 280 -140 1 0 {name=l121 sig_type=std_logic lab=VSS}
 N 240 -190 220 -190 {lab=EN}
-C {devices/lab_pin.sym} 220 -190 0 0 {name=l114 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 220 -190 0 0 {name=l122 sig_type=std_logic lab=EN}
 N 280 -190 300 -190 {lab=VSS}
-C {devices/lab_pin.sym} 300 -190 2 0 {name=l115 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 300 -190 2 0 {name=l123 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 420 -190 0 0 {name=MDG
 L=0.15
 W=2
@@ -641,13 +685,13 @@ model=pfet_01v8
 spiceprefix=X
 }
 N 440 -220 440 -240 {lab=VDD}
-C {devices/lab_pin.sym} 440 -240 3 0 {name=l116 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 440 -240 3 0 {name=l124 sig_type=std_logic lab=VDD}
 N 440 -160 440 -140 {lab=VPG}
-C {devices/lab_pin.sym} 440 -140 1 0 {name=l117 sig_type=std_logic lab=VPG}
+C {devices/lab_pin.sym} 440 -140 1 0 {name=l125 sig_type=std_logic lab=VPG}
 N 400 -190 380 -190 {lab=EN}
-C {devices/lab_pin.sym} 380 -190 0 0 {name=l118 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 380 -190 0 0 {name=l126 sig_type=std_logic lab=EN}
 N 440 -190 460 -190 {lab=VDD}
-C {devices/lab_pin.sym} 460 -190 2 0 {name=l119 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 460 -190 2 0 {name=l127 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 580 -190 0 0 {name=MDR
 L=0.15
 W=2
@@ -663,13 +707,13 @@ model=pfet_01v8
 spiceprefix=X
 }
 N 600 -220 600 -240 {lab=VDD}
-C {devices/lab_pin.sym} 600 -240 3 0 {name=l120 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 600 -240 3 0 {name=l128 sig_type=std_logic lab=VDD}
 N 600 -160 600 -140 {lab=PREF}
-C {devices/lab_pin.sym} 600 -140 1 0 {name=l121 sig_type=std_logic lab=PREF}
+C {devices/lab_pin.sym} 600 -140 1 0 {name=l129 sig_type=std_logic lab=PREF}
 N 560 -190 540 -190 {lab=EN}
-C {devices/lab_pin.sym} 540 -190 0 0 {name=l122 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 540 -190 0 0 {name=l130 sig_type=std_logic lab=EN}
 N 600 -190 620 -190 {lab=VDD}
-C {devices/lab_pin.sym} 620 -190 2 0 {name=l123 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 620 -190 2 0 {name=l131 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 740 -190 0 0 {name=MDB
 L=0.15
 W=2
@@ -685,13 +729,13 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 760 -220 760 -240 {lab=VMB}
-C {devices/lab_pin.sym} 760 -240 3 0 {name=l124 sig_type=std_logic lab=VMB}
+C {devices/lab_pin.sym} 760 -240 3 0 {name=l132 sig_type=std_logic lab=VMB}
 N 760 -160 760 -140 {lab=VSS}
-C {devices/lab_pin.sym} 760 -140 1 0 {name=l125 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 760 -140 1 0 {name=l133 sig_type=std_logic lab=VSS}
 N 720 -190 700 -190 {lab=ENB}
-C {devices/lab_pin.sym} 700 -190 0 0 {name=l126 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 700 -190 0 0 {name=l134 sig_type=std_logic lab=ENB}
 N 760 -190 780 -190 {lab=VSS}
-C {devices/lab_pin.sym} 780 -190 2 0 {name=l127 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 780 -190 2 0 {name=l135 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -190 0 0 {name=MDI
 L=0.15
 W=2
@@ -707,13 +751,13 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 920 -220 920 -240 {lab=VMI}
-C {devices/lab_pin.sym} 920 -240 3 0 {name=l128 sig_type=std_logic lab=VMI}
+C {devices/lab_pin.sym} 920 -240 3 0 {name=l136 sig_type=std_logic lab=VMI}
 N 920 -160 920 -140 {lab=VSS}
-C {devices/lab_pin.sym} 920 -140 1 0 {name=l129 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 -140 1 0 {name=l137 sig_type=std_logic lab=VSS}
 N 880 -190 860 -190 {lab=ENB}
-C {devices/lab_pin.sym} 860 -190 0 0 {name=l130 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 860 -190 0 0 {name=l138 sig_type=std_logic lab=ENB}
 N 920 -190 940 -190 {lab=VSS}
-C {devices/lab_pin.sym} 940 -190 2 0 {name=l131 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 940 -190 2 0 {name=l139 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1060 -190 0 0 {name=MDC
 L=0.15
 W=0.75
@@ -729,13 +773,13 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 1080 -220 1080 -240 {lab=VCM}
-C {devices/lab_pin.sym} 1080 -240 3 0 {name=l132 sig_type=std_logic lab=VCM}
+C {devices/lab_pin.sym} 1080 -240 3 0 {name=l140 sig_type=std_logic lab=VCM}
 N 1080 -160 1080 -140 {lab=VSS}
-C {devices/lab_pin.sym} 1080 -140 1 0 {name=l133 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1080 -140 1 0 {name=l141 sig_type=std_logic lab=VSS}
 N 1040 -190 1020 -190 {lab=ENB}
-C {devices/lab_pin.sym} 1020 -190 0 0 {name=l134 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 1020 -190 0 0 {name=l142 sig_type=std_logic lab=ENB}
 N 1080 -190 1100 -190 {lab=VSS}
-C {devices/lab_pin.sym} 1100 -190 2 0 {name=l135 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1100 -190 2 0 {name=l143 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1220 -190 0 0 {name=MDX
 L=0.15
 W=0.75
@@ -751,13 +795,13 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 1240 -220 1240 -240 {lab=VX}
-C {devices/lab_pin.sym} 1240 -240 3 0 {name=l136 sig_type=std_logic lab=VX}
+C {devices/lab_pin.sym} 1240 -240 3 0 {name=l144 sig_type=std_logic lab=VX}
 N 1240 -160 1240 -140 {lab=VSS}
-C {devices/lab_pin.sym} 1240 -140 1 0 {name=l137 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1240 -140 1 0 {name=l145 sig_type=std_logic lab=VSS}
 N 1200 -190 1180 -190 {lab=ENB}
-C {devices/lab_pin.sym} 1180 -190 0 0 {name=l138 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 1180 -190 0 0 {name=l146 sig_type=std_logic lab=ENB}
 N 1240 -190 1260 -190 {lab=VSS}
-C {devices/lab_pin.sym} 1260 -190 2 0 {name=l139 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1260 -190 2 0 {name=l147 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1380 -190 0 0 {name=MDU
 L=0.15
 W=0.75
@@ -773,28 +817,28 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 1400 -220 1400 -240 {lab=X}
-C {devices/lab_pin.sym} 1400 -240 3 0 {name=l140 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 1400 -240 3 0 {name=l148 sig_type=std_logic lab=X}
 N 1400 -160 1400 -140 {lab=VSS}
-C {devices/lab_pin.sym} 1400 -140 1 0 {name=l141 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1400 -140 1 0 {name=l149 sig_type=std_logic lab=VSS}
 N 1360 -190 1340 -190 {lab=ENB}
-C {devices/lab_pin.sym} 1340 -190 0 0 {name=l142 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 1340 -190 0 0 {name=l150 sig_type=std_logic lab=ENB}
 N 1400 -190 1420 -190 {lab=VSS}
-C {devices/lab_pin.sym} 1420 -190 2 0 {name=l143 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1420 -190 2 0 {name=l151 sig_type=std_logic lab=VSS}
 C {devices/ipin.sym} 1600 -1250 0 0 {name=p1 lab=EN}
 N 1600 -1250 1640 -1250 {lab=EN}
-C {devices/lab_pin.sym} 1640 -1250 2 0 {name=l144 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 1640 -1250 2 0 {name=l152 sig_type=std_logic lab=EN}
 C {devices/opin.sym} 1600 -1210 0 0 {name=p2 lab=VCM}
 N 1600 -1210 1640 -1210 {lab=VCM}
-C {devices/lab_pin.sym} 1640 -1210 2 0 {name=l145 sig_type=std_logic lab=VCM}
+C {devices/lab_pin.sym} 1640 -1210 2 0 {name=l153 sig_type=std_logic lab=VCM}
 C {devices/opin.sym} 1600 -1170 0 0 {name=p3 lab=VPG}
 N 1600 -1170 1640 -1170 {lab=VPG}
-C {devices/lab_pin.sym} 1640 -1170 2 0 {name=l146 sig_type=std_logic lab=VPG}
+C {devices/lab_pin.sym} 1640 -1170 2 0 {name=l154 sig_type=std_logic lab=VPG}
 C {devices/opin.sym} 1600 -1130 0 0 {name=p4 lab=VMI}
 N 1600 -1130 1640 -1130 {lab=VMI}
-C {devices/lab_pin.sym} 1640 -1130 2 0 {name=l147 sig_type=std_logic lab=VMI}
+C {devices/lab_pin.sym} 1640 -1130 2 0 {name=l155 sig_type=std_logic lab=VMI}
 C {devices/iopin.sym} 1600 -1090 0 0 {name=p5 lab=VDD}
 N 1600 -1090 1640 -1090 {lab=VDD}
-C {devices/lab_pin.sym} 1640 -1090 2 0 {name=l148 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1640 -1090 2 0 {name=l156 sig_type=std_logic lab=VDD}
 C {devices/iopin.sym} 1600 -1050 0 0 {name=p6 lab=VSS}
 N 1600 -1050 1640 -1050 {lab=VSS}
-C {devices/lab_pin.sym} 1640 -1050 2 0 {name=l149 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1640 -1050 2 0 {name=l157 sig_type=std_logic lab=VSS}

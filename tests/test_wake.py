@@ -1,0 +1,152 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from cesia import bias, spec, wake
+from cesia.sizes import read_bias
+from cesia.wake import WakeError
+
+ROOT = Path(__file__).resolve().parents[1]
+RECORD = ROOT / "design/cgm_bias.toml"
+STAGE = ROOT / "design/inv_pair.toml"
+LIMITS = ROOT / "signoff/ota.limits.toml"
+TT = next(point for point in spec.corner_points(LIMITS) if point.corner == "tt")
+PHASES = ("reference", "first_stage", "slew", "rails", "settle")
+PF = 1e-12
+NS = 1e-9
+CONDUCTANCE = 100e-6
+# settle time against ln(1 / band) C / G, relative
+SETTLE_TOLERANCE = 0.01
+
+
+@pytest.fixture(scope="module")
+def design():
+    return read_bias(RECORD, STAGE)
+
+
+@pytest.fixture(scope="module")
+def tt_loop(design):
+    loop = bias.solve(design, TT.process, TT.temp, [TT.vdd], [TT.res])
+    return loop, bias.support(design, loop)
+
+
+@pytest.fixture(scope="module")
+def tt_network(design, tt_loop):
+    return wake.network(design, *tt_loop, 0)
+
+
+# HAND-BUILT NETWORKS
+# loop_gain and settle_time find VQO, VCM and VMI by their place in NODES, so a small network
+# still has every state; those it does not use are fast (1 fs), undriven and apart from the rest.
+
+def isolated(nodes):
+    """A network whose named nodes each have their own capacitance, conductance and drive."""
+    count = len(wake.NODES)
+    capacitance = np.eye(count) * 1e-15
+    conductance = np.eye(count)
+    drive = np.zeros(count)
+    for name, (value, conductive, driven) in nodes.items():
+        index = wake.NODES.index(name)
+        capacitance[index, index], conductance[index, index], drive[index] = value, conductive, driven
+    return wake.Network(capacitance=capacitance, conductance=conductance, broken=conductance.copy(), drive=drive)
+
+
+def node(tau, final):
+    """Capacitance, conductance and drive of a node that rises to final with time constant tau."""
+    return tau * CONDUCTANCE, CONDUCTANCE, final * CONDUCTANCE
+
+
+def one_pole_loop(gain, pole):
+    """VQO at -gain / (1 + j f / pole) of the injected voltage, so that T = gain / (1 + j f / pole)."""
+    return isolated({"vqo": node(1 / (2 * math.pi * pole), -gain)})
+
+
+# LOOP GAIN
+
+def test_one_pole_loop():
+    found = wake.loop_gain(one_pole_loop(1000.0, 1e3))
+    assert found.dc_gain_db == pytest.approx(20 * math.log10(1000 / math.hypot(1, 1)), abs=1e-9)
+    assert found.crossover == pytest.approx(1e3 * math.sqrt(1e6 - 1), rel=1e-3)
+    assert found.phase_margin == pytest.approx(180 - math.degrees(math.atan(math.sqrt(1e6 - 1))), abs=0.05)
+
+
+def test_crossing_just_inside_the_sweep():
+    assert wake.loop_gain(one_pole_loop(1000.0, 9.9e6)).crossover == pytest.approx(9.9e9, rel=1e-3)
+
+
+@pytest.mark.parametrize("gain, pole", [(1000.0, 10.1e6), (0.5, 1e3), (0.999, 1e12)],
+                         ids=["crossing just past 10 GHz", "under unity", "just under unity"])
+def test_no_unity_crossing_refused(gain, pole):
+    with pytest.raises(WakeError, match="does not cross unity"):
+        wake.loop_gain(one_pole_loop(gain, pole))
+
+
+# SETTLE TIME
+
+@pytest.mark.parametrize("band", [0.01, 0.001])
+def test_one_pole_settle(band):
+    capacitance, conductance = 1.5 * PF, 120e-6
+    found = wake.settle_time(isolated({"vcm": (capacitance, conductance, 0.6 * conductance)}), band)
+    assert found == pytest.approx(math.log(1 / band) * capacitance / conductance, rel=SETTLE_TOLERANCE)
+
+
+@pytest.mark.parametrize("later", ["vcm", "vmi"])
+def test_later_node_sets_the_settle(later):
+    earlier = "vmi" if later == "vcm" else "vcm"
+    net = isolated({later: node(20 * NS, 1.2), earlier: node(10 * NS, 0.6)})
+    assert wake.settle_time(net, 0.01) == pytest.approx(math.log(100) * 20 * NS, rel=SETTLE_TOLERANCE)
+
+
+def test_pass_device_reversed_refused(tt_network):
+    assert wake.settle_time(tt_network, wake.BAND) > 0
+
+    where = wake.NODES.index("vmb"), wake.NODES.index("vpg")
+    conductance = tt_network.conductance.copy()
+    conductance[where] *= -1
+    reversed_loop = wake.Network(capacitance=tt_network.capacitance, conductance=conductance,
+                                 broken=tt_network.broken, drive=tt_network.drive)
+    with pytest.raises(WakeError, match="right half plane"):
+        wake.settle_time(reversed_loop, wake.BAND)
+
+
+@pytest.mark.parametrize("conductance", [0.0, -1e-9], ids=["at the origin", "just right of it"])
+def test_pole_not_left_of_origin_refused(conductance):
+    with pytest.raises(WakeError, match="right half plane"):
+        wake.settle_time(isolated({"vcm": (PF, conductance, CONDUCTANCE)}), 0.01)
+
+
+def test_pole_just_left_of_origin():
+    found = wake.settle_time(isolated({"vcm": (PF, 1e-9, 1e-9)}), 0.01)
+    assert found == pytest.approx(math.log(100) * PF / 1e-9, rel=SETTLE_TOLERANCE)
+
+
+def high_pass(joined):
+    """VMI rises to 1.2 V; VCM, undriven, is joined by a capacitor to a driven VMB or not."""
+    net = isolated({"vmb": node(10 * NS, 1.0), "vcm": node(10 * NS, 0.0), "vmi": node(10 * NS, 1.2)})
+    if joined:
+        i, j = wake.NODES.index("vcm"), wake.NODES.index("vmb")
+        net.capacitance[[i, j], [i, j]] += PF
+        net.capacitance[[i, j], [j, i]] -= PF
+    return net
+
+
+def test_node_back_at_zero_never_settles():
+    # VCM's band is relative to where it ends, so a VCM that moves and comes back to zero has none
+    with pytest.raises(WakeError, match="does not settle within forty"):
+        wake.settle_time(high_pass(joined=True), 0.01)
+    assert wake.settle_time(high_pass(joined=False), 0.01) == pytest.approx(math.log(100) * 10 * NS,
+                                                                           rel=SETTLE_TOLERANCE)
+
+
+# PREDICTED WAKE
+
+def test_predict_phases_at_tt(design, tt_loop, figure):
+    found = {name: value[0].item() for name, value in vars(wake.predict(design, *tt_loop)).items()}
+    phases = ", ".join(f"{name} {found[name] * 1e9:.1f} ns" for name in PHASES)
+    figure("bias wake predicted at tt, 27 C, 1.8 V", f"{phases}, total {found['total'] * 1e9:.1f} ns")
+    for name in PHASES:
+        assert found[name] > 0, name
+    assert sum(found[name] for name in PHASES) == pytest.approx(found["total"], rel=1e-12)
+

@@ -23,17 +23,19 @@ The pass devices are PMOS current sources from VDD. The input pair's pass device
 
 ### Error amplifier
 
-The amplifier is a two-stage Miller amplifier with a PMOS input pair, because its inputs sit at VCM (0.48 V to 0.67 V). The pair is 298 fingers of 10 um x 0.18 um on each side, and the NMOS mirror 53 fingers of 10 um x 1 um, sized by the tool from the mismatch table so that the offset sigma is 0.46 mV (pair 0.35 mV, mirror 0.30 mV referred to the input) against the plan's 0.5 mV. The second stage is an NMOS common source at the mirror's current density, which keeps the systematic offset within 0.51 mV at every corner (-0.505 mV at ff_hot, 0.14 mV or less elsewhere). The tail and the second stage's source mirror the reference branch (4 and 2 times its current).
+The amplifier is a two-stage Miller amplifier with a PMOS input pair, because its inputs sit at VCM (0.48 V to 0.67 V). The pair is 298 fingers of 10 um x 0.18 um on each side, and the NMOS mirror 56 fingers of 10 um x 1 um, sized by the tool from the mismatch table so that the offset sigma is 0.46 mV (pair 0.35 mV, mirror 0.30 mV referred to the input) against the plan's 0.5 mV. The second stage is an NMOS common source at the mirror's current density, which keeps the systematic offset within 0.51 mV at every corner (-0.505 mV at ff_hot, 0.14 mV or less elsewhere). The tail carries 4 times the reference current and the second stage 2 times.
 
-The mirror that the offset needs is large, and its pole lies near 5 MHz. The Miller capacitor is therefore a 50 um x 50 um MIM, and a res_high_po in series with it (3/gm of the second stage, 31.26 um of 0.69 um) puts a zero below the crossover. In transient runs during the design, a 20 um MIM without the resistor oscillated at about 4 MHz at every corner.
+The mirror that the offset needs is large, and its pole lies near 5 MHz. The Miller capacitor is therefore two 28 um x 28 um MIMs in parallel (Magic draws a MIM of at most 30 um a side), and a res_high_po in series with them (3.5/gm of the second stage, 24.42 um of 0.69 um) puts a zero below the crossover. In transient runs during the design, a 20 um MIM without the resistor oscillated at about 4 MHz at every corner.
 
 ### Reference branch and start-up
 
-The reference branch is a PMOS diode PREF from VDD into a res_high_po and an NMOS switch on EN. It biases the amplifier and the start-up detector, so both are alive before the loop carries current. Its current is 4 uA at tt and 2.4 uA to 5.4 uA over the corners.
+The reference branch is a PMOS diode PREF from VDD into a res_high_po and an NMOS switch on EN. It biases the amplifier and the start-up detector, so both are alive before the loop carries current. Its current is 6 uA at tt and 3.6 uA to 8.2 uA over the corners. It was 4 uA at tt at first, which woke the bias in 0.82 us at ss, -40 C.
 
-The loop also balances with no current at all, so it needs a start-up. A mirror of the bias pass device (one finger of it) is compared at node X with a sink that copies the reference through NREF. While the pass current is under the release current, X is low and a PMOS from VDD pushes current into VQO. The amplifier then sees Q's output above VCM, as it does whenever gm is too low, and lowers VPG by itself. The tool places the release at 10% of the bias current at ss, -40 C, 1.62 V (9.4 uA) and gives the idle margin, the bias current over the release current, at every corner.
+The loop also balances with no current at all, so it has a start-up. A mirror of the bias pass device (one finger of it) is compared at node X with a sink that copies the reference through NREF. While the pass current is under the release current, X is low, and three PMOS sources fed from VDD through a switch on ENB push current into VQO, into the amplifier's first-stage output and into its tail. The amplifier then sees Q's output above VCM, as it does whenever gm is too low, and its first stage is helped to its operating point, so VPG falls at the slew rate of the whole first stage. The tool places the release at 10% of the bias current at ss, -40 C, 1.62 V (9.0 uA) and gives the idle margin, the bias current over the release current, at every corner.
 
-The first start-up pulled VPG low directly, as the plan drew it. With the Miller capacitor that pull also dragged the amplifier's first stage down, and on release the loop overshot, dropped under the release current and started again. This relaxation oscillation went on for more than 1 us at tt and ss, -40 C in transient runs. A strong pull-up on the amplifier's first stage gave the same result. Pushing current into VQO lets the amplifier bring the loop up once, without that oscillation, in the same runs. The wake time itself is not yet measured by a bench.
+The first start-up pulled VPG low directly, as the plan drew it. With the Miller capacitor that pull also dragged the amplifier's first stage down, and on release the loop overshot, dropped under the release current and started again. This relaxation oscillation went on for more than 1 us at tt and ss, -40 C in transient runs. A strong pull-up on the first-stage output alone gave the same result, and current into VQO alone woke the bias once but took 1.9 us at sf, -40 C. The three sources together wake it in 0.54 us or less at every corner (figures below). At ff, 125 C the start-up still lets go and takes hold again twice before the loop settles.
+
+The switch that feeds the three sources is 0.5 um long. A 0.15 um switch leaked 119 nA at ff, 125 C with EN low, through the sources and the amplifier's input pair into the grounded first stage.
 
 ### Power-down
 
@@ -44,13 +46,13 @@ EN low turns off the reference branch, pulls PREF and VPG to VDD and grounds VMB
 | pin | direction | description |
 |---|---|---|
 | EN | in | high enables, low powers down (CMOS levels) |
-| VCM | out | common-mode reference, replica P's output; drives gates only, at most 1 uA DC either way and 5 pF |
+| VCM | out | common-mode reference, replica P's output; drives gates only, at most 1 uA DC either way and 2 pF |
 | VPG | out | gate of the stages' pass devices |
 | VMI | out | rail of the input pair, from its own pass device |
 | VDD | supply | 1.62 V to 1.98 V |
 | VSS | supply | ground |
 
-VCM is replica P's node and the loop's reference, so a load on it moves gm (second review, case 3). It is not buffered. The pin may carry at most 1 uA of DC load and 5 pF. The gm and bias_op benches sink that 1 uA, which the tool also carries in its solve (`bias.VCM_LOAD`), and put the 5 pF on the pin, which the loop-gain test of `tests/test_bias_spice.py` inherits from the bias_op bench. At tt, 27 C the tool's solve moves gm from -0.08% with no load to +0.61% with the 1 uA sink and -0.83% with 1 uA sourced. With 5 pF the phase margin fell by 5 to 9 degrees at tt, ss_cold, ff_hot and ff_cold in a loop-gain run during the design, and with 10 pF by 10 to 13 degrees.
+VCM is replica P's node and the loop's reference, so a load on it moves gm (second review, case 3). It is not buffered. The pin may carry at most 1 uA of DC load and 2 pF. Every bench of the bias sinks that 1 uA and puts the 2 pF on the pin, and the tool carries both (`bias.VCM_LOAD`, `bias.VCM_CAPACITANCE`). The loop-gain test of `tests/test_bias_spice.py` inherits the load from the bias_op bench. At tt, 27 C the tool's solve moves gm from -0.08% with no load to +0.61% with the 1 uA sink and -0.83% with 1 uA sourced. The bound on the capacitance comes from the wake: with 5 pF on VCM a design run woke in 0.98 us at ss, -40 C, against 0.74 us with 2 pF, before the reference current was raised.
 
 ## Sizes
 
@@ -65,11 +67,12 @@ VCM is replica P's node and the loop's reference, so a load on it moves gm (seco
 | input pair pass | 19 | 4/0.5 PMOS | |
 | rail capacitors | 16 each | 10/1 NMOS | VMB and VMI |
 | error amplifier pair | 298 each side | 10/0.18 PMOS | |
-| mirror and second stage | 53 each | 10/1 NMOS | |
+| mirror and second stage | 56 each | 10/1 NMOS | |
 | tail, second-stage source | 8, 4 | 4/1 PMOS | |
-| compensation | | 50 x 50 MIM, 0.69 x 31.26 res_high_po | |
-| reference | 2 | 4/1 PMOS diode, 0.69 x 373.5 res_high_po | |
-| start-up | 1, 2, 13 | 4/0.5 pass copy, 4/1 sink and NREF | release at 10% of the bias current at ss, -40 C, 1.62 V |
+| compensation | | 2 x 28 x 28 MIM, 0.69 x 24.42 res_high_po | |
+| reference | 2 | 4/1 PMOS diode, 0.69 x 237.09 res_high_po | 6 uA at tt |
+| start-up detector | 1, 1, 10 | 4/0.5 pass copy, 4/1 sink and NREF | release at 10% of the bias current at ss, -40 C, 1.62 V |
+| start-up sources | 1, 1, 1 | 2/1 into VQO and the first-stage output, 0.75/1 into the tail | fed through a 10/0.5 PMOS switch on ENB |
 
 The record holds every device, switches included.
 

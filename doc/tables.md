@@ -111,3 +111,59 @@ The tests in `tests/test_resistor.py` and the width tests in `tests/test_kit.py`
 The hand calculation takes the tt values of the model. weff = 0.35 - 0.001 - 0.0672 x 0.34 = 0.326152 um. The head is 345.8312 / (0.326152 + 0.1558) = 717.56 Ohm. At 125 C the body is multiplied by 1 + 0.514e-3 x 95 + 0.122e-5 x 95^2 = 1.05984, so it is 325 x 5.247 / 0.326152 x 1.05984 = 5541.3 Ohm, and the resistance is 6258.9 Ohm. The capacitance is 0.326152 x 7.08 um2 x 1.06e-4 F/m2 = 0.2448 fF. The length for 10 kOhm is (10000 - 717.56) / (325 / 0.326152 x 1.05984) - 0.247 = 8.542 um.
 
 The figures are those that `taskset -c 4-7 make -o build/tables/manifest.json unit` printed in its figures section on the uncommitted working tree. `-o` kept the MOS tables of the earlier build, which a change to `cesia/kit.py` would otherwise rebuild.
+
+## MIM capacitor table
+
+The Miller capacitors are `sky130_fd_pr__cap_mim_m3_1`, which the kit models in `continuous/models_capacitors.spice` as one capacitor between c0 and c1 of sw_cap_mim_ca (w + dw) (l + dw), with w and l in um and dw = sw_cap_mim_dw. The model has no temperature or voltage coefficient and no element to the substrate, so the parasitic capacitance of the bottom plate is not in it. That parasitic has to come from extraction. In `sky130A.tech` the capm layer has a plane of its own, so the metal3 plate under it should be extracted by the metal3 rules, 12.37 aF/um2 and 40.99 aF/um to the substrate in the nominal style, but no MIM capacitor has been extracted for this table. The subcircuit's own `mult` parameter enters only the mismatch term. In ngspice, `mult=2` left the capacitance of one device unchanged, while an instance `m=2` doubled it, and `m` is what xschem's symbol writes.
+
+Expanding the product gives C = Ca W L + Cp 2 (W + L) + C0, with Ca = sw_cap_mim_ca, Cp = Ca dw / 2 and C0 = Ca dw^2. The table holds these three terms for every corner and temperature, which is the model's form exactly. The fixed term C0 is 0.49% of a 2 um square at nominal, and a fit of area and perimeter alone missed that square by 0.40% at nominal, 0.98% at high and 0.059% at low, beyond the fit limit of 0.1%.
+
+| axis | values |
+|---|---|
+| width | 2, 5, 12, 30 um for the fit, looked up anywhere from 2 to 30 um |
+| length | the same |
+| capacitor corner | nominal (`.lib` section tt), high (hh), low (ll) |
+| temperature | -40, 27, 125 C |
+
+| corner | sw_cap_mim_ca | sw_cap_mim_dw | Ca | Cp | C0 |
+|---|---|---|---|---|---|
+| nominal | 2.00 fF/um2 | 0.150 um | 2.00 fF/um2 | 0.1500 fF/um | 0.0450 fF |
+| high | 2.23 fF/um2 | 0.245 um | 2.23 fF/um2 | 0.2732 fF/um | 0.1339 fF |
+| low | 1.78 fF/um2 | 0.055 um | 1.78 fF/um2 | 0.0490 fF/um | 0.0054 fF |
+
+The resistor table's sections serve the capacitor as well. tt, hh and ll include `parameters_cap_nom.spice`, `parameters_cap_high.spice` and `parameters_cap_low.spice`, and these set the only two parameters of the model that are not mismatch terms, which are off in these sections. hl and lh gave exactly the capacitance of ll and hh at 10/20 um, 358.94 fF and 462.52 fF, to all twelve printed digits.
+
+The allowed sizes are those of Magic's generator. `sky130::sky130_fd_pr__cap_mim_m3_1_defaults` in `sky130A.tcl` sets wmin = lmin = 2 um and wmax = lmax = 30 um, and `cap_check` clamps w and l to them. The DRC rules in `sky130A.tech` are looser, with a minimum capm width of 1 um (capm.1), a rectangular capm (capm.7) and no maximum. `cesia.capacitor.SIDE_RANGE` holds the generator's range, beside the fit sizes, as the resistor keeps its length range. The generator's own value estimate uses carea = 2.00 fF/um2 and cperi = 0.19 fF/um, which its file marks as values to be corrected, so the table follows the model and not the generator.
+
+### Building
+
+`make tables` runs `python -m cesia capacitor` after the MOS build and writes `build/tables/cap_mim_m3_1.npz`, with a manifest that carries the library path, the model hash of `cesia.tables.model_hash`, the grid, the sections, the worst miss of the fit and the largest capacitance from the plates to ground. There is one deck for each corner, run by ngspice in batch mode on one thread, and the three run as three processes at once. Each deck instantiates all 16 widths and lengths twice. One copy has c0 on an AC source and c1 on ground, and gives the capacitance from `ac` at 1 MHz. The other has both plates on one source, so that its current is that of any capacitance from the plates to ground. Both are run at each temperature with `option temp`.
+
+The three terms are fitted by least squares over the 16 sizes for every corner and temperature, and the build fails if the fit misses any of them by more than 0.1%. In this build the worst miss was 1.2e-14, the capacitance from the plates to ground was zero at every size, corner and temperature, and the three temperatures gave the same capacitance to the last bit. The build fails if the plates have more than 1e-9 of their capacitance to ground, so a kit that adds a bottom-plate parasitic cannot pass unnoticed. A failed ngspice run, an error line in its log, a missing raw file or a capacitance that is not positive and finite fails the build as well, and leaves no capacitor table behind.
+
+The table was built in 8 s by `taskset -c 6-7 make tables` on this machine, which rebuilt the capacitor table alone. Most of that time is ngspice parsing the combined library, once in each process.
+
+### Look-up
+
+`cesia.capacitor.capacitance(width, length, temp, corner)` returns farads and is vectorised over width and length. `side_for(capacitance, temp, corner)` returns the side of a square capacitor that gives a wanted capacitance and is vectorised over the capacitance. `CapacitorTable(folder)` does the same for a table in another folder. The look-up raises `SizeError` for a width or length outside 2 to 30 um (rounding of up to 1e-9 um is clipped), a temperature that is not tabulated and a capacitance that no square in the range reaches. It raises `TableError` for a corner that the table does not hold, a missing table, a table that does not load, lacks an array or holds terms that are not finite (or an area term that is not positive), and a table whose model hash differs from the kit on the machine. There is no look-up of a bottom-plate parasitic, because the model has none.
+
+### Checks
+
+The tests in `tests/test_capacitor.py` run in `make unit`.
+
+| check | against | limit | worst figure |
+|---|---|---|---|
+| capacitance at 3.7/23.9 um (between the tabulated sizes), high at 125 C and low at -40 C | ngspice `ac` on one capacitor at `.temp`, read by `print` | 0.1% | 9e-11% (high, 125 C, 212.412 fF) |
+| capacitance at 10/20 um, nominal, 27 C | the hand calculation below, 409.045 fF | 0.5% | 4.4e-14% |
+| side of a square for 1 pF, nominal, 27 C | the hand calculation below, 22.2107 um | 0.5% | 2.2e-14% |
+| high above nominal above low at 3.7/23.9 um, every temperature | the largest and smallest corner, picked from the corners in both orders | must hold | holds, with +14.70% and -13.54% about 185.185 fF at 27 C |
+| SIDE_RANGE | wmin, lmin, wmax and lmax of the generator in `sky130A.tcl` | equal | equal |
+| the parameter file that each section includes | tt, hh and ll in `sky130.lib.spice` | nom, high, low | as stated |
+| the same capacitance at -40, 27 and 125 C, every corner | the table itself | equal | equal |
+| widths and lengths 1e-3 um outside 2 to 30 um, NaN sides, temperatures 25, 26 and 28 C, the corner `nokit`, a capacitance 1 ppm past either end of its range, a zero, negative or NaN capacitance | | must fail | all fail |
+| a missing table, a text file, an empty or truncated table, a broken manifest, a missing array, a NaN, negative or misshapen area term, another model hash | | must fail | all fail |
+| a miss of the fit just past 0.1%, a 1% bow at the smallest or the largest square, a fit of area and perimeter alone, plates to ground just past 1e-9 of the capacitance or NaN, a build at the made-up section `nokit` | | must fail | all fail, and the build writes no table |
+
+The hand calculation takes the nominal values of `parameters_cap_nom.spice`, Ca = 2e-15 F/um2 and dw = 0.15 um. At 10/20 um the area term is 2 fF/um2 x 200 um2 = 400 fF, the perimeter term is 0.15 fF/um x 2 x 30 um = 9 fF and the fixed term is 2 fF/um2 x 0.0225 um2 = 0.045 fF, 409.045 fF in all, which is 2 fF/um2 x 10.15 um x 20.15 um. A square of 1 pF has (s + 0.15 um)^2 = 1 pF / 2 fF/um2 = 500 um2, so s = 22.3607 - 0.15 = 22.2107 um.
+
+The figures are those that `taskset -c 6-7 make unit` printed in its figures section on the uncommitted working tree, where the MOS tables were up to date and were not rebuilt. In that run `tests/test_bias.py::test_record_is_current` failed, and no capacitor test did.

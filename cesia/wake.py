@@ -138,23 +138,21 @@ def network(design, loop, parts, index):
     capacitance = np.zeros((n, n))
     conductance = np.zeros((n, n))
 
-    def cap(a, b, value):
+    def stamp(matrix, a, b, value):
+        """A two-terminal element between nodes a and b (None for ground)."""
         i = where[a]
-        capacitance[i, i] += value
+        matrix[i, i] += value
         if b is not None:
             j = where[b]
-            capacitance[j, j] += value
-            capacitance[i, j] -= value
-            capacitance[j, i] -= value
+            matrix[j, j] += value
+            matrix[i, j] -= value
+            matrix[j, i] -= value
+
+    def cap(a, b, value):
+        stamp(capacitance, a, b, value)
 
     def conduct(a, b, value):
-        i = where[a]
-        conductance[i, i] += value
-        if b is not None:
-            j = where[b]
-            conductance[j, j] += value
-            conductance[i, j] -= value
-            conductance[j, i] -= value
+        stamp(conductance, a, b, value)
 
     def transconduct(into, control, value):
         """A current value * v(control) drawn out of node into."""

@@ -158,8 +158,15 @@ the pending list that holds it.
        at all seven corners and bias_held (the loop held at zero current at
        full supply) at ss_cold, with the rows ``bias_wake``,
        ``bias_rewake``, ``bias_ramp`` and ``bias_held``, on the bias
-       schematic (cell note of cgm_bias). The block's own wake, rewake and
-       ramp wait under ``ota:spec:wake_time``, ``ota:spec:rewake_time`` and
+       schematic (cell note of cgm_bias). In the CI run of 7fa6ddc the
+       wake took at most 0.541 us, the rewake 0.383 us, the ramp 0.363 us
+       after its end and the held start 0.283 us, and the tool placed the
+       release at ff_hot at 24.2 uA against 136.1 uA (idle margin 5.6).
+       The fault ``startup_removed`` is not caught: the loop starts
+       without the start-up, as the cell note explains, and the fault is a
+       listed miss; ``startup_removed_wake`` is caught by bias_wake. The
+       block's own wake, rewake and ramp wait under
+       ``ota:spec:wake_time``, ``ota:spec:rewake_time`` and
        ``ota:spec:supply_ramp_start``.
    * - 9
      - Settling was judged against a final value that can be zero. With the
@@ -176,8 +183,10 @@ the pending list that holds it.
        ends in the wrong state, one that never settles and time steps that
        are not uniform. ``tests/test_bias_spice.py`` runs bias_wake at tt at
        the deck's time step and at half of it, and the two must agree
-       within 2%. The block's wake and ramp benches wait under
-       ``ota:spec:wake_time`` and ``ota:spec:supply_ramp_start``.
+       within 2%. In the CI run of 7fa6ddc they gave 0.2549 us and
+       0.2543 us (-0.24%). Only bias_wake is run at half its step; the
+       other wake benches are not. The block's wake and ramp benches wait
+       under ``ota:spec:wake_time`` and ``ota:spec:supply_ramp_start``.
    * - 10
      - The noise budget left out flicker noise and the gain stage. A .noise run
        on one unit inverter gives 19.9 nV/rtHz at 1 MHz at tt, 68% of it
@@ -241,7 +250,9 @@ how they hold the rule.
        with EN high that the deck prints, never from the end of the same
        transient, and a waveform that ends out of its band fails the
        bench. The bias's benches use it now (``tests/test_settle.py``
-       holds a case that ends settled in the wrong state); the block's
+       holds a case that ends settled in the wrong state), and in the CI
+       run of 7fa6ddc all four of them settled on their healthy points at
+       every corner they run; the block's
        wait under ``ota:spec:wake_time``, ``ota:spec:rewake_time`` and
        ``ota:spec:supply_ramp_start``.
    * - 3

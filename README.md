@@ -17,7 +17,7 @@ make test    # everything from source, unit tests, then signoff run signoff/ota.
 
 `make tables` builds the device, resistor and MIM capacitor tables alone (about two minutes on two cores), `make proof` holds the inverter solver against ngspice, and `make plots` redraws the plots in `doc/`, the bias waking at two corners among them. `python -m cesia inverter --help` shows how to solve one inverter from the tables, and `python -m cesia size bias` sizes the bias, rewrites `design/cgm_bias.toml` and prints its budget at the specification's corners.
 
-`make test` is the test command, and `.ci/run` calls it. Both create a venv under `build/venv` with numpy, scipy, spicelib, klayout, pytest and matplotlib (for the plots) from PyPI. Every generated file goes under `build/`. On this machine, `HOME=$(mktemp -d) taskset -c 2,3 bash .ci/run` on a clean clone of commit a3d9d9a, held to two cores, spent 1556 s (26 minutes) in `make test`, of which 412 s went to signoff's benches and 861 s to its fault runs.
+`make test` is the test command, and `.ci/run` calls it. Both create a venv under `build/venv` with numpy, scipy, spicelib, klayout, pytest and matplotlib (for the plots) from PyPI. Every generated file goes under `build/`. On this machine, `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of commit 7fa6ddc, held to two cores, took 38 minutes, 2271 s of it in `make test`, of which 810 s went to signoff's benches and 1070 s to its fault runs. The apt packages were already installed there.
 
 ## Tools
 

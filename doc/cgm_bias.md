@@ -23,7 +23,7 @@ The pass devices are PMOS current sources from VDD. The input pair's pass device
 
 ### Error amplifier
 
-The amplifier is a two-stage Miller amplifier with a PMOS input pair, because its inputs sit at VCM (0.48 V to 0.67 V). The pair is 298 fingers of 10 um x 0.18 um on each side, and the NMOS mirror 56 fingers of 10 um x 1 um, sized by the tool from the mismatch table so that the offset sigma is 0.46 mV (pair 0.35 mV, mirror 0.30 mV referred to the input) against the plan's 0.5 mV. The second stage is an NMOS common source at the mirror's current density, which keeps the systematic offset within 0.51 mV at every corner (-0.505 mV at ff_hot, 0.14 mV or less elsewhere). The tail carries 4 times the reference current and the second stage 2 times.
+The amplifier is a two-stage Miller amplifier with a PMOS input pair, because its inputs sit at VCM (0.48 V to 0.67 V). The pair is 298 fingers of 10 um x 0.18 um on each side, and the NMOS mirror 56 fingers of 10 um x 1 um, sized by the tool from the mismatch table so that the offset sigma is 0.46 mV (pair 0.35 mV, mirror 0.30 mV referred to the input) against the plan's 0.5 mV. The second stage is an NMOS common source at the mirror's current density, which keeps the systematic offset that the tool solves within 0.49 mV at every corner (-0.490 mV at ff_hot, 0.13 mV or less elsewhere, on commit 7fa6ddc). The tail carries 4 times the reference current and the second stage 2 times.
 
 The mirror that the offset needs is large, and its pole lies near 5 MHz. The Miller capacitor is therefore two 28 um x 28 um MIMs in parallel (Magic draws a MIM of at most 30 um a side), and a res_high_po in series with them (3.5/gm of the second stage, 24.42 um of 0.69 um) puts a zero below the crossover. In transient runs during the design, a 20 um MIM without the resistor oscillated at about 4 MHz at every corner.
 
@@ -78,51 +78,117 @@ The record holds every device, switches included.
 
 ## Figures
 
-The tool's budget at the seven corners of the specification, as `python -m cesia size bias` prints it on commit a3d9d9a:
+The tool's budget at the seven corners of the specification, as `python -m cesia size bias` prints it on commit 7fa6ddc:
 
 | corner | VDD (V) | VMB (V) | VCM (V) | dV (mV) | VPG (V) | VMI (V) | gm dev (%) | bias current (uA) | pass VDS / 2 ID/gm (V) | tail VDS (V) | gain (dB) | release (uA) | idle margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.8 | 1.203 | 0.586 | 59.8 | 0.736 | 1.202 | +0.79 | 110.2 | 0.597 / 0.156 | 0.746 | 66.2 | 17.1 | 6.4 |
-| ss_hot | 1.62 | 0.994 | 0.544 | 77.7 | 0.698 | 0.994 | -16.44 | 118.3 | 0.626 / 0.192 | 0.801 | 67.6 | 13.8 | 8.6 |
-| ss_cold | 1.62 | 1.505 | 0.669 | 49.4 | 0.432 | 1.505 | +4.90 | 91.5 | 0.115 / 0.140 | 0.272 | 67.7 | 9.4 | 9.7 |
-| ff_cold | 1.98 | 1.304 | 0.597 | 45.9 | 0.826 | 1.302 | +21.88 | 103.3 | 0.676 / 0.128 | 0.745 | 64.4 | 23.1 | 4.5 |
-| ff_hot | 1.98 | 0.800 | 0.480 | 75.9 | 1.087 | 0.796 | -3.76 | 136.1 | 1.180 / 0.194 | 1.324 | 63.2 | 25.0 | 5.4 |
-| sf_cold | 1.62 | 1.442 | 0.595 | 48.2 | 0.401 | 1.441 | +4.39 | 90.6 | 0.178 / 0.128 | 0.319 | 65.4 | 9.4 | 9.6 |
-| fs_cold | 1.62 | 1.376 | 0.675 | 47.9 | 0.505 | 1.375 | +4.37 | 89.9 | 0.244 / 0.126 | 0.366 | 65.9 | 11.3 | 8.0 |
+| tt | 1.8 | 1.203 | 0.586 | 59.8 | 0.736 | 1.202 | +0.78 | 110.2 | 0.597 / 0.156 | 0.723 | 66.1 | 16.5 | 6.7 |
+| ss_hot | 1.62 | 0.994 | 0.544 | 77.6 | 0.698 | 0.994 | -16.45 | 118.2 | 0.626 / 0.192 | 0.779 | 67.5 | 13.2 | 9.0 |
+| ss_cold | 1.62 | 1.505 | 0.669 | 49.4 | 0.432 | 1.505 | +4.88 | 91.5 | 0.115 / 0.140 | 0.252 | 67.7 | 9.0 | 10.1 |
+| ff_cold | 1.98 | 1.304 | 0.597 | 45.9 | 0.826 | 1.302 | +21.85 | 103.3 | 0.676 / 0.128 | 0.723 | 64.4 | 22.4 | 4.6 |
+| ff_hot | 1.98 | 0.800 | 0.480 | 75.9 | 1.087 | 0.796 | -3.78 | 136.1 | 1.180 / 0.194 | 1.298 | 63.1 | 24.2 | 5.6 |
+| sf_cold | 1.62 | 1.442 | 0.595 | 48.2 | 0.401 | 1.441 | +4.37 | 90.6 | 0.178 / 0.128 | 0.299 | 65.4 | 9.0 | 10.1 |
+| fs_cold | 1.62 | 1.376 | 0.675 | 47.9 | 0.505 | 1.375 | +4.35 | 89.9 | 0.244 / 0.126 | 0.345 | 65.8 | 10.9 | 8.3 |
 
-The bias current is what flows through the bias pass device. The reference branch, the amplifier and the start-up add 19 uA to 45 uA from VDD. gm dev at ss_hot and ff_cold follows the resistor corner (high and low), which the gm_spread row leaves out. At ff, 125 C the release current is 25.0 uA against 136.1 uA, an idle margin of 5.4.
+The bias current is what flows through the bias pass device. The reference branch, the amplifier and the start-up add 28 uA to 67 uA from VDD. gm dev at ss_hot and ff_cold follows the resistor corner (high and low), which the gm_spread row leaves out. At ff, 125 C, 1.98 V the tool places the start-up's release at 24.2 uA of bias current against the 136.1 uA the bias runs at, an idle margin of 5.6. The least margin is 4.6, at ff_cold. On the bench the start-up sources see at most 19 mV across gate and source with EN high (bias_startup_idle below), at ff_hot.
 
 The rail is highest at ss, -40 C, 1.62 V, where VMB must reach 1.505 V. There the bias pass device has 115 mV across it against 4 UT (80 mV), and VPG is 0.432 V against the 0.3 V that the tool allows the amplifier's output. VPG is lowest at sf, -40 C, 1.62 V (0.401 V). The pass device's 2 ID/gm is 140 mV at ss, -40 C, so it runs in triode, which holds the current ratio to the input pair's pass device because both see nearly the same VDS. A bias pass device of one finger is refused there.
 
-The benches ran on the bias schematic with the extracted `inv_pair` in `HOME=$(mktemp -d) taskset -c 2,3 bash .ci/run` on a clean clone of commit a3d9d9a, with the locked files beside it. The verdict was SIGNOFF OPEN, and every item below passed on the schematic (the `/schematic` items, see the pending list).
+The benches ran on the bias schematic with the extracted `inv_pair` in `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of commit 7fa6ddc, with the locked files beside it. It took 2271 s in `make test`, of which 810 s went to signoff's benches and 1070 s to its fault runs. The verdict was SIGNOFF OPEN, and every item below passed on the schematic (the `/schematic` items, see the pending list) except bias_wake_prediction, which missed at ff_hot.
 
 | figure | bench | result |
 |---|---|---|
-| gm_spread, 45 points | gm | -5.02% to +5.15%, against +/-20% |
-| gm_spread_mc, 40 samples at tt | gm | -6.98% to +7.02%, mean +0.29%, sigma 3.10% |
-| sigma(gm) predicted by `bias.gm_sigma` | | 3.30%, 7% above the 40 samples |
+| gm_spread, 45 points | gm | -5.03% to +5.14%, against +/-20% |
+| gm_spread_mc, 40 samples at tt | gm | -4.40% to +10.42%, mean +0.67%, sigma 3.03% |
+| sigma(gm) predicted by `bias.gm_sigma` | | 3.30%, 9% above the 40 samples |
 | error amplifier offset sigma, 40 samples (bias_amp_offset) | bias_op | 0.474 mV against 0.5 mV, 0.460 mV predicted |
 | tool against bench, VMB and VMI (bias_rail_error) | bias_op | worst -0.82 mV (ss_hot), against 30 mV |
 | tool against bench, VCM (bias_vcm_error) | bias_op | worst -0.23 mV (ss_hot), against 15 mV |
 | tool against bench, gm_dev_pct (bias_gm_prediction) | gm | worst -1.14 points (ff_cold), against 5 |
-| error amplifier tail (bias_tail_headroom) | bias_op | least 13.1 UT (ss_cold), against 4 |
+| error amplifier tail (bias_tail_headroom) | bias_op | least 12.1 UT (ss_cold), against 4 |
 | bias pass device (bias_pass_headroom) | bias_op | least 5.72 UT (ss_cold), against 4 |
-| start-up source VGS with EN high (bias_startup_idle) | bias_op | at most 20 mV (ff_hot), against 0.1 V |
+| start-up source VGS with EN high (bias_startup_idle) | bias_op | at most 19 mV (ff_hot), against 0.1 V |
+| bias_wake | bias_wake | at most 0.541 us (ss_cold), against 0.8 us |
+| bias_rewake | bias_rewake | at most 0.383 us (sf_cold), against 0.8 us |
+| bias_ramp, from the end of the ramp | bias_ramp | at most 0.363 us (ss_cold), against 5 us |
+| bias_held, from the zero-current state at ss_cold | bias_held | 0.283 us, against 5 us |
+| bias_off_current, EN low (stretch row) | bias_off | at most 10.9 nA (ff_hot), against 25 nA |
+| bias_wake_prediction | bias_wake | -38.97% at ff_hot, against +/-25%: missed; -14.4% to +22.4% at the other six corners |
+
+The sample at +10.42% (sample 39) is 3.2 sigma out. Its other input inverter, which shares the rail, gives +6.2%, so about 6% comes from the loop and about 4% from the input inverter's own mismatch. The start-up is idle in that sample: X sits at 1.786 V, 14 mV under VDD, and VQO is 0.05 mV under VCM. These numbers come from a rerun of that sample's deck from the CI run, with the CI run's `.spiceinit`. Without that file ngspice selects no compatibility mode, and the same deck gave -3.4%, so a rerun of a signoff deck needs it. The samples are not the draws of the run of a3d9d9a (-6.98% to +7.02%). The start-up's devices changed in between, and ngspice draws the mismatch in netlist order. That is reasoning from the netlists; the draws were not compared.
 
 The sigma of gm is shared as the tool lists it: Q's NMOS 2.59%, the input inverter's own NMOS 1.61%, the error amplifier's offset 0.85%, P's NMOS 0.58%, the two pass devices 0.52% and 0.44%, and the rest under 0.3% each. Q's NMOS leads because it carries the dV source's current as well as the unit's, so its gm is the largest in the loop.
 
-The fault `input_nmos_halved_gm` (`tests/faults/input_nmos_halved_gm.patch`) draws the input stage's NMOS fingers at 2 um in the input stage's record only, so the replicas keep their 4 um. In the same CI run it was caught by `gm_spread/schematic` at -25.95% to -40.68% over the 45 points. The design review expected about -29%. Until the bias has a layout, the fault names the schematic item, because the `gm_spread` item fails for want of the layout.
+### Wake
 
-The loop gain, broken at the gate of the amplifier's input device on VQO, is in the figures section of `make unit`. With 5 pF on VCM it gave 61.9 dB, 3.41 MHz and 84.8 degrees at tt, 61.3 dB, 1.56 MHz and 81.9 degrees at ss_cold, and 56.9 dB, 5.16 MHz and 78.5 degrees at ff_hot, in the CI run of 813a69a, run as that of a3d9d9a was. The CI run of a3d9d9a, without the capacitor, gave 91.9, 85.0 and 88.5 degrees.
+Per corner, from the same CI run (us; the prediction is the tool's, printed by the bias_wake post script):
+
+| corner | bias_wake | predicted | error | bias_rewake | bias_ramp | bias_off_current (nA) |
+|---|---|---|---|---|---|---|
+| tt | 0.256 | 0.313 | +22.4% | 0.230 | 0.004 | 0.28 |
+| ss_hot | 0.382 | 0.430 | +12.5% | 0.292 | 0.015 | 5.25 |
+| ss_cold | 0.541 | 0.538 | -0.5% | 0.370 | 0.363 | 0.20 |
+| ff_cold | 0.258 | 0.261 | +1.0% | 0.261 | 0 | 0.29 |
+| ff_hot | 0.350 | 0.214 | -39.0% | 0.351 | 0.009 | 10.91 |
+| sf_cold | 0.495 | 0.552 | +11.4% | 0.383 | 0.026 | 0.20 |
+| fs_cold | 0.471 | 0.403 | -14.4% | 0.301 | 0.001 | 0.20 |
+
+A bias_ramp of 0 means that VCM and VMI were in their bands when the ramp ended and stayed there. The figure is under 30 ns except at ss_cold, which suggests that the bias follows the 10 us ramp up; the ramp waveforms were not plotted. The settle code (`cesia.settle`) holds VCM and VMI within 1% of VCM around the healthy values, which the bench takes from an `.op` with EN high at the same corner and never from the end of the transient. The bias_wake bench at tt, run at its own 2 ns maximum step and at 1 ns in `make unit`, gave 0.2549 us and 0.2543 us (-0.24%, against 2%).
+
+The tool's prediction is the sum of five phases, which `python -m cesia size bias` prints per corner. At ss, -40 C, 1.62 V they are, with a hand calculation of each phase that has a closed form:
+
+| phase | tool (ns) | hand calculation |
+|---|---|---|
+| reference: PREF falls from VDD through the 109.0 kOhm resistor onto the diode | 50.5 | R C ln(VDD / (VDD - VSG)) = 109.0 kOhm x 0.348 pF x ln(1.62 / 0.416) = 51.6 ns, with C from the gate area below |
+| first stage: the tail and the first-stage output charged by the tail and two start-up sources | 162.8 | none |
+| slew: VPG from VDD to its operating point through the Miller capacitor | 81.5 | Cc (VDD - VPG) / I = 3.170 pF x 1.188 V / (15.1 + 9.2 + 22.0) uA = 81.5 ns |
+| rails: VMB and VMI charged through their pass devices | 25.1 | none |
+| settle: the loop from its small-signal network into the 1% band | 217.7 | 1 / (2 pi 3.36 MHz) x ln(100) = 218 ns for a one-pole loop at the tool's crossover |
+| total | 537.6 | the bench gave 540.6 ns |
+
+PREF carries the gates of four PMOS of 1 um length, the diode (2 x 4 um), the tail (8 x 4 um), the second stage's source (4 x 4 um) and the start-up's reference mirror (2 x 4 um), 64 um2 in all. With the kit's oxide of 4.23 nm (8.16 fF/um2) and 2/3 of it in saturation, that is 0.348 pF, 2% over the 0.341 pF that the tool's tables give. The 3.170 pF is two 28 um x 28 um MIMs at 2.02 fF/um2 from the MIM capacitor table (Device tables note, "MIM capacitor table"). The 15.1 uA is the tail at the reference's VSG; 9.2 uA and 22.0 uA are the start-up sources into the tail and the first-stage output with all of VDD across gate and source. The settle term agrees with a single pole at the tool's crossover within 0.3% at this corner, where the tool's phase margin is 62.5 degrees.
+
+The prediction misses at ff, 125 C, 1.98 V by -39%: 0.214 us against 0.350 us. In the plot below VMI overshoots and falls back twice before it settles. In design runs during this issue the start-up was seen to let go, take hold again as VMI fell, and let go again, twice, before the loop settled. The tool predicts a single release, at the 24.2 uA of the budget. Four changes were tried in design runs during this issue to stop the re-engagement: hysteresis on the detector, a lower release threshold, a resistive boost into VX in place of the source, and a boost limited by the reference current. None was kept, and the figures of those runs were not recorded, so they do not count as the three recorded attempts that would let the row stand unmet at a release. The row `ota:spec:bias_wake_prediction/schematic` stays in the pending list with the figure above.
+
+![cgm_bias waking at ss_cold and ff_hot](cgm_bias_wake.png)
+
+The plot is written by `make plots`, which runs `signoff sim signoff/ota.toml bias_wake --schematic --corner ss_cold,ff_hot` on commit 7fa6ddc. That run uses the schematic of `inv_pair` as well, so its settle time at ss_cold (0.539 us) is 0.3% under the CI run's 0.541 us with the extracted `inv_pair`.
+
+### Start-up fault
+
+The fault `startup_removed` (`tests/faults/startup_removed.patch`) sets the three start-up sources to 0 fingers in the bias record, so the build redraws the schematic without them. It is not caught: in the CI run no item of bias_ramp went from pass to fail. Without the sources the bias still starts in bias_ramp at every corner and in bias_held at ss_cold (0.99 us in a design run). With EN high and the loop at zero current, both inputs of the error amplifier sit at 0 V. Its second stage then sinks more than its 4-finger source gives while VPG sits at VDD, so VPG falls, the pass devices conduct and the loop takes over. The zero-current state that the plan warns about is therefore not a rest state of this amplifier. The fault stays in the pending list as a listed miss (`ota:faults:startup_removed`).
+
+The second fault, `startup_removed_wake`, removes the same sources and is caught by bias_wake: 0.919 us at sf_cold, and 2 of the 7 corners over 0.8 us. The start-up is therefore needed for the wake time, not for starting.
+
+The fault `input_nmos_halved_gm` (`tests/faults/input_nmos_halved_gm.patch`) draws the input stage's NMOS fingers at 2 um in the input stage's record only, so the replicas keep their 4 um. In the same CI run it was caught by `gm_spread/schematic` at -25.96% to -40.69% over the 45 points. The design review expected about -29%. Until the bias has a layout, the fault names the schematic item, because the `gm_spread` item fails for want of the layout.
+
+### Loop gain
+
+The loop gain, broken at the gate of the amplifier's input device on VQO, is in the figures section of `make unit`. In the CI run of 7fa6ddc, with the 2 pF and 1 uA on VCM, it gave:
+
+| corner | DC gain (dB) | unity (MHz) | phase margin (deg) | tool: unity (MHz) / phase margin (deg) |
+|---|---|---|---|---|
+| tt | 61.8 | 6.96 | 66.5 | 6.34 / 57.1 |
+| ss_hot | 63.3 | 5.49 | 53.6 | 4.35 / 52.0 |
+| ss_cold | 60.8 | 3.37 | 69.2 | 3.36 / 62.6 |
+| ff_cold | 59.3 | 12.34 | 54.3 | 11.05 / 52.0 |
+| ff_hot | 57.0 | 10.17 | 54.2 | 8.21 / 51.6 |
+| sf_cold | 60.3 | 3.62 | 66.0 | 3.50 / 59.3 |
+| fs_cold | 61.1 | 4.81 | 68.1 | 4.61 / 59.9 |
+
+The tool's small-signal network, which the wake prediction uses, stays within 2.0 dB in DC gain, 21% in unity frequency and 9.4 degrees in phase margin of ngspice, and `tests/test_bias_spice.py` holds it within 3 dB, 30% and 12 degrees.
 
 ## Tests
 
 | file | holds |
 |---|---|
 | `tests/test_bias.py` | each limit of the tool just either side (VPG floor, 4 UT on the tail and the pass device, 60 dB, the start-up's idle margin), a one-finger pass device and a resistor too long for any balance, broken and missing records, the hand calculation below, and the records and schematic against each other and against a fresh sizing |
-| `tests/test_bias_spice.py` | ngspice .op of the schematic netlists at tt against the tool (within 0.01 mV in that run), and the loop gain and phase margin at tt, ss_cold and ff_hot, with the crossing finder tested on one- and two-pole cases |
-| `tests/test_bias_figures.py` | the post scripts of bias_op and gm, the pick of the worse rail error in both orders, and every missing or garbled input |
+| `tests/test_bias_spice.py` | ngspice .op of the schematic netlists at tt against the tool (within 0.01 mV in that run), and the loop gain and phase margin at the seven corners of the specification against the tool, with the crossing finder tested on one- and two-pole cases |
+| `tests/test_bias_figures.py` | the post scripts of bias_op, gm and the wake benches, the pick of the worse rail error and the later signal in both orders, waves that end just inside and just outside the band, and every missing or garbled input |
 | `tests/test_spec.py` | the corners and points read from the specification |
-| `tests/test_resistor.py`, `tests/test_mismatch.py` | the resistor table and the mismatch table (device tables note, mismatch note) |
+| `tests/test_settle.py` | the settle code on synthetic waveforms: a healthy value of zero, re-entry into the band, an end settled around the wrong value, never settling, excursions just over and under the band, uneven time steps, two signals settling in both orders, a run just shorter than three budgets, and missing or garbled waves |
+| `tests/test_wake.py` | the tool's loop network and settle on one-pole cases, a pole just left of the origin and refused ones, a node that never settles, and the wake phases at tt |
+| `tests/test_bias_spice.py` (wake) | the bias_wake deck at half its maximum step within 2%, and that comparison just either side of 2% |
+| `tests/test_resistor.py`, `tests/test_capacitor.py`, `tests/test_mismatch.py` | the resistor, MIM capacitor and mismatch tables (Device tables note, Mismatch note) |
 
 The hand calculation takes the tool's VMB, VCM, VQI and R at tt, 27 C, 1.8 V (1.2029 V, 0.5856 V, 0.6454 V and 805.3 Ohm). Q's extra pull-down from the device tables, 9 units with the input at VQI and the output at VCM, is 74.26 uA, and (VQI - VCM)/R is 59.80 mV / 805.3 Ohm = 74.26 uA, so the secant gm times R is 1.000. The tangent gm of Q times R is 0.73, so the secant is 1.36 times the tangent at this drive, and R is that much smaller than 1/gm_Q.

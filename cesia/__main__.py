@@ -23,11 +23,15 @@ def layout_command(args):
 
 
 def annotate_command(args):
-    from cesia.annotate import annotate_file, bias_sizes, inv_pair_sizes
-    from cesia.sizes import read_bias, read_inv_pair
+    from cesia.annotate import annotate_file, bias_sizes, driver_sizes, gain_stage_sizes, inv_pair_sizes
+    from cesia.sizes import read_bias, read_inv_pair, read_ota
 
     if args.cell == "cgm_bias":
         sizes = bias_sizes(read_bias(args.record, args.input_stage))
+    elif args.cell == "gain_stage":
+        sizes = gain_stage_sizes(read_ota(args.record))
+    elif args.cell == "driver":
+        sizes = driver_sizes(read_ota(args.record))
     else:
         sizes = inv_pair_sizes(read_inv_pair(args.record))
     annotate_file(args.schematic, args.output, sizes)
@@ -35,6 +39,8 @@ def annotate_command(args):
 
 
 def size_command(args):
+    if args.cell == "ota":
+        return size_ota(args)
     from cesia import bias, spec
     from cesia.sizes import read_inv_pair, write_bias
 
@@ -43,12 +49,31 @@ def size_command(args):
     corners = spec.corner_points(args.limits)
     points = spread + corners
     design = bias.size(stage.unit, stage.units, spread, corners)
-    write_bias(design, args.record, "python -m cesia size bias")
-    print(f"size bias: written to {args.record}")
+    record = args.record or "design/cgm_bias.toml"
+    write_bias(design, record, "python -m cesia size bias")
+    print(f"size bias: written to {record}")
     print(bias.budget(design, spec.corner_points(args.limits)))
     found = bias.check(design, points)
     for line in found:
         print(f"size bias: {line}", file=sys.stderr)
+    return 1 if found else 0
+
+
+def size_ota(args):
+    from cesia import ota, spec
+    from cesia.sizes import read_bias, write_ota
+
+    bias_design = read_bias(args.bias, args.input_stage)
+    points = spec.corner_points(args.limits)
+    design = ota.size(bias_design, points, a_cmrs=args.a_cmrs)
+    record = args.record or "design/ota.toml"
+    write_ota(design, record, "python -m cesia size ota")
+    print(f"size ota: written to {record}")
+    budgets = ota.budgets(design, bias_design, points)
+    print(ota.report(budgets))
+    found = [line for budget in budgets for line in ota.problems(budget)]
+    for line in found:
+        print(f"size ota: {line}", file=sys.stderr)
     return 1 if found else 0
 
 
@@ -107,7 +132,7 @@ def main(argv=None):
     layout.set_defaults(run=layout_command)
 
     annotate = commands.add_parser("annotate", help="write sizes into a schematic")
-    annotate.add_argument("cell", choices=["inv_pair", "cgm_bias"])
+    annotate.add_argument("cell", choices=["inv_pair", "cgm_bias", "gain_stage", "driver"])
     annotate.add_argument("--record", required=True)
     annotate.add_argument("--input-stage", default="design/inv_pair.toml",
                           help="record of the input stage, for cgm_bias")
@@ -116,8 +141,11 @@ def main(argv=None):
     annotate.set_defaults(run=annotate_command)
 
     sizing = commands.add_parser("size", help="size a cell and write its size record")
-    sizing.add_argument("cell", choices=["bias"])
-    sizing.add_argument("--record", default="design/cgm_bias.toml")
+    sizing.add_argument("cell", choices=["bias", "ota"])
+    sizing.add_argument("--record", default=None,
+                        help="default: design/cgm_bias.toml for the bias, design/ota.toml for the OTA")
+    sizing.add_argument("--bias", default="design/cgm_bias.toml", help="record of the bias, for the OTA")
+    sizing.add_argument("--a-cmrs", type=float, default=3.0, help="the CMRS's gain, for the OTA")
     sizing.add_argument("--input-stage", default="design/inv_pair.toml")
     sizing.add_argument("--limits", default="signoff/ota.limits.toml")
     sizing.set_defaults(run=size_command)

@@ -44,6 +44,33 @@ def bias_sizes(design):
     return sizes
 
 
+# instance of gain_stage.sch and the device of the size record it draws
+GAIN_INSTANCES = {
+    "MPASS": "stage_pass", "MCAP": "rail_cap", "MP1": "main_p", "MP2": "main_p", "MPC1": "cascode_p",
+    "MPC2": "cascode_p", "MNC1": "cascode_n", "MNC2": "cascode_n", "MN1": "main_n", "MN2": "main_n",
+    "MBP": "nbias_source", "MBNC": "nbias_diode", "MBNM": "nbias_bottom", "MBN": "pbias_sink",
+    "MBPC": "pbias_diode", "MBPM": "pbias_top"}
+
+
+def gain_stage_sizes(design):
+    return {name: _fingers(mos.fingers, mos.width, mos.length)
+            for name, mos in ((name, getattr(design.gain, device)) for name, device in GAIN_INSTANCES.items())}
+
+
+def driver_sizes(design):
+    driver, unit = design.driver, design.driver.unit
+    nmos = _fingers(driver.units * unit.nmos_fingers, unit.nmos_width, unit.length)
+    pmos = _fingers(driver.units * unit.pmos_fingers, unit.pmos_width, unit.length)
+    compensation = design.compensation
+    sizes = {"MN1": nmos, "MN2": nmos, "MP1": pmos, "MP2": pmos,
+             "MPASS": _fingers(driver.stage_pass.fingers, driver.stage_pass.width, driver.stage_pass.length),
+             "MCAP": _fingers(driver.rail_cap.fingers, driver.rail_cap.width, driver.rail_cap.length)}
+    for side in ("1", "2"):
+        sizes["CC" + side] = {"W": compensation.width, "L": compensation.length, "MF": compensation.count}
+        sizes["XRZ" + side] = {"W": compensation.resistor_width, "L": compensation.resistor_length, "mult": 1}
+    return sizes
+
+
 def _set(attrs, key, value):
     pattern = re.compile(rf"(^|\s){key}=\S+")
     if not pattern.search(attrs):

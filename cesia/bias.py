@@ -108,16 +108,21 @@ def _inverter_currents(nmos, pmos, unit, temp, vin, vout, rail, shift_n=0.0, shi
     return down, up
 
 
-def _bisect(function, low, high, count, steps=BISECTIONS):
-    """Root of a function that rises from low to high, elementwise."""
-    low = np.broadcast_to(np.asarray(low, dtype=float), (count,)).copy()
-    high = np.broadcast_to(np.asarray(high, dtype=float), (count,)).copy()
+def _root(function, low, high, steps=BISECTIONS):
+    """Root of a function that rises from low to high, elementwise over any shape."""
+    low, high = (np.array(value, dtype=float) for value in np.broadcast_arrays(low, high))
     for _ in range(steps):
         middle = (low + high) / 2
         above = function(middle) > 0
         high = np.where(above, middle, high)
         low = np.where(above, low, middle)
     return (low + high) / 2
+
+
+def _bisect(function, low, high, count, steps=BISECTIONS):
+    """Root of a function that rises from low to high, elementwise over count entries."""
+    return _root(function, np.broadcast_to(np.asarray(low, dtype=float), (count,)),
+                 np.broadcast_to(np.asarray(high, dtype=float), (count,)), steps)
 
 
 def _refine(function, low, high, at_low, at_high, steps=6):

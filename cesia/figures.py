@@ -80,7 +80,7 @@ def run_point(environ, limits="signoff/ota.limits.toml"):
         raise FigureError("SIGNOFF_TEMP and SIGNOFF_VDD must be numbers") from None
     if temp != int(temp):
         raise FigureError(f"temperature {temp:g} C is not a whole number of degrees")
-    return spec.Point(corner, environ["SIGNOFF_PROCESS"], int(temp), vdd, corners[corner].res)
+    return spec.Point(corner, environ["SIGNOFF_PROCESS"], int(temp), vdd, corners[corner].res, corners[corner].cap)
 
 
 def predicted(point, record=BIAS_RECORD, input_stage=INPUT_STAGE):

@@ -188,3 +188,78 @@ def write_bias(design, path, command):
         lines.append(f"{name} = [{mos.fingers}, {mos.width:g}, {mos.length:g}]")
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+# OTA SIGNAL PATH
+
+def read_ota(path):
+    """Gain stage, driver and compensation from the OTA's record."""
+    from cesia.ota import GAIN_DEVICES, Compensation, Design, Driver, GainStage
+
+    record = read_record(path)
+    where = str(path)
+    stage = record.get("gain_stage")
+    if not isinstance(stage, dict):
+        raise SizeError(f"{where}: the [gain_stage] table is missing")
+    unknown = sorted(set(stage) - set(GAIN_DEVICES))
+    if unknown:
+        raise SizeError(f"{where} [gain_stage]: unknown devices {', '.join(unknown)}")
+    gain = GainStage(**{name: _mos(stage, name, f"{where} [gain_stage]") for name in GAIN_DEVICES})
+    table = record.get("driver")
+    if not isinstance(table, dict):
+        raise SizeError(f"{where}: the [driver] table is missing")
+    driver = Driver(unit=_inverter(read_unit(record, where, "driver_unit")),
+                    units=_number(table, "units", int, f"{where} [driver]"),
+                    stage_pass=_mos(table, "stage_pass", f"{where} [driver]"),
+                    rail_cap=_mos(table, "rail_cap", f"{where} [driver]"))
+    table = record.get("compensation")
+    if not isinstance(table, dict):
+        raise SizeError(f"{where}: the [compensation] table is missing")
+    at = f"{where} [compensation]"
+    from cesia import capacitor
+    from cesia.kit import check_resistor_width
+
+    for key in ("width", "length"):
+        capacitor.check_sides(_number(table, key, float, at), key)
+    compensation = Compensation(width=_number(table, "width", float, at), length=_number(table, "length", float, at),
+                                count=_number(table, "count", int, at),
+                                resistor_width=check_resistor_width(_number(table, "resistor_width", float, at)),
+                                resistor_length=_number(table, "resistor_length", float, at))
+    return Design(gain=gain, driver=driver, compensation=compensation,
+                  a_cmrs=_number(record, "a_cmrs", float, where))
+
+
+def write_ota(design, path, command):
+    unit = design.driver.unit
+    compensation = design.compensation
+
+    def mos(name, value):
+        return f"{name} = [{value.fingers}, {value.width:g}, {value.length:g}]"
+
+    lines = [f"# written by {command}",
+             f"a_cmrs = {design.a_cmrs:g}               # the CMRS's gain, taken until the CMRS is sized",
+             "",
+             "[gain_stage]              # fingers, finger width (um), length (um)"]
+    lines += [mos(name, getattr(design.gain, name)) for name in type(design.gain).__annotations__]
+    lines += ["",
+              "[driver]",
+              f"units = {design.driver.units}                # per side",
+              mos("stage_pass", design.driver.stage_pass),
+              mos("rail_cap", design.driver.rail_cap),
+              "",
+              "# The driver's unit is a copy of the replica unit at sizing time.",
+              "[driver_unit]",
+              f"length = {unit.length:g}",
+              f"nmos_finger_width = {unit.nmos_width:g}",
+              f"nmos_fingers = {unit.nmos_fingers}",
+              f"pmos_finger_width = {unit.pmos_width:g}",
+              f"pmos_fingers = {unit.pmos_fingers}",
+              "",
+              "[compensation]            # each side: MIM squares in parallel, then res_high_po in series, um",
+              f"width = {compensation.width:g}",
+              f"length = {compensation.length:g}",
+              f"count = {compensation.count}",
+              f"resistor_width = {compensation.resistor_width:g}",
+              f"resistor_length = {compensation.resistor_length:g}"]
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")

@@ -29,6 +29,7 @@ class Point:
     temp: int
     vdd: float
     res: str
+    cap: str = "nominal"
 
 
 def _load(path):
@@ -83,10 +84,10 @@ def points(name, path=LIMITS):
         temp_values = [corner.temp] if temps is None else list(temps if isinstance(temps, list) else [temps])
         vdd_values = [corner.vdd] if vdds is None else list(vdds if isinstance(vdds, list) else [vdds])
         for temp, vdd in itertools.product(temp_values, vdd_values):
-            found.append(Point(corner.name, corner.process, int(temp), float(vdd), corner.res))
+            found.append(Point(corner.name, corner.process, int(temp), float(vdd), corner.res, corner.cap))
     return found
 
 
 def corner_points(path=LIMITS):
-    return [Point(corner.name, corner.process, corner.temp, corner.vdd, corner.res)
+    return [Point(corner.name, corner.process, corner.temp, corner.vdd, corner.res, corner.cap)
             for corner in corners(path).values()]

@@ -39,10 +39,16 @@ the pending list that holds it.
        worst-corner A_cmrs * gm_gain. The tool predicts
        GBW = A_cmrs gm_gain / (2 pi Cc) and uses the two-pole p2.
      - The ac and loop benches at all seven corners, under ``ota:spec:gbw``,
-       ``ota:spec:phase_margin`` and ``ota:spec:gbw_prediction``. The tool
-       tests of the two-pole hand case (about 110 MHz, 12 degrees) and of
-       the driver pole against an ac run into 1 pF wait under
-       ``cesia:ota_sizing``.
+       ``ota:spec:phase_margin`` and ``ota:spec:gbw_prediction``. In
+       ``make test``, ``test_two_pole_hand_case`` runs the tool's two-stage
+       model on the hand case and gets 110.6 MHz and 10.3 degrees, which a
+       closed-form solve matches. ``test_driver_against_tool`` holds the
+       driver's gain and output pole into 1 pF against an ac run at tt and
+       ff_hot (within 0.01 dB and 7%), and ``test_miller_loop_against_tool``
+       holds the crossover and phase margin of gain stage and driver with Cc
+       and Rz against an ac run at tt and at the corners of least predicted
+       GBW and margin (within 7% and 1 degree). The figures are in the OTA
+       sizing note, section "Held against ngspice".
    * - 2
      - The tables were indexed by length only, but the models are binned in
        width, and nfet current per micron at L = 0.15 um steps by 59% between
@@ -94,8 +100,15 @@ the pending list that holds it.
        corner.
      - gain_db of the ac bench at ff_hot and ff_cold under
        ``ota:spec:dc_gain``, with the op bench printing each rail under
-       ``ota:spec:total_current``. The tool test of gain and imbalance against
-       .op at ff, 125 C and ss, -40 C waits under ``cesia:ota_sizing``.
+       ``ota:spec:total_current``. In ``make test``,
+       ``test_gain_stage_against_tool`` holds the tool's rail, cascode gates,
+       main NMOS current, imbalance and gain against .op and ac runs of the
+       gain stage at ff, 125 C and ss, -40 C on the bias's solved VPG and VCM
+       (within 15 mV, 0.1%, 1.7 points and 1.2 dB). The stage still does not
+       balance within 5%: the tool gives -11.9% at ss_cold and +11.6% at
+       ff_hot, ngspice -12.0% and +13.3%. ``test_balance_at_every_corner``
+       stays in as a listed miss under ``cesia:ota_sizing:gain_balance``, and
+       the OTA sizing note records what was tried.
    * - 5
      - The input_nmos_halved fault does not fail gbw. Halving the NMOS brings
        the input gm to 70.5% at every corner, so 70 MHz drops to 49 MHz and

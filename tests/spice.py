@@ -1,4 +1,5 @@
 import os
+from pathlib import Path
 import re
 import subprocess
 from collections import namedtuple
@@ -85,3 +86,26 @@ def operating_points(points, folder):
         for job in runs:
             results.update(job.result())
     return results
+
+
+def read_wrdata(path, error):
+    """Frequencies and complex values from wrdata's columns: frequency, real, imaginary."""
+    import numpy as np
+
+    try:
+        text = Path(path).read_text()
+    except OSError as reason:
+        raise error(f"{path}: no ac output ({reason.strerror})") from None
+    rows = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        try:
+            if len(fields) != 3:
+                raise ValueError
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise error(f"{path}:{number}: not a frequency, real and imaginary part: {line!r}") from None
+    if len(rows) < 2:
+        raise error(f"{path}: fewer than two frequencies")
+    values = np.array(rows)
+    return values[:, 0], values[:, 1] + 1j * values[:, 2]

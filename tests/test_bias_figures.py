@@ -163,7 +163,7 @@ def test_run_point():
     assert figures.run_point(ENVIRONMENT, LIMITS) == TT
     assert figures.run_point(ENVIRONMENT | {"SIGNOFF_CORNER": "ss_hot", "SIGNOFF_PROCESS": "ss",
                                             "SIGNOFF_TEMP": "125", "SIGNOFF_VDD": "1.62"},
-                             LIMITS) == spec.Point("ss_hot", "ss", 125, 1.62, "high")
+                             LIMITS) == spec.Point("ss_hot", "ss", 125, 1.62, "high", "high")
 
 
 @pytest.mark.parametrize("name", figures.BIAS_OP)

@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from spice import read_wrdata
+
 from cesia import bias, figures, settle, spec, wake
 from cesia.sizes import read_bias
 
@@ -111,24 +113,8 @@ def ngspice(folder, deck):
 # LOOP GAIN
 
 def read_loop(path):
-    """Frequencies and complex loop gain from wrdata's columns: frequency, real, imaginary."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise AcError(f"{path}: no ac output ({error.strerror})") from None
-    rows = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        fields = line.split()
-        try:
-            if len(fields) != 3:
-                raise ValueError
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise AcError(f"{path}:{number}: not a frequency, real and imaginary part: {line!r}") from None
-    if len(rows) < 2:
-        raise AcError(f"{path}: fewer than two frequencies")
-    values = np.array(rows)
-    return values[:, 0], values[:, 1] + 1j * values[:, 2]
+    """Frequencies and complex loop gain from wrdata's columns."""
+    return read_wrdata(path, AcError)
 
 
 def margins(frequencies, loop_gain):

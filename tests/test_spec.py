@@ -102,3 +102,10 @@ def test_unknown_passive_corner(tmp_path):
 def test_unknown_row(tmp_path):
     with pytest.raises(SpecError, match="no row named nokit"):
         spec.points("nokit", write(tmp_path, GOOD))
+
+
+def test_corner_points_carry_the_capacitor_corner():
+    points = {point.corner: point for point in spec.corner_points(ROOT / "signoff/ota.limits.toml")}
+    assert (points["ss_hot"].res, points["ss_hot"].cap) == ("high", "high")
+    assert (points["ff_cold"].res, points["ff_cold"].cap) == ("low", "low")
+    assert points["tt"].cap == "nominal"

@@ -397,19 +397,16 @@ def problems(budget):
     for name, drop in {**budget.gain.drops, "driver_pass": budget.point.vdd - budget.driver.rail,
                        "driver_n": budget.driver.trip,
                        "driver_p": budget.driver.rail - budget.driver.trip}.items():
-        if drop < budget.least_drop[2]:
+        if not math.isfinite(drop):
+            found.append(f"{where}: {name} has no solved |VDS|")
+        elif drop < budget.least_drop[2]:
             found.append(f"{where}: {name} has {drop * 1000:.0f} mV across it, under {HEADROOM:g} UT"
                          f" ({budget.least_drop[2] * 1000:.0f} mV)")
-    if abs(budget.gain.imbalance) > BALANCE_LIMIT:
+    if not math.isfinite(budget.gain.imbalance):
+        found.append(f"{where}: the gain stage's imbalance is not solved")
+    elif abs(budget.gain.imbalance) > BALANCE_LIMIT:
         found.append(f"{where}: the gain stage does not balance within {BALANCE_LIMIT:g}% of its current"
                      f" ({budget.gain.imbalance:+.2f}%)")
-    return found
-
-
-def check(design, bias_design, points):
-    found = []
-    for budget in budgets(design, bias_design, points):
-        found.extend(problems(budget))
     return found
 
 

@@ -147,6 +147,14 @@ def test_headroom_just_past(tt_budget, device, step, count):
     assert all(device in line for line in found)
 
 
+def test_unsolved_figures_are_problems(tt_budget):
+    drops = dict(tt_budget.gain.drops) | {"pbias_top": math.nan}
+    budget = replace(tt_budget, gain=replace(tt_budget.gain, drops=drops, imbalance=math.nan))
+    found = ota.problems(budget)
+    assert any("pbias_top has no solved |VDS|" in line for line in found), found
+    assert any("imbalance is not solved" in line for line in found), found
+
+
 def test_driver_headroom_just_past(tt_budget):
     least = tt_budget.least_drop[2]
     low = replace(tt_budget, driver=replace(tt_budget.driver, trip=least - 1e-4))

@@ -4,7 +4,7 @@ The signal path behind the CMRS is a cascoded inverter gain stage and an inverte
 
 ## Gain stage
 
-Each half is a PMOS main device and a PMOS cascode from the stage rail VMG, over an NMOS cascode and an NMOS main device to VSS. Both main gates take the input, whose common mode the CMRS holds at VCM. The main devices are the replica's own finger (4 um x 0.15 um), because the main NMOS sets the half's pull-down current and only that finger follows the replica over the corners. The NMOS cascode is 0.5 um long, since an NMOS's VGS hardly moves with length while its gm/gds at 0.3 V rises from 12 to 84 at tt. A PMOS's |VT| rises steeply with length, so the PMOS cascode stays at 0.15 um, or PBIAS would fall near 0 V at ff, 125 C.
+Each half is a PMOS main device and a PMOS cascode from the stage rail VMG, over an NMOS cascode and an NMOS main device to VSS. Both main gates take the input, whose common mode the CMRS holds at VCM. The main devices are the replica's own finger (4 um x 0.15 um), because the main NMOS sets the half's pull-down current and only that finger follows the replica over the corners. The NMOS cascode is 0.5 um long, since an NMOS's VGS hardly moves with length while its gm/gds at 0.3 V and 1 uA a finger rises from 12 to 84 at tt (from the tables, in a study outside CI). A PMOS's |VT| rises steeply with length, so the PMOS cascode stays at 0.15 um, or PBIAS would fall near 0 V at ff, 125 C.
 
 | device | fingers x W/L (um) | gate | job |
 |---|---|---|---|
@@ -57,7 +57,7 @@ The imbalance runs from -11.9% at ss, -40 C to +11.6% at ff, 125 C, so the stage
 
 - The main NMOS must be the replica's finger. In a study outside CI with the tables (not kept in the repository), the current of one main finger at VCM less 4.5 UT, over half the replica unit's at VCM, was 0.828 to 0.862 at six corners but 0.736 at ff, 125 C, where VCM is 0.48 V and the device is nearer strong inversion, so its current still rises with VDS. Lengths of 0.18 um to 1 um, and widths of 2 um and 10 um, followed the replica far worse (spreads of 28% to 85%).
 - The NMOS cascode needs 4 UT (137 mV at 125 C), so the main NMOS cannot sit at VCM. A first NBIAS branch, a self-cascode, set the main NMOS's VDS in absolute terms (about 0.2 V) and left a 20% spread. The two-diode branch above holds the cascode at 4.5 UT to 4.7 UT instead.
-- A 4 um pass finger, like the bias's own, gives the same process pattern as the bias pass but steps 13% per finger at this stage current. The 2 um finger halves the step and adds its own pattern over process (up to 11% at fs_cold), and the tool's search kept it.
+- A 4 um pass finger, like the bias's own, gives the same process pattern as the bias pass but steps 13% per finger at this stage current. The 2 um finger halves the step and adds its own pattern over process (up to 11% at fs_cold). We kept the 2 um finger, and the tool's search now tries only it.
 - At ss, -40 C the rail leaves the pass device 85 mV, and the pass current falls with it, so that corner sits at the low end.
 
 The output CMFB, not sized yet, can take the imbalance only if its range grows past 12%, or the CMRS can hold the gain stage's input common mode where the stage balances instead of at VCM. Both belong to the CMRS and CMFB work (`cesia:ota_sizing:gain_balance`).

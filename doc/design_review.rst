@@ -40,14 +40,14 @@ the pending list that holds it.
        GBW = A_cmrs gm_gain / (2 pi Cc) and uses the two-pole p2.
      - The ac and loop benches at all seven corners, under ``ota:spec:gbw``,
        ``ota:spec:phase_margin`` and ``ota:spec:gbw_prediction``. In
-       ``make test``, ``test_two_pole_hand_case`` runs the tool's two-stage
+       ``make test`` (the CI run of 638f775), ``test_two_pole_hand_case`` runs the tool's two-stage
        model on the hand case and gets 110.6 MHz and 10.3 degrees, which a
        closed-form solve matches. ``test_driver_against_tool`` holds the
        driver's gain and output pole into 1 pF against an ac run at tt and
        ff_hot (within 0.01 dB and 7%), and ``test_miller_loop_against_tool``
        holds the crossover and phase margin of gain stage and driver with Cc
        and Rz against an ac run at tt and at the corners of least predicted
-       GBW and margin (within 7% and 1 degree). The figures are in the OTA
+       GBW and margin (within 7.3% and 0.4 degrees). The figures are in the OTA
        sizing note, section "Held against ngspice".
    * - 2
      - The tables were indexed by length only, but the models are binned in
@@ -100,7 +100,7 @@ the pending list that holds it.
        corner.
      - gain_db of the ac bench at ff_hot and ff_cold under
        ``ota:spec:dc_gain``, with the op bench printing each rail under
-       ``ota:spec:total_current``. In ``make test``,
+       ``ota:spec:total_current``. In ``make test`` (the CI run of 638f775),
        ``test_gain_stage_against_tool`` holds the tool's rail, cascode gates,
        main NMOS current, imbalance and gain against .op and ac runs of the
        gain stage at ff, 125 C and ss, -40 C on the bias's solved VPG and VCM

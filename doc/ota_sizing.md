@@ -64,7 +64,7 @@ The output CMFB, not sized yet, can take the imbalance only if its range grows p
 
 ## Held against ngspice
 
-The project's tests in `tests/test_ota.py` and `tests/test_ota_spice.py` run in `make test`. The figures below are from a run of both files on this tree before the commit that adds this note, and `make test` prints the same lines under "figures". Each ngspice deck uses the kit's section for the corner with the corner's resistor and capacitor files, and reltol = 1e-4.
+The project's tests in `tests/test_ota.py` and `tests/test_ota_spice.py` run in `make test`. The figures below are from a run of both files on this tree before the commit that adds this note, and the CI run of 638f775 printed the same lines under "figures". Each ngspice deck uses the kit's section for the corner with the corner's resistor and capacitor files, and reltol = 1e-4.
 
 | test | tool | ngspice | limit in the test |
 |---|---|---|---|

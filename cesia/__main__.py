@@ -41,7 +41,7 @@ def annotate_command(args):
 def size_command(args):
     if args.cell == "ota":
         return size_ota(args)
-    from cesia import bias, spec
+    from cesia import bias, spec, wake
     from cesia.sizes import read_inv_pair, write_bias
 
     stage = read_inv_pair(args.input_stage)
@@ -53,6 +53,8 @@ def size_command(args):
     write_bias(design, record, "python -m cesia size bias")
     print(f"size bias: written to {record}")
     print(bias.budget(design, spec.corner_points(args.limits)))
+    print()
+    print(wake.report(design, spec.corner_points(args.limits)))
     found = bias.check(design, points)
     for line in found:
         print(f"size bias: {line}", file=sys.stderr)

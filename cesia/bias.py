@@ -5,11 +5,11 @@ import numpy as np
 
 from cesia import device, mismatch, resistor
 from cesia.inverter import Inverter
+from cesia.numeric import bisect, refine
 
 BOLTZMANN = 8.617333262e-5     # k/q, V/K
 GRID = 0.005                   # VMB grid of the loop solve, V
 RAIL_RANGE = (0.5, 1.95)       # where the loop solve looks for VMB, V
-BISECTIONS = 26
 HEADROOM = 4                   # least tail and pass |VDS|, in UT
 TABLE_FLOOR = 0.045            # least |VDS| of the tables
 VPG_FLOOR = 0.3                # lowest VPG that the error amplifier is asked to reach
@@ -86,7 +86,7 @@ OPTIONAL = ("startup_vqo", "startup_vx", "startup_tail")   # zero fingers leaves
 
 # DEVICE CURRENTS
 
-def _tables(process):
+def device_tables(process):
     return device.table("nfet_01v8", process), device.table("pfet_01v8", process)
 
 
@@ -94,77 +94,41 @@ def _clip(vgs, vds):
     return np.clip(vgs, 0.0, 1.98), np.clip(vds, TABLE_FLOOR, 1.98)
 
 
-def _look(table, quantity, mos, temp, vgs, vds, shift=0.0):
+def look(table, quantity, mos, temp, vgs, vds, shift=0.0):
     """quantity of a fingered device, its threshold raised by shift."""
     vgs, vds = _clip(np.asarray(vgs) - shift, vds)
     return mos.fingers * table.lookup(quantity, mos.width, mos.length, temp, vgs, vds)
 
 
-def _inverter_currents(nmos, pmos, unit, temp, vin, vout, rail, shift_n=0.0, shift_p=0.0):
+def inverter_currents(nmos, pmos, unit, temp, vin, vout, rail, shift_n=0.0, shift_p=0.0):
     """Pull-down and pull-up current of one unit with input and output held."""
-    down = _look(nmos, "id", Mos(unit.nmos_fingers, unit.nmos_width, unit.length), temp, vin, vout, shift_n)
-    up = _look(pmos, "id", Mos(unit.pmos_fingers, unit.pmos_width, unit.length), temp,
+    down = look(nmos, "id", Mos(unit.nmos_fingers, unit.nmos_width, unit.length), temp, vin, vout, shift_n)
+    up = look(pmos, "id", Mos(unit.pmos_fingers, unit.pmos_width, unit.length), temp,
                rail - vin, rail - vout, shift_p)
     return down, up
 
 
-def _root(function, low, high, steps=BISECTIONS):
-    """Root of a function that rises from low to high, elementwise over any shape."""
-    low, high = (np.array(value, dtype=float) for value in np.broadcast_arrays(low, high))
-    for _ in range(steps):
-        middle = (low + high) / 2
-        above = function(middle) > 0
-        high = np.where(above, middle, high)
-        low = np.where(above, low, middle)
-    return (low + high) / 2
-
-
-def _bisect(function, low, high, count, steps=BISECTIONS):
-    """Root of a function that rises from low to high, elementwise over count entries."""
-    return _root(function, np.broadcast_to(np.asarray(low, dtype=float), (count,)),
-                 np.broadcast_to(np.asarray(high, dtype=float), (count,)), steps)
-
-
-def _refine(function, low, high, at_low, at_high, steps=6):
-    """Root of a rising function inside a bracket, by regula falsi with the Illinois step."""
-    low, high = low.copy(), high.copy()
-    at_low, at_high = at_low.copy(), at_high.copy()
-    side = np.zeros(low.shape)
-    for _ in range(steps):
-        span = np.where(at_high - at_low == 0, 1.0, at_high - at_low)
-        middle = np.clip(low - at_low * (high - low) / span, low, high)
-        value = function(middle)
-        above = value > 0
-        high = np.where(above, middle, high)
-        at_high = np.where(above, value, np.where(side < 0, at_high / 2, at_high))
-        low = np.where(above, low, middle)
-        at_low = np.where(above, np.where(side > 0, at_low / 2, at_low), value)
-        side = np.where(above, 1.0, -1.0)
-    span = np.where(at_high - at_low == 0, 1.0, at_high - at_low)
-    return np.clip(low - at_low * (high - low) / span, low, high)
-
-
 # LOOP
 
-def _trip(nmos, pmos, design, temp, rail, shifts):
+def trip(nmos, pmos, design, temp, rail, shifts):
     """VCM: replica P's output, which also carries the load of the VCM pin."""
     def imbalance(voltage):
-        down, up = _inverter_currents(nmos, pmos, design.unit, temp, voltage, voltage, rail,
+        down, up = inverter_currents(nmos, pmos, design.unit, temp, voltage, voltage, rail,
                                       shifts["p_nmos"], shifts["p_pmos"])
         return down + shifts["vcm_load"] / design.replica_units - up
-    return _bisect(imbalance, TABLE_FLOOR, rail - TABLE_FLOOR, np.size(rail), 28)
+    return bisect(imbalance, TABLE_FLOOR, rail - TABLE_FLOOR, np.size(rail), 28)
 
 
 def _loop_error(nmos, pmos, design, temp, vmb, resistance, shifts):
     """Q's excess pull-down less the dV source current, with VQO held at VCM plus the offset."""
-    vcm = _trip(nmos, pmos, design, temp, vmb, shifts)
+    vcm = trip(nmos, pmos, design, temp, vmb, shifts)
     vqo = vcm + shifts["offset"]
-    source = _look(pmos, "id", design.dv_source, temp, vmb - vcm, vmb - vcm - 0.06, shifts["dv_source"])
+    source = look(pmos, "id", design.dv_source, temp, vmb - vcm, vmb - vcm - 0.06, shifts["dv_source"])
     for _ in range(4):
         vqi = vqo + source * resistance
-        source = _look(pmos, "id", design.dv_source, temp, vmb - vcm, vmb - vqi, shifts["dv_source"])
+        source = look(pmos, "id", design.dv_source, temp, vmb - vcm, vmb - vqi, shifts["dv_source"])
     vqi = vqo + source * resistance
-    down, up = _inverter_currents(nmos, pmos, design.unit, temp, vqi, vqo, vmb,
+    down, up = inverter_currents(nmos, pmos, design.unit, temp, vqi, vqo, vmb,
                                   shifts["q_nmos"], shifts["q_pmos"])
     return design.replica_units * (down - up) - source, vcm, vqi, source, design.replica_units * up
 
@@ -217,7 +181,7 @@ def solve(design, process, temp, vdd, res="nominal", vcm_load=VCM_LOAD, **shift)
     count = vdd.size
     shifts = {name: np.broadcast_to(np.asarray(value, dtype=float), vdd.shape)
               for name, value in (dict.fromkeys(SHIFTS, 0.0) | shift | {"vcm_load": vcm_load}).items()}
-    nmos, pmos = _tables(process)
+    nmos, pmos = device_tables(process)
     resistance = np.array([float(resistor.resistance(design.resistor_width, design.resistor_length,
                                                      temp, corner)) for corner in res])
 
@@ -236,33 +200,33 @@ def solve(design, process, temp, vdd, res="nominal", vcm_load=VCM_LOAD, **shift)
             crossing = [0]
         low[index] = grid[crossing[0]]
         ends[:, index] = error[crossing[0]], error[crossing[0] + 1]
-    vmb = _refine(lambda rail: _loop_error(nmos, pmos, design, temp, rail, resistance, shifts)[0],
+    vmb = refine(lambda rail: _loop_error(nmos, pmos, design, temp, rail, resistance, shifts)[0],
                   low, low + GRID, *ends)
     _, vcm, vqi, source, q_pmos = _loop_error(nmos, pmos, design, temp, vmb, resistance, shifts)
-    _, unit_current = _inverter_currents(nmos, pmos, design.unit, temp, vcm, vcm, vmb,
+    _, unit_current = inverter_currents(nmos, pmos, design.unit, temp, vcm, vcm, vmb,
                                          shifts["p_nmos"], shifts["p_pmos"])
     bias_current = design.replica_units * unit_current + q_pmos + source
 
     # VPG from the bias pass device, then the input pair's rail from its own
     vds = vdd - vmb
-    vsg = _bisect(lambda vsg: _look(pmos, "id", design.bias_pass, temp, vsg, vds, shifts["bias_pass"])
+    vsg = bisect(lambda vsg: look(pmos, "id", design.bias_pass, temp, vsg, vds, shifts["bias_pass"])
                   - bias_current, 0.0, vdd, count)
     vpg = vdd - vsg
-    gm_pass = _look(pmos, "gm", design.bias_pass, temp, vsg, vds, shifts["bias_pass"])
+    gm_pass = look(pmos, "gm", design.bias_pass, temp, vsg, vds, shifts["bias_pass"])
 
     def input_load(rail):
-        _, up = _inverter_currents(nmos, pmos, design.input_unit, temp, vcm, vcm, rail,
+        _, up = inverter_currents(nmos, pmos, design.input_unit, temp, vcm, vcm, rail,
                                    shifts["input_nmos"], shifts["input_pmos"])
         return 2 * design.input_units * up
 
-    vmi = _bisect(lambda rail: input_load(rail)
-                  - _look(pmos, "id", design.input_pass, temp, vsg, vdd - rail, shifts["input_pass"]),
+    vmi = bisect(lambda rail: input_load(rail)
+                  - look(pmos, "id", design.input_pass, temp, vsg, vdd - rail, shifts["input_pass"]),
                   vcm + TABLE_FLOOR, vdd - TABLE_FLOOR, count)
     unit = design.input_unit
     gm = design.input_units * (
-        _look(nmos, "gm", Mos(unit.nmos_fingers, unit.nmos_width, unit.length), temp, vcm, vcm,
+        look(nmos, "gm", Mos(unit.nmos_fingers, unit.nmos_width, unit.length), temp, vcm, vcm,
               shifts["input_nmos"])
-        + _look(pmos, "gm", Mos(unit.pmos_fingers, unit.pmos_width, unit.length), temp, vmi - vcm,
+        + look(pmos, "gm", Mos(unit.pmos_fingers, unit.pmos_width, unit.length), temp, vmi - vcm,
                 vmi - vcm, shifts["input_pmos"]))
 
     least = max(HEADROOM * thermal_voltage(temp), TABLE_FLOOR)
@@ -310,55 +274,55 @@ class Support:
 
 
 def support(design, loop):
-    nmos, pmos = _tables(loop.process)
+    nmos, pmos = device_tables(loop.process)
     temp, vdd = loop.temp, loop.vdd
     count = vdd.size
     resistance = np.array([float(resistor.resistance(design.reference_width, design.reference_length,
                                                      temp, corner)) for corner in loop.res])
 
     # reference: PMOS diode into the resistor
-    vref = _bisect(lambda vsg: _look(pmos, "id", design.reference, temp, vsg, vsg)
+    vref = bisect(lambda vsg: look(pmos, "id", design.reference, temp, vsg, vsg)
                    - (vdd - vsg) / resistance, 0.0, vdd, count)
-    reference = _look(pmos, "id", design.reference, temp, vref, vref)
+    reference = look(pmos, "id", design.reference, temp, vref, vref)
 
     # stage 1: tail, pair and NMOS mirror, solved for the tail's drain voltage
     tail_vds = np.full(count, 0.3)
     for _ in range(6):
-        tail = _look(pmos, "id", design.tail, temp, vref, tail_vds)
+        tail = look(pmos, "id", design.tail, temp, vref, tail_vds)
         side = tail / 2
-        diode = _bisect(lambda vgs: _look(nmos, "id", design.load, temp, vgs, vgs) - side, 0.0, 1.5, count)
+        diode = bisect(lambda vgs: look(nmos, "id", design.load, temp, vgs, vgs) - side, 0.0, 1.5, count)
         vsg = np.empty(count)
         for _ in range(3):
             pair_vds = np.maximum(vdd - tail_vds - diode, TABLE_FLOOR)
-            vsg = _bisect(lambda value: _look(pmos, "id", design.pair, temp, value, pair_vds) - side,
+            vsg = bisect(lambda value: look(pmos, "id", design.pair, temp, value, pair_vds) - side,
                           0.0, 1.5, count)
             tail_vds = np.maximum(vdd - loop.vcm - vsg, TABLE_FLOOR)
     pair_vds = np.maximum(loop.vcm + vsg - diode, TABLE_FLOOR)
-    gm_pair = _look(pmos, "gm", design.pair, temp, vsg, pair_vds)
-    gds_pair = _look(pmos, "gds", design.pair, temp, vsg, pair_vds)
-    gds_load = _look(nmos, "gds", design.load, temp, diode, diode)
-    gm_load = _look(nmos, "gm", design.load, temp, diode, diode)
+    gm_pair = look(pmos, "gm", design.pair, temp, vsg, pair_vds)
+    gds_pair = look(pmos, "gds", design.pair, temp, vsg, pair_vds)
+    gds_load = look(nmos, "gds", design.load, temp, diode, diode)
+    gm_load = look(nmos, "gm", design.load, temp, diode, diode)
     first = gm_pair / (gds_pair + gds_load)
 
     # stage 2: NMOS common source against the PMOS source from PREF
-    second = _look(pmos, "id", design.second_load, temp, vref, vdd - loop.vpg)
-    vgs = _bisect(lambda value: _look(nmos, "id", design.second, temp, value, loop.vpg) - second,
+    second = look(pmos, "id", design.second_load, temp, vref, vdd - loop.vpg)
+    vgs = bisect(lambda value: look(nmos, "id", design.second, temp, value, loop.vpg) - second,
                   0.0, 1.5, count)
-    gm_second = _look(nmos, "gm", design.second, temp, vgs, loop.vpg)
-    gds_second = (_look(nmos, "gds", design.second, temp, vgs, loop.vpg)
-                  + _look(pmos, "gds", design.second_load, temp, vref, vdd - loop.vpg))
+    gm_second = look(nmos, "gm", design.second, temp, vgs, loop.vpg)
+    gds_second = (look(nmos, "gds", design.second, temp, vgs, loop.vpg)
+                  + look(pmos, "gds", design.second_load, temp, vref, vdd - loop.vpg))
     gain = first * gm_second / gds_second
 
     # start-up: pass mirror against the threshold sink from NREF
     def mirrored(vgs):
-        return _look(pmos, "id", design.reference_mirror, temp, vref, vdd - vgs)
+        return look(pmos, "id", design.reference_mirror, temp, vref, vdd - vgs)
 
-    nref = _bisect(lambda vgs: _look(nmos, "id", design.reference_nmos, temp, vgs, vgs) - mirrored(vgs),
+    nref = bisect(lambda vgs: look(nmos, "id", design.reference_nmos, temp, vgs, vgs) - mirrored(vgs),
                    0.0, 1.5, count)
-    threshold = _look(nmos, "id", design.startup_threshold, temp, nref, vdd / 2)
+    threshold = look(nmos, "id", design.startup_threshold, temp, nref, vdd / 2)
     pass_vsg = vdd - loop.vpg
-    per_mirror = (_look(pmos, "id", design.bias_pass, temp, pass_vsg, loop.pass_vds)
-                  / _look(pmos, "id", design.startup_mirror, temp, pass_vsg, vdd / 2))
+    per_mirror = (look(pmos, "id", design.bias_pass, temp, pass_vsg, loop.pass_vds)
+                  / look(pmos, "id", design.startup_mirror, temp, pass_vsg, vdd / 2))
     release = threshold * per_mirror
     supply = reference + tail + second + mirrored(nref) + threshold
     return Support(reference_current=reference, tail_current=tail, tail_vds=tail_vds,
@@ -590,11 +554,11 @@ def _pass_devices(design, points, log):
     ratio = []
     for (process, temp), group in _groups(points).items():
         loop = solve(design, process, temp, [point.vdd for point in group], [point.res for point in group])
-        nmos, pmos = _tables(process)
+        nmos, pmos = device_tables(process)
         vsg = loop.vdd - VPG_FLOOR - VPG_MARGIN
-        finger = _look(pmos, "id", Mos(1, *PASS), temp, vsg, loop.pass_vds)
+        finger = look(pmos, "id", Mos(1, *PASS), temp, vsg, loop.pass_vds)
         needed.extend(loop.bias_current / finger)
-        _, up = _inverter_currents(nmos, pmos, design.input_unit, temp, loop.vcm, loop.vcm, loop.vmb)
+        _, up = inverter_currents(nmos, pmos, design.input_unit, temp, loop.vcm, loop.vcm, loop.vmb)
         ratio.extend(2 * design.input_units * up / loop.bias_current)
     bias_fingers = max(LEAST_PASS_FINGERS, math.ceil(max(needed)))
     input_fingers = max(1, round(bias_fingers * float(np.median(ratio))))
@@ -663,16 +627,6 @@ def budget(design, points):
             f"  {row['vpg']:.3f}  {row['vmi']:.3f}  {row['gm_dev_pct']:+6.2f}  {row['bias_current'] * 1e6:5.1f}"
             f"  {row['pass_vds']:.3f}/{row['pass_vdsat']:.3f}     {row['tail_vds']:.3f}    {row['gain_db']:4.1f}"
             f"   {row['release_current'] * 1e6:5.1f}    {row['idle_margin']:4.1f}")
-    from cesia import wake
-
-    lines += ["", "corner   crossover  phase margin  wake: reference  first stage  slew   rails  settle  total",
-              "         MHz        deg                 ns         ns           ns     ns     ns      us"]
-    for point, predicted in zip(points, wake.predict_points(design, points)):
-        lines.append(
-            f"{point.corner:8s} {predicted['crossover'] / 1e6:6.2f}     {predicted['phase_margin']:5.1f}"
-            f"               {predicted['reference'] * 1e9:5.1f}      {predicted['first_stage'] * 1e9:5.1f}"
-            f"        {predicted['slew'] * 1e9:5.1f}  {predicted['rails'] * 1e9:5.1f}  {predicted['settle'] * 1e9:5.1f}"
-            f"   {predicted['total'] * 1e6:.3f}")
     sigma, terms, _ = gm_sigma(design)
     share = ", ".join(f"{name} {value:+.2f}%" for name, value in sorted(terms.items(), key=lambda item: -abs(item[1])))
     lines.append(f"sigma(gm) at tt, 27 C, 1.8 V: {sigma:.2f}% ({share})")

@@ -3,7 +3,7 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
-from cesia import bias, capacitor, resistor
+from cesia import bias, capacitor, numeric, resistor
 from cesia.bias import TABLE_FLOOR, Mos, thermal_voltage
 from cesia.inverter import Inverter
 from cesia.inverter import solve as solve_inverter
@@ -29,7 +29,7 @@ def _look(table, quantity, mos, temp, vgs, vds, vsb=0.0):
 
 
 def _root(function, low, high, steps=BISECTIONS):
-    return bias._root(function, low, high, steps)
+    return numeric.root(function, low, high, steps)
 
 
 # SIZES
@@ -182,7 +182,7 @@ class StagePoint:
 
 
 def gain_point(stage, process, temp, vdd, vpg, vcm, vout):
-    nmos, pmos = bias._tables(process)
+    nmos, pmos = bias.device_tables(process)
     supply_mos = stage.stage_pass
 
     def supply(rail):
@@ -258,7 +258,7 @@ class DriverPoint:
 
 
 def driver_point(driver, process, temp, vdd, vpg):
-    _, pmos = bias._tables(process)
+    _, pmos = bias.device_tables(process)
     side = driver.unit.scaled(driver.units)
 
     def supply(rail):
@@ -484,7 +484,7 @@ def size_driver(bias_design, conditions, log):
     ratio = []
     for point, row in conditions:
         side = solve_inverter(unit.scaled(units), row["vmb"], point.process, point.temp)
-        finger = _look(bias._tables(point.process)[1], "id", Mos(1, *DRIVER_PASS), point.temp,
+        finger = _look(bias.device_tables(point.process)[1], "id", Mos(1, *DRIVER_PASS), point.temp,
                        point.vdd - row["vpg"], point.vdd - row["vmb"])
         ratio.append(2 * side.current.item() / float(finger))
     fingers = round(float(np.median(ratio)))
@@ -502,7 +502,7 @@ def _nbias_diodes(n, conditions):
             stage = _stage(n, n, CASCODE_P_LENGTH, bottom, diode, 1, 1)
             least = math.inf
             for point, row, driver in conditions:
-                nmos, pmos = bias._tables(point.process)
+                nmos, pmos = bias.device_tables(point.process)
                 nbias = _nbias(stage, nmos, pmos, point.temp, point.vdd, row["vpg"])[0]
                 drop = _root(lambda value: _look(nmos, "id", stage.main_n, point.temp, row["vcm"], value)
                              - _look(nmos, "id", stage.cascode_n, point.temp, nbias - value, driver.trip - value,

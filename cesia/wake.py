@@ -5,8 +5,9 @@ import numpy as np
 from scipy import linalg
 
 from cesia import capacitor, resistor
-from cesia.bias import (SHIFTS, TABLE_FLOOR, VCM_CAPACITANCE, VCM_LOAD, Mos, _bisect, _inverter_currents,
-                        _look, _tables, _trip)
+from cesia.bias import (SHIFTS, TABLE_FLOOR, VCM_CAPACITANCE, VCM_LOAD, Mos, device_tables, inverter_currents,
+                        look, solve, support, trip)
+from cesia.numeric import bisect
 
 BAND = 0.01                    # of VCM, on VCM and on the input pair's rail
 STEP = 2e-3                    # finite difference of VMB, V
@@ -26,13 +27,13 @@ def capacitances(table, mos, temp, vgs, vds):
     """Gate, drain and source capacitance of a fingered device at its bias. The tables keep
     BSIM's cgs with its own sign, and the source junction is taken equal to the drain's,
     since both are drawn alike."""
-    value = {name: _look(table, name, mos, temp, vgs, vds) for name in ("cgg", "cgs", "cdd", "cgso", "cgdo", "cbd")}
+    value = {name: look(table, name, mos, temp, vgs, vds) for name in ("cgg", "cgs", "cdd", "cgso", "cgdo", "cbd")}
     return (value["cgg"] + value["cgso"] + value["cgdo"], value["cdd"] + value["cbd"] + value["cgdo"],
             np.abs(value["cgs"]) + value["cgso"] + value["cbd"])
 
 
 def _conductance(table, mos, temp, vgs, vds):
-    return _look(table, "gm", mos, temp, vgs, vds), _look(table, "gds", mos, temp, vgs, vds)
+    return look(table, "gm", mos, temp, vgs, vds), look(table, "gds", mos, temp, vgs, vds)
 
 
 # OPEN LOOP
@@ -40,18 +41,18 @@ def _conductance(table, mos, temp, vgs, vds):
 def _open_loop(nmos, pmos, design, temp, vmb, resistance):
     """VCM, VQO and the bias current at a VMB, with Q's output left to find its own level."""
     shifts = dict.fromkeys(SHIFTS, 0.0) | {"vcm_load": VCM_LOAD}
-    vcm = _trip(nmos, pmos, design, temp, vmb, shifts)
+    vcm = trip(nmos, pmos, design, temp, vmb, shifts)
 
     def balance(vqo):
-        source = _look(pmos, "id", design.dv_source, temp, vmb - vcm, vmb - vqo)
+        source = look(pmos, "id", design.dv_source, temp, vmb - vcm, vmb - vqo)
         for _ in range(3):
-            source = _look(pmos, "id", design.dv_source, temp, vmb - vcm, vmb - vqo - source * resistance)
-        down, up = _inverter_currents(nmos, pmos, design.unit, temp, vqo + source * resistance, vqo, vmb)
+            source = look(pmos, "id", design.dv_source, temp, vmb - vcm, vmb - vqo - source * resistance)
+        down, up = inverter_currents(nmos, pmos, design.unit, temp, vqo + source * resistance, vqo, vmb)
         return design.replica_units * (down - up) - source, source, design.replica_units * up
 
-    vqo = _bisect(lambda value: balance(value)[0], TABLE_FLOOR, vmb - TABLE_FLOOR, np.size(vmb))
+    vqo = bisect(lambda value: balance(value)[0], TABLE_FLOOR, vmb - TABLE_FLOOR, np.size(vmb))
     _, source, q_pmos = balance(vqo)
-    _, unit = _inverter_currents(nmos, pmos, design.unit, temp, vcm, vcm, vmb)
+    _, unit = inverter_currents(nmos, pmos, design.unit, temp, vcm, vcm, vmb)
     return vcm, vqo, design.replica_units * unit + q_pmos + source
 
 
@@ -69,7 +70,7 @@ class Network:
 
 def network(design, loop, parts, index):
     """The bias's small-signal network at one condition of a loop, from the tables."""
-    nmos, pmos = _tables(loop.process)
+    nmos, pmos = device_tables(loop.process)
     temp = loop.temp
     vdd, vpg, vmb, vcm, vqi, vmi = (value[index] for value in (loop.vdd, loop.vpg, loop.vmb, loop.vcm,
                                                                loop.vqi, loop.vmi))
@@ -92,12 +93,12 @@ def network(design, loop, parts, index):
     # conductances
     gm_pair, gds_pair = _conductance(pmos, design.pair, temp, pair_vsg, pair_vds)
     gm_load, gds_load = _conductance(nmos, design.load, temp, mirror, mirror)
-    gds_tail = _look(pmos, "gds", design.tail, temp, reference, parts.tail_vds[index])
+    gds_tail = look(pmos, "gds", design.tail, temp, reference, parts.tail_vds[index])
     gm_second, gds_second = _conductance(nmos, design.second, temp, second_vgs, vpg)
-    gds_second += _look(pmos, "gds", design.second_load, temp, reference, vsg)
+    gds_second += look(pmos, "gds", design.second_load, temp, reference, vsg)
     gm_pass, gds_pass = _conductance(pmos, design.bias_pass, temp, vsg, vdd - vmb)
     gm_input_pass, gds_input_pass = _conductance(pmos, design.input_pass, temp, vsg, vdd - vmi)
-    gm_rail_input = _look(pmos, "gm", input_p, temp, vmi - vcm, vmi - vcm) + _look(pmos, "gds", input_p, temp,
+    gm_rail_input = look(pmos, "gm", input_p, temp, vmi - vcm, vmi - vcm) + look(pmos, "gds", input_p, temp,
                                                                                      vmi - vcm, vmi - vcm)
 
     # the replicas' levels and the bias current against VMB, Q's output free
@@ -106,8 +107,8 @@ def network(design, loop, parts, index):
     common_slope = float((levels[0][0] - levels[1][0])[0] / (2 * STEP))
     output_slope = float((levels[0][1] - levels[1][1])[0] / (2 * STEP))
     rail_load = float((levels[0][2] - levels[1][2])[0] / (2 * STEP))
-    common_gm = float(_look(nmos, "gm", replica_n, temp, vcm, vcm) + _look(pmos, "gm", replica_p, temp, up, up))
-    output_gm = float(_look(nmos, "gm", replica_n, temp, vqi, vcm) + _look(pmos, "gm", replica_p, temp,
+    common_gm = float(look(nmos, "gm", replica_n, temp, vcm, vcm) + look(pmos, "gm", replica_p, temp, up, up))
+    output_gm = float(look(nmos, "gm", replica_n, temp, vqi, vcm) + look(pmos, "gm", replica_p, temp,
                                                                           vmb - vqi, up))
 
     # node capacitances
@@ -271,7 +272,7 @@ class Wake:
 
 
 def predict(design, loop, parts):
-    nmos, pmos = _tables(loop.process)
+    nmos, pmos = device_tables(loop.process)
     temp, vdd, count = loop.temp, loop.vdd, loop.vdd.size
     corner = loop.res
     vref = parts.reference_vsg
@@ -296,9 +297,9 @@ def predict(design, loop, parts):
     output = (capacitances(nmos, design.second, temp, parts.second_vgs, loop.vpg)[0]
               + capacitances(pmos, design.pair, temp, parts.pair_vsg, pair_vds)[1]
               + capacitances(nmos, design.load, temp, parts.mirror_vgs, parts.mirror_vgs)[1] + millers)
-    tail = _look(pmos, "id", design.tail, temp, vref, vdd / 2)
-    boost_tail = _look(pmos, "id", design.startup_tail, temp, vdd, vdd / 2)
-    boost_output = _look(pmos, "id", design.startup_vx, temp, vdd, vdd - parts.second_vgs / 2)
+    tail = look(pmos, "id", design.tail, temp, vref, vdd / 2)
+    boost_tail = look(pmos, "id", design.startup_tail, temp, vdd, vdd / 2)
+    boost_output = look(pmos, "id", design.startup_vx, temp, vdd, vdd - parts.second_vgs / 2)
     tail_time = tail_capacitance * tail_node / (tail + boost_tail)
     alone = boost_output * tail_time / output
     first = np.where(alone >= parts.second_vgs, parts.second_vgs * output / np.maximum(boost_output, 1e-30),
@@ -317,8 +318,8 @@ def predict(design, loop, parts):
                  + capacitances(pmos, design.bias_pass, temp, vsg, vdd - loop.vmb)[1])
     input_rail = (capacitances(nmos, design.input_cap, temp, loop.vmi, TABLE_FLOOR)[0]
                   + capacitances(pmos, design.input_pass, temp, vsg, vdd - loop.vmi)[1])
-    rails = np.maximum(bias_rail * loop.vmb / _look(pmos, "id", design.bias_pass, temp, vsg, vdd),
-                       input_rail * loop.vmi / _look(pmos, "id", design.input_pass, temp, vsg, vdd))
+    rails = np.maximum(bias_rail * loop.vmb / look(pmos, "id", design.bias_pass, temp, vsg, vdd),
+                       input_rail * loop.vmi / look(pmos, "id", design.input_pass, temp, vsg, vdd))
 
     # the closed loop from its small-signal network
     settle, crossover, margin = np.empty(count), np.empty(count), np.empty(count)
@@ -333,8 +334,6 @@ def predict(design, loop, parts):
 
 def predict_points(design, points):
     """Predicted wake at every spec.Point, in order."""
-    from cesia.bias import solve, support
-
     found = [None] * len(points)
     groups = {}
     for index, point in enumerate(points):
@@ -346,3 +345,15 @@ def predict_points(design, points):
         for position, index in enumerate(indices):
             found[index] = {name: value[position].item() for name, value in vars(result).items()}
     return found
+
+
+def report(design, points):
+    lines = ["corner   crossover  phase margin  wake: reference  first stage  slew   rails  settle  total",
+             "         MHz        deg                 ns         ns           ns     ns     ns      us"]
+    for point, predicted in zip(points, predict_points(design, points)):
+        lines.append(
+            f"{point.corner:8s} {predicted['crossover'] / 1e6:6.2f}     {predicted['phase_margin']:5.1f}"
+            f"               {predicted['reference'] * 1e9:5.1f}      {predicted['first_stage'] * 1e9:5.1f}"
+            f"        {predicted['slew'] * 1e9:5.1f}  {predicted['rails'] * 1e9:5.1f}  {predicted['settle'] * 1e9:5.1f}"
+            f"   {predicted['total'] * 1e6:.3f}")
+    return "\n".join(lines)

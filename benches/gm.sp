@@ -27,6 +27,7 @@ dc vstep -0.005 0.005 0.01
 let gm_us = abs(i(vsenseom)[1] - i(vsenseom)[0]) / 0.01 * 1e6
 let gm_other_us = abs(i(vsenseop)[1] - i(vsenseop)[0]) / 0.01 * 1e6
 print gm_us gm_other_us
-echo "vcm_v = $&v(vcm)[0]"
+let vcm_v = v(vcm)[0]
+print vcm_v
 .endc
 .end

@@ -4,34 +4,37 @@ import re
 import sys
 from pathlib import Path
 
-LINE = re.compile(r"^\s*(?P<name>[a-z][a-z0-9_]*)\s*=\s*(?P<value>\S+)\s*$", re.I)
+# a "name = value" line; ngspice's echo quotes a line whose value expands to several words
+LINE = re.compile(r'^\s*"?(?P<name>[a-z][a-z0-9_]*)\s*=\s*(?P<value>.*?)"?\s*$', re.I)
 
 
 class FigureError(ValueError):
     pass
 
 
-def read_figures(text, names):
-    """Pick the named 'name = value' lines out of a simulator log; each must appear once."""
+def read_figures(text, names, bench="the bench"):
+    """Pick the named figures out of a simulator log. Every 'name = value' line of the log must
+    hold one finite number and name a figure once, and each of names must be there."""
     found = {}
-    for line in text.splitlines():
+    for number, line in enumerate(text.splitlines(), 1):
         match = LINE.match(line)
-        if not match or match.group("name") not in names:
+        if not match:
             continue
-        name = match.group("name")
+        name, value = match.group("name"), match.group("value")
+        where = f"{bench}, line {number} ({line.strip()!r})"
         try:
-            value = float(match.group("value"))
+            value = float(value)
         except ValueError:
-            raise FigureError(f"{name}: '{match.group('value')}' is not a number") from None
+            raise FigureError(f"{where}: {name}: '{value}' is not a number") from None
         if not math.isfinite(value):
-            raise FigureError(f"{name}: {value} is not finite")
+            raise FigureError(f"{where}: {name}: {value} is not finite")
         if name in found:
-            raise FigureError(f"{name} is printed twice")
+            raise FigureError(f"{where}: {name} is printed twice")
         found[name] = value
     missing = [name for name in names if name not in found]
     if missing:
-        raise FigureError("missing from the log: " + ", ".join(missing))
-    return found
+        raise FigureError(f"{bench}: missing from the log: " + ", ".join(missing))
+    return {name: found[name] for name in names}
 
 
 def pair_figures(gm_first, gm_second, trip_first, trip_second):
@@ -51,7 +54,7 @@ INV_PAIR = ("gm_vom1_us", "gm_vop1_us", "trip_vom1_v", "trip_vop1_v")
 
 
 def inv_pair(log_text):
-    values = read_figures(log_text, INV_PAIR)
+    values = read_figures(log_text, INV_PAIR, "inv_pair")
     return pair_figures(values["gm_vom1_us"], values["gm_vop1_us"], values["trip_vom1_v"],
                         values["trip_vop1_v"])
 
@@ -106,7 +109,7 @@ BOLTZMANN = 8.617333262e-5     # k/q, V/K
 
 
 def bias_op(log_text, point, record=BIAS_RECORD, input_stage=INPUT_STAGE):
-    values = read_figures(log_text, BIAS_OP)
+    values = read_figures(log_text, BIAS_OP, "bias_op")
     _, row = predicted(point, record, input_stage)
     thermal = BOLTZMANN * (point.temp + 273.15) * 1000
     return {"rail_err_mv": worst([(row["vmb"] - values["vmb_v"]) * 1000, (row["vmi"] - values["vmi_v"]) * 1000]),
@@ -116,7 +119,7 @@ def bias_op(log_text, point, record=BIAS_RECORD, input_stage=INPUT_STAGE):
 
 
 def gm(log_text, point, record=BIAS_RECORD, input_stage=INPUT_STAGE):
-    values = read_figures(log_text, ("gm_us",))
+    values = read_figures(log_text, ("gm_us",), "gm")
     if values["gm_us"] <= 0:
         raise FigureError(f"gm must be positive, not {values['gm_us']}")
     design, row = predicted(point, record, input_stage)
@@ -135,7 +138,7 @@ def bias_settle(bench, log_text, folder):
     their healthy values, which the deck prints from an operating point with EN high."""
     from cesia import settle
 
-    values = read_figures(log_text, SETTLE_FIGURES)
+    values = read_figures(log_text, SETTLE_FIGURES, bench)
     if not values["healthy_vcm_v"] > 0:
         raise FigureError(f"the healthy VCM must be positive, not {values['healthy_vcm_v']}")
     band = 0.01 * values["healthy_vcm_v"]
@@ -162,7 +165,14 @@ def bias_wake(log_text, folder, point, record=BIAS_RECORD, input_stage=INPUT_STA
     return figures | {"tool_wake_us": tool, "bias_wake_err_pct": (tool / measured - 1) * 100}
 
 
-BENCHES = {"inv_pair": inv_pair, "bias_op": bias_op, "gm": gm}
+# The off bench's figure is read by signoff from the deck's own line; the post only holds the
+# log to one number per line, which signoff does not.
+def bias_off(log_text):
+    read_figures(log_text, ("ioff_na",), "bias_off")
+    return {}
+
+
+BENCHES = {"inv_pair": inv_pair, "bias_op": bias_op, "gm": gm, "bias_off": bias_off}
 BENCHES |= {name: None for name in SETTLE_BUDGETS}
 POINTED = ("bias_op", "gm")
 

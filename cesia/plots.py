@@ -85,7 +85,7 @@ def bias_wake(runs, output, corners=("ss_cold", "ff_hot")):
     for axis, corner in zip(np.atleast_1d(axes), corners):
         folder = Path(runs) / corner
         log = (folder / "run.log").read_text()
-        values = figures.read_figures(log, figures.SETTLE_FIGURES)
+        values = figures.read_figures(log, figures.SETTLE_FIGURES, "bias_wake")
         time, waves = settle.read_waves(folder / "waves.txt", ("vcm", "vmi"))
         taken = figures.bias_settle("bias_wake", log, folder)["bias_wake_us"]
         start = values["event_s"] * 1e6

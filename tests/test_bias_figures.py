@@ -190,6 +190,12 @@ def test_gm_not_a_number():
         figures.gm("gm_us = abc\n", TT, RECORD, STAGE)
 
 
+def test_gm_vector_line():
+    text = gm_log(1400.0) + '"vcm_v = 0.597 0.597[0]"\n'
+    with pytest.raises(FigureError, match=r"gm, line 4 .*vcm_v: '0.597 0.597\[0\]' is not a number"):
+        figures.gm(text, TT, RECORD, STAGE)
+
+
 def test_gm_zero():
     with pytest.raises(FigureError, match="gm must be positive"):
         figures.gm(gm_log(0.0), TT, RECORD, STAGE)

@@ -20,6 +20,10 @@ BROKEN = {
     "infinite": ("0.805140", "inf"),
     "letters": ("2.1876000000e+04", "abc"),
     "twice": ("trip_vop1_v = 0.805140\n", "trip_vop1_v = 0.805140\ntrip_vop1_v = 0.805140\n"),
+    "vector": ("gm_vop1_us = 2.1876000000e+04", "gm_vop1_us = 2.1876000000e+04 2.1875000000e+04"),
+    "quoted vector": ("trip_vop1_v = 0.805140", '"trip_vop1_v = 0.805140 0.805140[0]"'),
+    "other figure garbled": ("Doing analysis", '"vcm_v = 0.597 0.597[0]"\nDoing analysis'),
+    "other figure twice": ("Doing analysis", "vcm_v = 0.597\nvcm_v = 0.597\nDoing analysis"),
 }
 
 
@@ -77,6 +81,17 @@ def test_broken_log(case):
         inv_pair(text)
 
 
+def test_error_names_bench_and_line():
+    text = LOG.replace("gm_vop1_us = 2.1876000000e+04", "gm_vop1_us = 1 2")
+    with pytest.raises(FigureError, match=r"inv_pair, line 6 \('gm_vop1_us = 1 2'\): gm_vop1_us: '1 2' is not a number"):
+        inv_pair(text)
+
+
+def test_quoted_scalar_is_read():
+    text = LOG.replace("trip_vop1_v = 0.805140", '"trip_vop1_v = 0.805140"')
+    assert read_figures(text, figures.INV_PAIR)["trip_vop1_v"] == 0.80514
+
+
 # COMMAND LINE
 
 def test_main_good_log(tmp_path, capsys):
@@ -90,7 +105,25 @@ def test_main_missing_log(tmp_path):
     assert figures.main(["inv_pair", str(tmp_path / "none.log")]) != 0
 
 
-@pytest.mark.parametrize("case", ["missing", "letters"])
-def test_main_garbled_log(case, tmp_path):
+@pytest.mark.parametrize("case", ["missing", "letters", "vector", "other figure garbled"])
+def test_main_garbled_log(case, tmp_path, capsys):
     old, new = BROKEN[case]
     assert figures.main(["inv_pair", str(write(tmp_path, LOG.replace(old, new)))]) != 0
+    assert "inv_pair" in capsys.readouterr().err
+
+
+# OFF BENCH
+
+OFF_LOG = "Circuit: bias_off\nioff_na = 2.793900e-01\n"
+
+
+def test_off_log_adds_no_figure(tmp_path, capsys):
+    assert figures.main(["bias_off", str(write(tmp_path, OFF_LOG))]) == 0
+    assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("log", [OFF_LOG.replace("2.793900e-01", "1 2"), OFF_LOG + "ioff_na = 3\n",
+                                 "Circuit: bias_off\n"], ids=["vector", "twice", "missing"])
+def test_off_log_garbled(log, tmp_path, capsys):
+    assert figures.main(["bias_off", str(write(tmp_path, log))]) == 1
+    assert "bias_off" in capsys.readouterr().err

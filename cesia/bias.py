@@ -87,7 +87,9 @@ OPTIONAL = ("startup_vqo", "startup_vx", "startup_tail")   # zero fingers leaves
 # DEVICE CURRENTS
 
 def device_tables(process):
-    return device.table("nfet_01v8", process), device.table("pfet_01v8", process)
+    # the folder is named as the inverter solver names it, so both share one load of every table
+    folder = str(device.DEFAULT_FOLDER)
+    return device.table("nfet_01v8", process, folder), device.table("pfet_01v8", process, folder)
 
 
 def _clip(vgs, vds):

@@ -1,7 +1,9 @@
 import math
 from dataclasses import dataclass, replace
+from functools import lru_cache
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 from cesia import bias, capacitor, numeric, resistor
 from cesia.bias import TABLE_FLOOR, Mos, thermal_voltage
@@ -19,6 +21,11 @@ VSB_TOP = 0.9                  # last VSB plane of the tables
 RAIL_GRID = 48                 # VMG or VMD candidates per refinement
 FREQUENCIES = np.logspace(0, 10, 2001)
 DROPS = np.linspace(0.0, 0.8, 81)   # grid of the self-cascode's |VDS|, V
+DIODE_TOP = 1.5                # upper end of every diode's VGS bisection, V
+DIODE_CURVE = np.linspace(0.0, DIODE_TOP, 151)   # VGS grid of the diode's tabulated curve, V
+GUESS_TRIES = 4                # checks of a guessed bisection before it is run in full
+GUESS_STEPS = 6                # regula falsi steps that guess a bisection's root
+CACHE = 4096                   # entries kept by each memo
 
 
 def _look(table, quantity, mos, temp, vgs, vds, vsb=0.0):
@@ -28,8 +35,81 @@ def _look(table, quantity, mos, temp, vgs, vds, vsb=0.0):
     return mos.fingers * table.lookup(quantity, mos.width, mos.length, temp, vgs, vds, vsb)
 
 
-def _root(function, low, high, steps=BISECTIONS):
-    return numeric.root(function, low, high, steps)
+# ROOTS
+
+def _path(target, low, high, steps):
+    """The bracket that numeric.root leaves after steps had its function turned positive exactly
+    above target, and which entries moved their low end and which their high end."""
+    moved_low = np.zeros(low.shape, dtype=bool)
+    moved_high = np.zeros(low.shape, dtype=bool)
+    for _ in range(steps):
+        middle = (low + high) / 2
+        above = middle > target
+        high = np.where(above, middle, high)
+        low = np.where(above, low, middle)
+        moved_high |= above
+        moved_low |= ~above
+    return low, high, moved_low, moved_high
+
+
+def _guessed_root(function, guess, low, high, steps=BISECTIONS, tries=GUESS_TRIES):
+    """Exactly what numeric.root returns for a function that turns positive once between low and
+    high, where function(values, index) evaluates the flat entries index. The bisection's path
+    towards the guess is followed without the function, which is then asked only at the two ends
+    that the path leaves. Every midpoint on the path lies beyond one of these ends, so their signs
+    settle every step. An entry whose ends disagree takes a secant past the failing end, and the
+    entries still open after the tries are bisected in full."""
+    target, low, high = (np.array(value, dtype=float) for value in np.broadcast_arrays(guess, low, high))
+    found = np.empty(low.shape)
+    left = np.arange(low.size)
+    for _ in range(tries):
+        ends = _path(target[left], low[left], high[left], steps)
+        at_low = function(ends[0], left)
+        at_high = function(ends[1], left)
+        too_high = ends[2] & (at_low > 0)
+        too_low = ends[3] & ~(at_high > 0)
+        settled = ~too_high & ~too_low
+        found[left[settled]] = (ends[0][settled] + ends[1][settled]) / 2
+        if settled.all():
+            return found
+        width = ends[1] - ends[0]
+        slope = np.where(at_high != at_low, (at_high - at_low) / np.where(width > 0, width, 1.0), np.nan)
+        secant = ends[0] - at_low / slope
+        step = np.where(too_high, np.fmin(secant, ends[0] - width / 2), np.fmax(secant, ends[1] + width / 2))
+        left = left[~settled]
+        target[left] = step[~settled]
+    found[left] = numeric.root(lambda value: function(value, left), low[left], high[left], steps)
+    return found
+
+
+def _balance(currents, low, high, steps=BISECTIONS):
+    """Where the first of two currents overtakes the second, exactly as numeric.root finds it for
+    their difference. currents(values, index) gives both currents of the flat entries index, and
+    regula falsi on the logarithm of their ratio makes the guess for _guessed_root."""
+    low, high = (np.array(value, dtype=float) for value in np.broadcast_arrays(low, high))
+    shape = low.shape
+    low, high = low.ravel(), high.ravel()
+    every = np.arange(low.size)
+
+    def difference(values, index):
+        first, second = currents(values, index)
+        return first - second
+
+    def ratio(values):
+        first, second = currents(values, every)
+        with np.errstate(divide="ignore", invalid="ignore"):
+            return np.log(first) - np.log(second)
+
+    at_low, at_high = ratio(low), ratio(high)
+    guess = numeric.refine(ratio, low, high, at_low, at_high, GUESS_STEPS)
+    # without a change of sign the bisection runs to the end that the sign points to
+    guess = np.where(at_high > 0, np.where(at_low > 0, low, guess), high)
+    return _guessed_root(difference, guess, low, high, steps).reshape(shape)
+
+
+def _flat(*values):
+    """Arrays broadcast together and flattened, so that a root finder can pick entries."""
+    return [np.ravel(value) for value in np.broadcast_arrays(*values)]
 
 
 # SIZES
@@ -83,17 +163,58 @@ GAIN_DEVICES = tuple(GainStage.__annotations__)
 def _diodes(table, bottom, diode, temp, current):
     """Two diode-connected devices in series from a rail: a copy of the main device under a
     copy of the cascode. Returns the lower node and the upper node, from the rail, V."""
-    lower = _root(lambda value: _look(table, "id", bottom, temp, value, value) - current, 0.0, 1.5)
-    upper = _root(lambda value: _look(table, "id", diode, temp, value, value, lower) - current, 0.0, 1.5)
+    lower = _balance(lambda value, index: (_look(table, "id", bottom, temp, value, value), current),
+                     0.0, DIODE_TOP)
+    upper = _balance(lambda value, index: (_look(table, "id", diode, temp, value, value, lower), current),
+                     0.0, DIODE_TOP)
     return lower, lower + upper
+
+
+@lru_cache(maxsize=64)
+def _diode_curve(table, width, length, temp):
+    """log ID of one finger with its gate on its drain, over DIODE_CURVE at every VSB of DROPS,
+    as the tabulated values and as a cubic spline along VGS."""
+    values = np.log(_look(table, "id", Mos(1, width, length), temp, DIODE_CURVE[:, None], DIODE_CURVE[:, None],
+                          DROPS))
+    return values, CubicSpline(DIODE_CURVE, values)
+
+
+def _diode_guess(values, spline, column, target):
+    """VGS where each entry's column of the curve reaches its target: the chord, then Newton on the cubic."""
+    values = values[:, column]
+    entries = np.arange(column.size)
+    index = np.clip((values <= target).sum(axis=0) - 1, 0, DIODE_CURVE.size - 2)
+    lower, upper = values[index, entries], values[index + 1, entries]
+    span = DIODE_CURVE[1] - DIODE_CURVE[0]
+    offset = np.clip((target - lower) / np.where(upper > lower, upper - lower, 1.0), 0.0, 1.0) * span
+    a, b, c, d = spline.c[:, index, column]
+    for _ in range(3):
+        slope = (3 * a * offset + 2 * b) * offset + c
+        error = ((a * offset + b) * offset + c) * offset + d - target
+        offset = np.clip(offset - error / np.where(slope > 0, slope, np.inf), 0.0, span)
+    return DIODE_CURVE[index] + offset
 
 
 def _self_cascode(table, diode, top, temp, current):
     """A diode-connected copy of the cascode under a device whose gate shares the diode's node.
     Returns the top device's |VDS| and the node's voltage from the rail, both V. The |VDS| is
     found on a grid of DROPS and interpolated, so that one bisection serves every entry."""
-    current = np.asarray(current, dtype=float)[..., None]
-    vgs = _root(lambda value: _look(table, "id", diode, temp, value, value, DROPS) - current, 0.0, 1.5)
+    current = np.asarray(current, dtype=float)
+    shape = current.shape
+
+    # equal currents are solved once
+    current, inverse = np.unique(current, return_inverse=True)
+    flat = np.repeat(current, DROPS.size)
+    column = np.tile(np.arange(DROPS.size), current.size)
+
+    def balance(value, index):
+        return _look(table, "id", diode, temp, value, value, DROPS[column[index]]) - flat[index]
+
+    with np.errstate(divide="ignore", invalid="ignore"):
+        target = np.log(flat / diode.fingers)
+    guess = _diode_guess(*_diode_curve(table, diode.width, diode.length, temp), column, target)
+    vgs = _guessed_root(balance, guess, 0.0, DIODE_TOP).reshape(current.size, DROPS.size)
+    current = current[:, None]
     excess = _look(table, "id", top, temp, DROPS + vgs, DROPS) - current
     rising = (excess[..., :-1] < 0) & (excess[..., 1:] >= 0)
     valid = rising.any(axis=-1)
@@ -103,46 +224,69 @@ def _self_cascode(table, diode, top, temp, current):
     drop = DROPS[0] + (index[..., 0] + share) * (DROPS[1] - DROPS[0])
     node = (np.take_along_axis(vgs, index, axis=-1)[..., 0] * (1 - share)
             + np.take_along_axis(vgs, index + 1, axis=-1)[..., 0] * share)
-    return drop, drop + node
+    return drop[inverse].reshape(shape), (drop + node)[inverse].reshape(shape)
 
 
 def _nbias(stage, nmos, pmos, temp, vdd, vpg):
     """NBIAS from a source off VDD into the two nfet diodes, so that the main nfet's |VDS|
     follows its gate, VCM, less what the cascode's lower density gives back."""
+    return _nbias_branch(stage.nbias_source, stage.nbias_bottom, stage.nbias_diode, nmos, pmos, temp, vdd, vpg)
+
+
+@lru_cache(maxsize=CACHE)
+def _nbias_branch(source, bottom, diode, nmos, pmos, temp, vdd, vpg):
     node = 0.9
     for _ in range(2):
-        current = _look(pmos, "id", stage.nbias_source, temp, vdd - vpg, vdd - node)
-        lower, node = _diodes(nmos, stage.nbias_bottom, stage.nbias_diode, temp, current)
+        current = _look(pmos, "id", source, temp, vdd - vpg, vdd - node)
+        lower, node = _diodes(nmos, bottom, diode, temp, current)
     return node, lower, current
 
 
 def _pbias(stage, nmos, pmos, temp, rail, vcm):
+    """PBIAS, the top device's |VDS| and the branch current. The branch leaves out the main devices,
+    so that candidates of the search that differ only there share it."""
+    rail = np.asarray(rail, dtype=float)
+    return _pbias_branch(stage.pbias_sink, stage.pbias_diode, stage.pbias_top, nmos, pmos, temp,
+                         tuple(rail.ravel()), rail.shape, vcm)
+
+
+@lru_cache(maxsize=CACHE)
+def _pbias_branch(sink, diode, top, nmos, pmos, temp, rails, shape, vcm):
+    rail = np.reshape(rails, shape)
     node = rail - vcm                  # from the rail
     for _ in range(2):
-        current = _look(nmos, "id", stage.pbias_sink, temp, vcm, rail - node)
-        drop, node = _self_cascode(pmos, stage.pbias_diode, stage.pbias_top, temp, current)
+        current = _look(nmos, "id", sink, temp, vcm, rail - node)
+        drop, node = _self_cascode(pmos, diode, top, temp, current)
     return rail - node, drop, current
+
+
+def _pull_up(stage, pmos, temp, rail, vin, vout, pbias):
+    """The main pfet's |VDS| and current with the output held."""
+    rails, gates = _flat(rail, pbias)
+
+    def up(drop, index):
+        rail, pbias = rails[index], gates[index]
+        return (_look(pmos, "id", stage.main_p, temp, rail - vin, drop),
+                _look(pmos, "id", stage.cascode_p, temp, rail - drop - pbias, rail - drop - vout, drop))
+
+    drop = _balance(up, 0.0, rail - vout)
+    return drop, _look(pmos, "id", stage.main_p, temp, rail - vin, drop)
 
 
 def _halves(stage, nmos, pmos, temp, rail, vin, vout, nbias, pbias):
     """Each side's pull-down and pull-up with the output held: the main devices' |VDS| and currents."""
-    def down(drop):
-        return (_look(nmos, "id", stage.main_n, temp, vin, drop)
-                - _look(nmos, "id", stage.cascode_n, temp, nbias - drop, vout - drop, drop))
+    def down(drop, index):
+        return (_look(nmos, "id", stage.main_n, temp, vin, drop),
+                _look(nmos, "id", stage.cascode_n, temp, nbias - drop, vout - drop, drop))
 
-    def up(drop):
-        return (_look(pmos, "id", stage.main_p, temp, rail - vin, drop)
-                - _look(pmos, "id", stage.cascode_p, temp, rail - drop - pbias, rail - drop - vout, drop))
-
-    drop_n = _root(down, 0.0, vout)
-    drop_p = _root(up, 0.0, rail - vout)
+    drop_n = _balance(down, 0.0, vout)
     return (drop_n, _look(nmos, "id", stage.main_n, temp, vin, drop_n),
-            drop_p, _look(pmos, "id", stage.main_p, temp, rail - vin, drop_p))
+            *_pull_up(stage, pmos, temp, rail, vin, vout, pbias))
 
 
 def _stage_draw(stage, nmos, pmos, temp, rail, vcm, vout, nbias):
     pbias, _, pbias_current = _pbias(stage, nmos, pmos, temp, rail, vcm)
-    _, _, _, up = _halves(stage, nmos, pmos, temp, rail, vcm, vout, nbias, pbias)
+    _, up = _pull_up(stage, pmos, temp, rail, vcm, vout, pbias)
     return 2 * up + pbias_current
 
 
@@ -182,6 +326,13 @@ class StagePoint:
 
 
 def gain_point(stage, process, temp, vdd, vpg, vcm, vout):
+    point = _gain_point(stage, process, temp, *(float(value) for value in (vdd, vpg, vcm, vout)))
+    return replace(point, drops=dict(point.drops))
+
+
+# the search, the compensation and the budgets ask for the same points again
+@lru_cache(maxsize=CACHE)
+def _gain_point(stage, process, temp, vdd, vpg, vcm, vout):
     nmos, pmos = bias.device_tables(process)
     supply_mos = stage.stage_pass
 
@@ -258,6 +409,11 @@ class DriverPoint:
 
 
 def driver_point(driver, process, temp, vdd, vpg):
+    return replace(_driver_point(driver, process, temp, float(vdd), float(vpg)))
+
+
+@lru_cache(maxsize=CACHE)
+def _driver_point(driver, process, temp, vdd, vpg):
     _, pmos = bias.device_tables(process)
     side = driver.unit.scaled(driver.units)
 
@@ -364,7 +520,7 @@ def miller_values(compensation, temp, res, cap):
 
 def corner_budget(design, bias_design, point, bias_row=None):
     if bias_row is None:
-        bias_row = bias.solve_points(bias_design, [point])[0]
+        (bias_row,) = _bias_rows(bias_design, [point])
     vdd, vpg, vcm = point.vdd, bias_row["vpg"], bias_row["vcm"]
     driver = driver_point(design.driver, point.process, point.temp, vdd, vpg)
     gain = gain_point(design.gain, point.process, point.temp, vdd, vpg, vcm, driver.trip)
@@ -385,8 +541,18 @@ def corner_budget(design, bias_design, point, bias_row=None):
                         least_drop=(name, drops[name], least))
 
 
+@lru_cache(maxsize=16)
+def _solved_points(bias_design, points):
+    return bias.solve_points(bias_design, list(points))
+
+
+def _bias_rows(bias_design, points):
+    """The bias at every point, solved once for every sizing step and budget."""
+    return [dict(row) for row in _solved_points(bias_design, tuple(points))]
+
+
 def budgets(design, bias_design, points):
-    rows = bias.solve_points(bias_design, points)
+    rows = _bias_rows(bias_design, points)
     return [corner_budget(design, bias_design, point, row) for point, row in zip(points, rows)]
 
 
@@ -504,9 +670,10 @@ def _nbias_diodes(n, conditions):
             for point, row, driver in conditions:
                 nmos, pmos = bias.device_tables(point.process)
                 nbias = _nbias(stage, nmos, pmos, point.temp, point.vdd, row["vpg"])[0]
-                drop = _root(lambda value: _look(nmos, "id", stage.main_n, point.temp, row["vcm"], value)
-                             - _look(nmos, "id", stage.cascode_n, point.temp, nbias - value, driver.trip - value,
-                                     value), 0.0, driver.trip)
+                drop = _balance(lambda value, index: (
+                    _look(nmos, "id", stage.main_n, point.temp, row["vcm"], value),
+                    _look(nmos, "id", stage.cascode_n, point.temp, nbias - value, driver.trip - value, value)),
+                    0.0, driver.trip)
                 least = min(least, float(driver.trip - drop) / thermal_voltage(point.temp))
             if least >= CASCODE_TARGET and (best is None or least < best[0]):
                 best = (least, bottom, diode)
@@ -612,13 +779,13 @@ def size_compensation(gain, driver, a_cmrs, bias_design, points, conditions):
 
 
 def conditions_at(bias_design, driver, points):
-    rows = bias.solve_points(bias_design, points)
+    rows = _bias_rows(bias_design, points)
     return [(point, row, driver_point(driver, point.process, point.temp, point.vdd, row["vpg"]))
             for point, row in zip(points, rows)]
 
 
 def size(bias_design, points, a_cmrs=A_CMRS, log=print):
-    rows = bias.solve_points(bias_design, points)
+    rows = _bias_rows(bias_design, points)
     driver = size_driver(bias_design, list(zip(points, rows)), log)
     conditions = conditions_at(bias_design, driver, points)
     gain = size_gain_stage(conditions, log)

@@ -1,16 +1,18 @@
 import math
 import re
+import time
 from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from cesia import bias, ota, spec
+from cesia import bias, numeric, ota, spec
+from cesia.__main__ import main
 from cesia.annotate import annotate, driver_sizes, gain_stage_sizes
 from cesia.bias import Mos
 from cesia.kit import SizeError
-from cesia.sizes import read_bias, read_ota, write_ota
+from cesia.sizes import read_bias, read_ota, read_record, write_ota
 
 ROOT = Path(__file__).resolve().parents[1]
 RECORD = ROOT / "design/ota.toml"
@@ -185,6 +187,84 @@ def test_centred_in_both_orders(order):
     assert passes == pytest.approx(10 / math.sqrt(1.05 * 0.95))
 
 
+# ROOT FINDERS: the same answer as the plain bisection, bit for bit
+
+ROOTS = np.array([0.0, 1e-9, 0.3, 0.75 - 1e-12, 0.75, 0.75 + 1e-12, 0.75 + 1.5 / 2 ** 22, 1.2, 1.5, 2.0, -1.0])
+MEMOS = ("_gain_point", "_driver_point", "_nbias_branch", "_pbias_branch")
+
+
+def rising(values, index):
+    return np.exp(3 * values) - np.exp(3 * ROOTS[index])
+
+
+def bisected(function, size):
+    every = np.arange(size)
+    return numeric.root(lambda value: function(value, every), np.zeros(size), np.full(size, 1.5), ota.BISECTIONS)
+
+
+def plain_bisection(function, guess, low, high, steps=ota.BISECTIONS, tries=None):
+    guess, low, high = np.broadcast_arrays(guess, low, high)
+    every = np.arange(guess.size)
+    return numeric.root(lambda value: function(value, every), low.ravel(), high.ravel(), steps).reshape(guess.shape)
+
+
+@pytest.fixture
+def fresh_memos():
+    for name in MEMOS:
+        getattr(ota, name).cache_clear()
+    yield
+    for name in MEMOS:
+        getattr(ota, name).cache_clear()
+
+
+@pytest.mark.parametrize("offset", [0.0, 1e-7, -1e-7, 0.1, -0.1, 5.0, -5.0, math.nan])
+def test_guessed_root_is_the_bisection(offset):
+    found = ota._guessed_root(rising, ROOTS + offset, 0.0, 1.5)
+    assert np.array_equal(found, bisected(rising, ROOTS.size))
+
+
+@pytest.mark.parametrize("tries", [0, 1])
+def test_guessed_root_falls_back_to_the_bisection(tries):
+    found = ota._guessed_root(rising, ROOTS + 0.1, 0.0, 1.5, tries=tries)
+    assert np.array_equal(found, bisected(rising, ROOTS.size))
+
+
+def test_guessed_root_without_a_function():
+    def unknown(values, index):
+        return np.full(values.shape, math.nan)
+
+    found = ota._guessed_root(unknown, ROOTS, 0.0, 1.5)
+    assert np.array_equal(found, bisected(unknown, ROOTS.size))
+
+
+@pytest.mark.parametrize("second", [lambda index: np.exp(3 * ROOTS[index]), lambda index: math.nan])
+def test_balance_is_the_bisection(second):
+    def currents(values, index):
+        return np.exp(3 * values), second(index)
+
+    found = ota._balance(currents, 0.0, np.full(ROOTS.size, 1.5))
+    assert np.array_equal(found, bisected(lambda values, index: np.subtract(*currents(values, index)), ROOTS.size))
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
+def test_gain_point_is_the_plain_bisection(corner, design, bias_design, fresh_memos, monkeypatch):
+    point = next(item for item in spec.corner_points(LIMITS) if item.corner == corner)
+    (row,) = bias.solve_points(bias_design, [point])
+    driver = ota.driver_point(design.driver, point.process, point.temp, point.vdd, row["vpg"])
+    conditions = (point.process, point.temp, point.vdd, row["vpg"], row["vcm"], driver.trip)
+    quick = ota.gain_point(design.gain, *conditions)
+    for name in MEMOS:
+        getattr(ota, name).cache_clear()
+    monkeypatch.setattr(ota, "_guessed_root", plain_bisection)
+    assert repr(ota.gain_point(design.gain, *conditions)) == repr(quick)
+
+
+def test_memo_hands_out_copies(design, bias_design):
+    first = ota.corner_budget(design, bias_design, TT)
+    first.gain.drops["main_n"] = 0.0
+    assert ota.corner_budget(design, bias_design, TT).gain.drops["main_n"] > 0.0
+
+
 # THE COMMITTED DESIGN AT EVERY CORNER
 
 @pytest.fixture(scope="module")
@@ -223,8 +303,65 @@ def test_predicted_rows_hold(corner_budgets, figure):
 
 # RECORD
 
+def fields(path):
+    """Every value of a size record under its dotted name, each as written."""
+    found = {}
+
+    def walk(table, prefix):
+        for key, value in table.items():
+            if isinstance(value, dict):
+                walk(value, f"{prefix}{key}.")
+            else:
+                found[prefix + key] = repr(value)
+
+    walk(read_record(path), "")
+    return found
+
+
+def record_differences(expected, written):
+    expected, written = fields(expected), fields(written)
+    return [f"{name}: {expected.get(name, 'missing')} in the record, {written.get(name, 'missing')} written"
+            for name in sorted(expected.keys() | written.keys()) if expected.get(name) != written.get(name)]
+
+
 def test_record_says_who_wrote_it():
     assert RECORD.read_text().splitlines()[0] == f"# written by {COMMAND}"
+
+
+def test_record_is_current(tmp_path, capsys, figure):
+    written = tmp_path / "ota.toml"
+    start = time.monotonic()
+    code = main(["size", "ota", "--bias", str(BIAS), "--input-stage", str(STAGE), "--limits", str(LIMITS),
+                 "--record", str(written)])
+    seconds = time.monotonic() - start
+    output = capsys.readouterr()
+    kept = next(line for line in output.out.splitlines() if line.startswith("size ota: Cc"))
+    figure("OTA sizing from design/cgm_bias.toml", f"{seconds:.1f} s; {kept}")
+    assert record_differences(RECORD, written) == [], output.out
+    assert written.read_bytes() == RECORD.read_bytes()
+
+    # the listed miss of the gain stage's balance is the command's only complaint
+    problems = output.err.splitlines()
+    assert len(problems) == 4 and all("does not balance" in line for line in problems), problems
+    assert code == 1
+
+
+@pytest.mark.parametrize("pattern, replacement, words", [
+    (r"^count = \d+$", "count = = 2", "does not parse"),
+    (r"^units = .*\n", "", "driver.units: 19 in the record, missing written"),
+    (r"^resistor_length = \S+", "resistor_length = 6.32",
+     "compensation.resistor_length: 6.31 in the record, 6.32 written"),
+])
+def test_record_comparison_fails(pattern, replacement, words, tmp_path):
+    text = RECORD.read_text()
+    broken, count = re.subn(pattern, replacement, text, count=1, flags=re.M)
+    assert count == 1
+    (tmp_path / "ota.toml").write_text(broken)
+    try:
+        found = record_differences(RECORD, tmp_path / "ota.toml")
+    except SizeError as error:
+        found = [str(error)]
+    assert len(found) == 1 and words in found[0], found
 
 
 def test_write_and_read_back(design, tmp_path):

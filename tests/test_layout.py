@@ -75,6 +75,26 @@ def test_single_row_gate_width():
     assert gate_area(layout, cell) / 0.15 == pytest.approx((8 + 2) * 4.0)
 
 
+# BUSES
+
+# DRC and LVS pass a bus drawn 50 nm narrower or wider than its track, so the row is held to
+# its own bus table here, within the 5 nm grid the drawer snaps to.
+@pytest.mark.parametrize("finger_width", [4.0, 2.0])
+def test_buses_fill_their_tracks(finger_width):
+    layout, cell, row = single_row(finger_width, 0.15)
+    dbu = layout.dbu
+    span = db.Box(round(row.x1 / dbu), round((row.y1 + 0.1) / dbu), round(row.x2 / dbu), round((row.y2 - 0.1) / dbu))
+    metal = db.Region(cell.begin_shapes_rec(tech.layer(layout, "met2"))).merged() & db.Region(span)
+    drawn = sorted((box.bottom * dbu, box.top * dbu, box.left * dbu, box.right * dbu)
+                   for box in (polygon.bbox() for polygon in metal.each()))
+    width = (row.y2 - row.y1 - 0.5 - (len(BUSES) - 1) * 0.2) / len(BUSES)
+    assert len(drawn) == len(BUSES)
+    for (low, high), (bottom, top, left, right) in zip(sorted(row.buses.values()), drawn):
+        assert high - low == pytest.approx(width)
+        assert (bottom, top, left, right) == pytest.approx((low, high, row.x1, row.x2), abs=0.005)
+    assert metal.area() * dbu ** 2 == pytest.approx(len(BUSES) * width * (row.x2 - row.x1), rel=0.01)
+
+
 # GDS CONTENTS
 
 @pytest.mark.parametrize("record", RECORDS)

@@ -154,6 +154,14 @@ def test_ngspice_good_deck(tmp_path):
     assert "v(a) = 1" in proof._ngspice(tmp_path, "good.sp", DECK.format(netlist="", control=""))
 
 
+@pytest.mark.parametrize("kept", ["up", "down"])
+def test_gm_log_missing_a_step(kept, tmp_path, monkeypatch):
+    logs = iter(["v(o0) = 0.4\n", f"step {kept}\ni(vo0) = 1e-06\n"])
+    monkeypatch.setattr(proof, "_ngspice", lambda folder, name, deck: next(logs))
+    with pytest.raises(ProofError, match="input steps are missing"):
+        proof.simulate_group(tmp_path, "tt", 27, [case()])
+
+
 # The first writes its error to standard error alone and exits 0; the second exits 1.
 @pytest.mark.parametrize("netlist, control", [("", "alter vnokit dc=2\n"),
                                                (".include nokit.spice\n", "")],

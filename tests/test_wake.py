@@ -1,3 +1,4 @@
+import dataclasses
 import math
 from pathlib import Path
 
@@ -150,3 +151,12 @@ def test_predict_phases_at_tt(design, tt_loop, figure):
         assert found[name] > 0, name
     assert sum(found[name] for name in PHASES) == pytest.approx(found["total"], rel=1e-12)
 
+
+# Four times its capacitor makes a rail the slower one at tt by far, and the capacitor is most
+# of that rail's load, so doubling it again nearly doubles the rail phase.
+@pytest.mark.parametrize("slower", ["bias_cap", "input_cap"], ids=["bias rail slower", "input rail slower"])
+def test_slower_rail_sets_the_rail_phase(design, tt_loop, slower):
+    capacitor = getattr(design, slower)
+    phases = [wake.predict(dataclasses.replace(design, **{slower: dataclasses.replace(
+        capacitor, fingers=scale * capacitor.fingers)}), *tt_loop).rails[0] for scale in (4, 8)]
+    assert phases[1] == pytest.approx(2 * phases[0], rel=0.05)

@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from spice import read_wrdata
+from test_ota_spice import library
 
 from cesia import bias, figures, settle, spec, wake
 from cesia.sizes import read_bias
@@ -17,9 +18,11 @@ NETLISTS = ROOT / "build/xschem"
 CELLS = ("cgm_bias", "inv_pair")
 BENCH = ROOT / "benches/bias_op.sp"
 WAKE_BENCH = ROOT / "benches/bias_wake.sp"
+GM_BENCH = ROOT / "benches/gm.sp"
 RECORD = ROOT / "design/cgm_bias.toml"
 STAGE = ROOT / "design/inv_pair.toml"
 LIMITS = ROOT / "signoff/ota.limits.toml"
+PROJECT = ROOT / "signoff/ota.toml"
 LIBRARY = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\n"
 TT = spec.Point("tt", "tt", 27, 1.8, "nominal")
@@ -64,14 +67,15 @@ def break_loop(folder):
     path.write_text(text)
 
 
-def header(process, temp, vdd):
-    return [f".lib {LIBRARY} {process}", f".temp {temp}", f".param vdd={vdd:g}", ".option reltol=1e-4",
+def header(process, temp, vdd, kit=None):
+    """kit: the library lines, the kit's own section for the process unless given."""
+    return [*(kit or [f".lib {LIBRARY} {process}"]), f".temp {temp}", f".param vdd={vdd:g}", ".option reltol=1e-4",
             *(f".include {cell}.spice" for cell in CELLS)]
 
 
-def bench_deck(bench, process, temp, vdd):
+def bench_deck(bench, process, temp, vdd, kit=None):
     lines = bench.read_text().splitlines()
-    return "\n".join(lines[:1] + header(process, temp, vdd) + lines[1:]) + "\n"
+    return "\n".join(lines[:1] + header(process, temp, vdd, kit) + lines[1:]) + "\n"
 
 
 def bias_op_deck(process, temp, vdd):
@@ -424,3 +428,60 @@ def test_wake_half_step(tmp_path, figure):
     figure("bias_wake at tt, 27 C, 1.8 V, max_step 2 ns and 1 ns",
            f"{full:.4f} us and {half:.4f} us ({half / full - 1:+.2%})")
     assert half_step_problems(full, half) == []
+
+
+# GM WITH LOW PASSIVES
+# gm follows 1/R of the bias, so with the resistors at their low corner it leaves the band that
+# gm_spread holds with nominal passives, and the tool must still follow the bench there.
+
+def low_passive_problems(bench, tool, agreement, band):
+    """Where the bench's gm deviation (%) less the tool's leaves agreement (points), or the bench's lies inside band."""
+    if not all(math.isfinite(value) for value in (bench, tool)):
+        return [f"the gm deviations cannot be compared: bench {bench}, tool {tool}"]
+    found = []
+    error = bench - tool
+    if not agreement[0] <= error <= agreement[1]:
+        found.append(f"bench {bench:+.2f}% against the tool's {tool:+.2f}%, {error:+.2f} points apart,"
+                     f" outside {agreement[0]:g} to {agreement[1]:g}")
+    low, high = band
+    if low <= bench <= high:
+        found.append(f"bench {bench:+.2f}% lies inside the {low:g}% to {high:g}% of nominal passives")
+    return found
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["bench above", "bench below"])
+def test_low_passives_just_past_agreement(sign):
+    (found,) = low_passive_problems(30.0 + sign * 5.001, 30.0, (-5.0, 5.0), (-20.0, 20.0))
+    assert "points apart, outside -5 to 5" in found
+    assert low_passive_problems(30.0 + sign * 4.999, 30.0, (-5.0, 5.0), (-20.0, 20.0)) == []
+
+
+@pytest.mark.parametrize("bench, inside", [(19.999, True), (20.001, False), (-19.999, True), (-20.001, False)])
+def test_low_passives_band_edges(bench, inside):
+    found = low_passive_problems(bench, bench, (-5.0, 5.0), (-20.0, 20.0))
+    assert found == ([f"bench {bench:+.2f}% lies inside the -20% to 20% of nominal passives"] if inside else [])
+
+
+@pytest.mark.parametrize("bench, tool", [(math.nan, 24.0), (24.0, math.inf)], ids=["bench nan", "tool infinite"])
+def test_low_passives_not_comparable(bench, tool):
+    (found,) = low_passive_problems(bench, tool, (-5.0, 5.0), (-20.0, 20.0))
+    assert found.startswith("the gm deviations cannot be compared")
+
+
+@pytest.mark.parametrize("name", ["ss_cold", "ff_cold"])
+def test_gm_with_low_passives_against_tool(name, tmp_path, figure):
+    corner = spec.corners(LIMITS)[name]
+    point = spec.Point(corner.name, corner.process, corner.temp, corner.vdd, "low", "low")
+    nominal = spec.Point(corner.name, corner.process, corner.temp, corner.vdd, "nominal", "nominal")
+    copy_netlists(tmp_path)
+    text = ngspice(tmp_path, bench_deck(GM_BENCH, point.process, point.temp, point.vdd, library(point)))
+    found = figures.gm(text, point, RECORD, STAGE)
+    _, row = figures.predicted(nominal, RECORD, STAGE)
+    agreement = spec.row("bias_gm_prediction", PROJECT)
+    band = spec.row("gm_spread", LIMITS)
+    figure(f"gm with low passives, {point.process} {point.temp} C {point.vdd:g} V",
+           f"bench {found['gm_dev_pct']:+.2f}%, tool {found['gm_pred_pct']:+.2f}%"
+           f" ({found['gm_pred_err_pp']:+.2f} points); tool with nominal passives {row['gm_dev_pct']:+.2f}%")
+    assert band["min"] <= row["gm_dev_pct"] <= band["max"]
+    assert low_passive_problems(found["gm_dev_pct"], found["gm_pred_pct"], (agreement["min"], agreement["max"]),
+                                (band["min"], band["max"])) == []

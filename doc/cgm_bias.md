@@ -119,6 +119,27 @@ The sample at +10.42% (sample 39) is 3.2 sigma out. Its other input inverter, wh
 
 The sigma of gm is shared as the tool lists it: Q's NMOS 2.59%, the input inverter's own NMOS 1.61%, the error amplifier's offset 0.85%, P's NMOS 0.58%, the two pass devices 0.52% and 0.44%, and the rest under 0.3% each. Q's NMOS leads because it carries the dV source's current as well as the unit's, so its gm is the largest in the loop.
 
+### gm at the resistor corners
+
+The loop sets gm of the input inverters to a multiple of 1/R of the reference resistor, so gm follows the res_high_po corner one for one. The gm_spread row is stated with nominal passives and runs at the five corners that have them. With the passives at their low corner and the transistors at -40 C, the third review measured gm at +21.4% (ff, 1.98 V) and +24% (ss, 1.62 V) from its nominal value, outside the +/-20% that gm_spread holds with nominal passives.
+
+`test_gm_with_low_passives_against_tool` runs the specification's gm bench on the bias schematic at both points and compares the bench with the tool. Its run on 2026-12-23, on the tree that adds this section, gave:
+
+| point | passives | bench gm dev (%) | tool gm dev (%) | tool, nominal passives (%) |
+|---|---|---|---|---|
+| ss, -40 C, 1.62 V | low | +23.96 | +23.45 | +4.87 |
+| ff, -40 C, 1.98 V (ff_cold) | low | +21.43 | +21.85 | +3.65 |
+
+The test fails when the bench and the tool part by more than the bias_gm_prediction limit, or when the bench falls back inside the gm_spread band, which would mean the bench no longer sees the resistor.
+
+These points touch the rows that follow gm rather than gm_spread itself:
+
+- gbw, gbw_mc and gbw_prediction, because GBW is A_cmrs gm / (2 pi Cc). The MIM Miller capacitor moves with its own corner, which the specification ties to the resistor's at ss_hot (both high) and ff_cold (both low), so gm and 1/Cc rise and fall together there.
+- phase_margin, because the crossover moves against p2 and the nulling zero, and Rz moves with the resistor corner as well.
+- total_current, because every stage's current is its gm over its gm/ID, so at a given process and temperature it rises with 1/R as well.
+
+The crossing study of the third review, which runs the ac and loop benches at these points, is not done yet (pending row cesia:crossings).
+
 ### Wake
 
 Per corner, from the same CI run (us; the prediction is the tool's, printed by the bias_wake post script):

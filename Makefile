@@ -14,7 +14,7 @@ WAKE_RUNS := build/signoff/ota.sim.bias_wake/spec/bias_wake
 RESISTOR_TABLE := build/tables/res_high_po.npz
 CAPACITOR_TABLE := build/tables/cap_mim_m3_1.npz
 
-.PHONY: all venv tables plots schematics layout signoff unit proof test test-width test-ac clean
+.PHONY: all venv tables plots schematics layout signoff unit proof projection test test-width test-ac clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -108,12 +108,24 @@ test-width: $(VENV)/.installed $(TABLES)
 test-ac: $(VENV)/.installed $(TABLES)
 	$(PY) -m pytest -q tests/test_inverter_ac.py
 
+# Wall time of a group, printed also when the group fails. A signoff report whose times can't
+# be read fails the target too, though signoff's own exit status goes first.
+timed = start=$$(date +%s); status=0; $(2) || status=$$?; echo "$(1) took $$(($$(date +%s) - start)) s"; exit $$status
+
+# The wake bench at tt on the schematics, on a netlist with every finger as its own device and on
+# one with whole devices, both with the extracted inv_pair's wiring per finger.
+projection: $(VENV)/.installed schematics layout
+	signoff extract signoff/ota.toml inv_pair
+	$(PY) -m cesia.projection --corner tt --wiring --runs build/projection
+
 test: $(VENV)/.installed
 	rm -rf build/xschem build/gds
-	$(MAKE) tables schematics layout
-	$(MAKE) unit
-	$(MAKE) proof
+	$(call timed,tables,$(MAKE) tables)
+	$(MAKE) schematics layout
+	$(call timed,unit tests,$(MAKE) unit)
+	$(call timed,proof,$(MAKE) proof)
 	status=0; signoff run signoff/ota.toml || status=$$?; \
+	echo; $(PY) -m cesia.timing build/signoff/ota/report.json || test $$status -ne 0 || status=1; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:

@@ -120,10 +120,10 @@ projection: $(VENV)/.installed schematics layout
 
 test: $(VENV)/.installed
 	rm -rf build/xschem build/gds
-	$(call timed,tables,$(MAKE) tables)
+	@$(call timed,tables,$(MAKE) tables)
 	$(MAKE) schematics layout
-	$(call timed,unit tests,$(MAKE) unit)
-	$(call timed,proof,$(MAKE) proof)
+	@$(call timed,unit tests,$(MAKE) unit)
+	@$(call timed,proof,$(MAKE) proof)
 	status=0; signoff run signoff/ota.toml || status=$$?; \
 	echo; $(PY) -m cesia.timing build/signoff/ota/report.json || test $$status -ne 0 || status=1; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status

@@ -141,10 +141,10 @@ the pending list that holds it.
      - The ranges are corrected, and amplifiers at VCM use PMOS inputs at
        L = 0.15 um. The tool checks every tail and cascode VDS against 4 UT at
        every corner.
-     - The tool refuses a tail or pass |VDS| under 4 UT at every condition
+     - The tool refuses a tail or pass \|VDS\| under 4 UT at every condition
        it solves, tested just either side of the limit in
        ``tests/test_bias.py``. The bias_op bench prints VCM, the rails and
-       the tail and pass |VDS| in UT, held by the project rows
+       the tail and pass \|VDS\| in UT, held by the project rows
        ``bias_tail_headroom`` and ``bias_pass_headroom`` at all seven
        corners on the bias schematic. The gain-stage cascodes wait under
        ``cesia:ota_sizing`` and the crossing study under
@@ -280,3 +280,189 @@ how they hold the rule.
      - VCM is not buffered. The pin table of cgm_bias allows 1 uA of DC
        load and 2 pF, every bench of the bias applies both, and the tool
        carries both.
+
+Findings of a third review
+--------------------------
+
+A third review read the revised plan with the project's notes after the bias,
+the input pair, the gain stage and the driver were built, and ran short
+ngspice decks on the committed schematics with stand-ins for the CMRS and the
+output CMFB. The plan carries each fix. Findings 11, 12, 14 and 15 concern
+parts that the next issues build, and the last column names the issue and the
+test or run that will hold each one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 30 32
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - 11
+     - GBW at ff_hot with the CMRS and the CMFB joined. The CMRS's gain
+       follows its devices' gm/gds (8.5 dB at ff_hot, 10.4 dB at ss_cold)
+       rather than the assumed 9.5 dB, and with the CMFB on the pass gate
+       the gain stage's current follows its NMOS. The committed Cc and Rz
+       then cross at 39.5 MHz at ff_hot against the tool's 50.8 MHz.
+     - The tool takes the CMRS's gain and pole and the gain stage's gm at
+       its NMOS-set current at each corner, and sizes Cc at the case of
+       least GBW.
+     - Not covered yet. The CMRS issue adds the tool's crossover of CMRS,
+       gain stage and driver against ac runs at ff_hot and ss_cold; the
+       ac bench at every corner waits under ``ota:spec:gbw`` and
+       ``cesia:ota_sizing:cmrs``.
+   * - 12
+     - No pair of Cc and Rz holds both ends of the corners. With the loop
+       bench's load the committed sizes give 57.7 deg at ss_cold, and at
+       the crossings GBW spreads 3.2x to 3.7x (30.4 MHz at ff, 125 C with
+       high passives, 49.5 deg at ss, -40 C, 1.62 V with low passives).
+     - Cc at the case of least GBW, Rz and the driver's gm at the case of
+       greatest crossover, with the loop load in the model.
+     - Not covered yet. The output CMFB issue adds GBW and phase margin
+       against ac and loop runs at ss_cold and ff_cold; the crossing study
+       waits under ``cesia:crossings``. The gm part of the crossings is
+       held now (see item 8 of the table below).
+   * - 13
+     - CI cannot fit in 60 minutes on two cores once the block is extracted
+       finger by finger.
+     - Group times printed, a projection with a per-finger netlist, benches
+       that end at their limit plus a margin, faults at their showing
+       corner, C-only parasitics, and a merged extraction through signoff's
+       ``extracted`` key.
+     - This issue: ``make test`` prints each group's time, every fault runs
+       one bench at its showing corners, and ``python -m cesia.projection``
+       measures a bias transient on a per-finger netlist (items 3 and 4
+       below).
+   * - 14
+     - The bias alone is predicted to wake at ff_hot in 0.214 us against
+       0.350 us (-39%), because the start-up takes hold again, and the wake
+       budget had no phase for NBIAS.
+     - The start-up stays released until EN falls, or the tool models its
+       return, and NBIAS's charge becomes a phase of the wake prediction.
+     - Not covered yet. The bias's zero-current issue repairs the release
+       and holds ``bias_wake_prediction`` at every corner; NBIAS comes with
+       the output CMFB issue. ``ota:spec:bias_wake_prediction/schematic``
+       lists the miss.
+   * - 15
+     - With the gain stage's pass gate on the CMFB amplifier, an EN low that
+       only pulls VPG up lets 1.06 mA flow from VDD at ff_hot.
+     - EN low pulls the pass gate to VDD through a PMOS switch and cuts the
+       CMFB amplifier's bias.
+     - Not covered yet. The output CMFB issue adds the off bench at ff_hot
+       and an EN-low operating point that prints every rail; the switch
+       waits under ``cesia:schematics``.
+
+Repairs after the third review
+------------------------------
+
+The third review also measured the project itself at a0fa77c and found the
+defects below. Each row says what was changed and which test or run holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 66
+
+   * - No.
+     - Defect
+     - Repair and cover
+   * - 1
+     - ``benches/gm.sp`` printed ``vcm_v = 0.597 0.597[0]``, which no
+       figure reads.
+     - The bench prints ``vcm_v`` with ngspice's ``print`` as one number.
+       ``cesia.figures`` fails, naming the bench and the line, on a
+       name = value line whose value is a word, a vector or a quoted vector,
+       on a name given twice and on a missing figure
+       (``tests/test_figures.py``). The off bench, which had no post, now
+       has one that reads its log through the same code. ``signoff`` itself
+       judges a post line with a vector by its first number, so that case
+       is the ``tool:`` row ``cesia:tool_vector_figure`` with what was run.
+   * - 2
+     - No test re-ran ``size ota`` against ``design/ota.toml``.
+     - ``test_record_is_current`` in ``tests/test_ota.py`` sizes the OTA
+       from the built tables and compares the record field by field and
+       then byte for byte.
+   * - 3
+     - ``size ota`` took 121 s and 670 MB on one core.
+     - Bisections are checked at the two ends of a guessed path and fall
+       back to the full bisection, branch and point solutions are memoised,
+       and the bias is solved once. The record is byte-identical, and
+       ``test_gain_point_is_the_plain_bisection`` holds the new path to the
+       plain bisection bit for bit at tt, ss_cold and ff_hot. The README
+       gives the time.
+   * - 4
+     - CI time on two cores was not printed by group, and
+       ``startup_removed`` took 887 s of the faults.
+     - ``make test`` prints ``GROUP took N s`` for the tables, the unit
+       tests, the proof, each signoff check and each fault
+       (``cesia.timing``, ``tests/test_timing.py``). Every fault of a bench
+       runs ``signoff sim`` on that bench alone at its showing corners.
+       In the CI run of ab617c5 on two cores ``startup_removed`` took 6 s
+       and ``startup_removed_wake`` 9 s, and ``.ci/run`` took 2142 s.
+       ``python -m cesia.projection`` measures the wake bench on a
+       per-finger netlist. The README gives the group times and the
+       projection.
+   * - 5
+     - ``cesia/bias.py`` and ``cesia/wake.py`` imported each other.
+     - The root finders live in ``cesia.numeric``; ``wake`` imports
+       ``bias`` and ``bias`` does not import ``wake``.
+   * - 6
+     - gm at the resistor crossings (+21.4% at ff, 1.98 V and +24% at ss,
+       1.62 V, both -40 C with low passives) was not written down.
+     - The bias cell's note gives both points and the rows they touch, and
+       ``test_gm_with_low_passives_against_tool`` holds the tool against
+       the gm bench at both.
+   * - 7
+     - Six mutants of the tool survived the unit tests and the build.
+     - See the table below.
+
+The mutants were written again from the review's description, since the
+review's own patches are not in the repository. Each was applied to a copy of
+the tree and the named test was run there against it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 66
+
+   * - No.
+     - Mutant
+     - Killed by
+   * - 1
+     - ``cesia/layout/tech.py``: nsdm as (93, 0) instead of (93, 44).
+     - ``signoff run signoff/ota.toml --only drc,lvs`` on the copy
+       (2026-12-23): DRC failed 4 of 4 items (nwell.2a, diff/tap.8, nwell.4,
+       LU.3) and LVS found no nfet_01v8 in the layout. No own test, since
+       signoff checks it.
+   * - 2
+     - ``cesia/proof.py``: the check that both input steps are in the gm
+       log weakened (to "any step" and to "at most two steps").
+     - ``test_gm_log_missing_a_step`` in ``tests/test_proof.py``, a log with
+       only the up step and one with only the down step.
+   * - 3
+     - ``cesia/layout/primitives.py``: a met2 bus drawn 50 nm narrower, and
+       50 nm wider, than its track.
+     - The same signoff run passed both (DRC and LVS clean), so
+       ``test_buses_fill_their_tracks`` in ``tests/test_layout.py`` holds
+       each drawn bus to the row's bus table within the 5 nm grid. It kills
+       both.
+   * - 4
+     - ``cesia/numeric.py``, ``refine``: the Illinois halving dropped on
+       either side, the step's sign flipped, the step halved, the low
+       side's factor 1/2 made 1/3.
+     - ``test_refine_reaches_exact_root`` in ``tests/test_numeric.py``, on a
+       convex and a concave function with the root sqrt(2) to 1e-9, kills
+       all five. The high side's factor made 1/3 survives: it is another
+       Illinois-type step that still reaches 1e-9 in six steps on both
+       functions. No test tells the two apart, and the survivor stands in
+       ``signoff/pending`` under ``cesia:mutants``.
+   * - 5
+     - ``cesia/wake.py``: the rail phase takes the earlier rail.
+     - ``test_slower_rail_sets_the_rail_phase`` in ``tests/test_wake.py``,
+       with the bias rail's and then the input rail's capacitor made the
+       slower one.
+   * - 6
+     - ``cesia/ota.py``: the 1 pF load dropped from Rz, the C1 C2 / Cc term
+       dropped from Rz, or the load dropped from p2.
+     - ``tests/test_miller.py``: Rz against the hand formula with and
+       without the load, and p2 at tt against the hand formula with the
+       load. Each of the three fails one test.

@@ -35,7 +35,7 @@ def test_nulling_resistor_carries_the_load(figure):
     loaded = hand_nulling(DRIVER.gm, NODE, DRIVER.output_capacitance + 1e-12, miller)
     unloaded = hand_nulling(DRIVER.gm, NODE, DRIVER.output_capacitance, miller)
     figure("Rz for 0.8 mS, 0.35 pF and 0.15 pF + 1 pF",
-           f"tool {nulling:.0f} Ohm, by hand {loaded:.0f} Ohm with the load and {unloaded:.0f} Ohm without")
+           f"tool {nulling:.0f} Ohm, formula {loaded:.0f} Ohm with the load and {unloaded:.0f} Ohm without")
 
     # the drawn length is rounded to 10 nm of about 3 um
     assert nulling == pytest.approx(loaded, rel=0.005)

@@ -15,9 +15,55 @@ make         # venv, device tables, schematics and netlists, layouts, signoff ru
 make test    # everything from source, unit tests, then signoff run signoff/ota.toml whole
 ```
 
-`make tables` builds the device, resistor and MIM capacitor tables alone (about two minutes on two cores), `make proof` holds the inverter solver against ngspice, and `make plots` redraws the plots in `doc/`, the bias waking at two corners among them. `python -m cesia inverter --help` shows how to solve one inverter from the tables, and `python -m cesia size bias` sizes the bias, rewrites `design/cgm_bias.toml` and prints its budget at the specification's corners. `python -m cesia size ota` does the same for the gain stage, the driver and their Miller compensation in `design/ota.toml`, and ends with exit code 1 while the gain stage misses its balance limit at four corners.
+`make tables` builds the device, resistor and MIM capacitor tables alone (about two minutes on two cores), `make proof` holds the inverter solver against ngspice, and `make plots` redraws the plots in `doc/`, the bias waking at two corners among them. `python -m cesia inverter --help` shows how to solve one inverter from the tables, and `python -m cesia size bias` sizes the bias, rewrites `design/cgm_bias.toml` and prints its budget at the specification's corners. `python -m cesia size ota` does the same for the gain stage, the driver and their Miller compensation in `design/ota.toml`, and ends with exit code 1 while the gain stage misses its balance limit at four corners. On this machine (8 cores, `taskset` to one) `size ota` took 13.9 s and 15.6 s wall (13.0 s and 15.2 s of CPU, 442 MB at most) in two runs at commit 5c0a3ba, against 147.6 s and 675 MB before f56cd3c, and wrote the same record byte for byte. `size bias` took 36.8 s in one run there while other jobs shared the machine.
 
-`make test` is the test command, and `.ci/run` calls it. Both create a venv under `build/venv` with numpy, scipy, spicelib, klayout, pytest and matplotlib (for the plots) from PyPI. Every generated file goes under `build/`. On this machine, `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of commit 7fa6ddc, held to two cores, took 38 minutes, 2271 s of it in `make test`, of which 810 s went to signoff's benches and 1070 s to its fault runs. The apt packages were already installed there.
+`make test` is the test command, and `.ci/run` calls it. Both create a venv under `build/venv` with numpy, scipy, spicelib, klayout, pytest and matplotlib (for the plots) from PyPI. Every generated file goes under `build/`. `make test` ends with one line per group, `GROUP took N s`, and the section below gives the figures.
+
+## CI time
+
+`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of commit ab617c5, with the locked files beside it and the apt packages already installed, took 2142 s (36 minutes) on this machine held to two cores. The verdict was SIGNOFF OPEN. `make test` printed:
+
+| group | s |
+|---|---|
+| tables | 164 |
+| unit tests | 154 |
+| proof | 75 |
+| signoff drc, lvs, pex | 6, 1, 5 |
+| signoff spec | 998 |
+| signoff faults | 728 |
+| fault width_axis_dropped | 378 |
+| fault width_axis_dropped_proof | 459 |
+| fault gmp_dropped | 166 |
+| fault pfet_corner_mirrored | 113 |
+| fault input_nmos_halved_gm | 25 |
+| fault gdsp_dropped | 17 |
+| fault startup_removed_wake | 9 |
+| fault startup_removed | 6 |
+
+Faults run side by side on both cores, so their lines add up to more than the faults group. Each is timed from its own run folder and leaves out the shared clean runs. The faults that rebuild the tables or run the proof now take most of that group, and `startup_removed`, which took 887 s on eight cores at 7fa6ddc, runs one bench at one corner.
+
+### Projection for the extracted block
+
+`make projection` runs the bias wake bench at tt on three netlists of `cgm_bias` with `inv_pair`. The wiring is the extracted `inv_pair`'s capacitance spread evenly over its fingers (1.81 fF a finger), put half on the drain and half on the source of every finger. One core, 2026-12-23, on the tree committed as 5c0a3ba:
+
+| netlist | devices | wiring capacitors | CPU (s) | wake (us) |
+|---|---|---|---|---|
+| schematic | 43 | 0 | 0.53 | 0.2549 |
+| every finger its own device | 1282 | 2214 | 36.2 (39.7 in a second run) | 0.3212 |
+| schematic devices, same wiring | 43 | 58 | 0.48 | 0.3212 |
+
+Every finger as its own device costs about 70 times the schematic's CPU. The netlist has no wiring resistance and the bias's 10 um fingers carry more wiring than the input pair's, so this is a lower bound. The merged netlist gives the same wake time to 0.01% at the schematic's cost.
+
+The block will have about 2100 fingers (bias 1114, input pair 168, gain stage 185, driver 274, and about 350 assumed for the CMRS loads and the output CMFB), 1.6 times the netlist above. Scaled by that count and by simulated time, a per-finger extraction of everything costs about 14 s of CPU per simulated microsecond for the bias benches and 23 s for the block's. The bias's four transient benches simulate 228 us over their corners (3300 s), the block's wake, ramp and THD benches about 175 us (4000 s), and about 300 operating-point, ac, noise and mismatch runs add about 1200 s, most of it loading the kit. That is 8500 s of CPU, 71 minutes on two cores for the benches alone, and CI would take about 100 minutes.
+
+The levers of the plan, in its order:
+
+- Benches end at their limit plus a margin. bias_ramp runs 25.1 us where its limit ends at 15 us; ending it at 15.5 us saves 67 us of the 228.
+- Faults at their one showing corner, which is done (`startup_removed` above).
+- C-only parasitics where a figure does not need R. The per-finger netlist above is already C-only.
+- The project's own merged extraction through signoff's `extracted` key. The merged netlist above takes the transients back to the schematic's cost, about 0.2 s per simulated microsecond for the bias, so the 400 us of transients cost minutes rather than an hour.
+
+With the merged extraction the benches add about 10 minutes on two cores to today's 36, which keeps CI under 60 minutes. Without it, no other lever is enough.
 
 ## Tools
 

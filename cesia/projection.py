@@ -8,6 +8,7 @@ import time
 from pathlib import Path
 
 from cesia import figures, spec
+from cesia.proof import LIBRARY
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ("cgm_bias", "inv_pair")
@@ -15,7 +16,6 @@ NETLISTS = ROOT / "build/xschem"
 EXTRACTED = ROOT / "build/extracted/inv_pair.spice"
 BENCH = ROOT / "benches/bias_wake.sp"
 LIMITS = ROOT / "signoff/ota.limits.toml"
-LIBRARY = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\n"
 MOS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
 PASSIVE = re.compile(r"sky130_fd_pr__(res|cap)_\w+")

@@ -123,7 +123,7 @@ The sigma of gm is shared as the tool lists it: Q's NMOS 2.59%, the input invert
 
 The loop sets gm of the input inverters to a multiple of 1/R of the reference resistor, so gm follows the res_high_po corner one for one. The gm_spread row is stated with nominal passives and runs at the five corners that have them. With the passives at their low corner and the transistors at -40 C, the third review measured gm at +21.4% (ff, 1.98 V) and +24% (ss, 1.62 V) from its nominal value, outside the +/-20% that gm_spread holds with nominal passives.
 
-`test_gm_with_low_passives_against_tool` runs the specification's gm bench on the bias schematic at both points and compares the bench with the tool. Its run on 2026-12-23, on the tree that adds this section, gave:
+`test_gm_with_low_passives_against_tool` runs the specification's gm bench on the bias schematic at both points and compares the bench with the tool. Its run on 2026-12-23, on the tree committed as 74f05b2, gave:
 
 | point | passives | bench gm dev (%) | tool gm dev (%) | tool, nominal passives (%) |
 |---|---|---|---|---|

@@ -92,7 +92,11 @@ signoff: tables schematics layout
 	signoff run signoff/ota.toml
 
 # TESTS
-unit: $(VENV)/.installed $(TABLES) $(RESISTOR_TABLE) $(CAPACITOR_TABLE)
+# The wake prediction is held near the row's edge on the extracted input pair.
+build/extracted/inv_pair.spice: build/gds/inv_pair.gds
+	signoff extract signoff/ota.toml inv_pair
+
+unit: $(VENV)/.installed $(TABLES) $(RESISTOR_TABLE) $(CAPACITOR_TABLE) build/extracted/inv_pair.spice
 	$(PY) -m pytest -q tests
 
 # Inverter solver against ngspice .op over tests/cases/inverters.csv

@@ -79,6 +79,23 @@ def size_ota(args):
     return 1 if found else 0
 
 
+def equilibria_command(args):
+    from cesia import equilibria, spec
+    from cesia.sizes import read_bias
+
+    design = read_bias(args.record, args.input_stage)
+    table = spec.corners(args.limits)
+    names = args.corner or list(table)
+    unknown = [name for name in names if name not in table]
+    if unknown:
+        raise ValueError(f"unknown corners {', '.join(unknown)}; the specification has {', '.join(table)}")
+    for index, name in enumerate(names):
+        if index:
+            print()
+        print(equilibria.report(design, table[name], args.vdd, args.vcm_load * 1e-6))
+    return 0
+
+
 def tables_command(args):
     from cesia import tables
 
@@ -101,6 +118,7 @@ def plots_command(args):
     from cesia import plots
 
     written = plots.gm_over_id(args.output)
+    written.append(plots.bias_equilibria(args.output))
     if args.proof:
         written.append(plots.proof_scatter(args.proof, args.output))
     if args.wake:
@@ -151,6 +169,16 @@ def main(argv=None):
     sizing.add_argument("--input-stage", default="design/inv_pair.toml")
     sizing.add_argument("--limits", default="signoff/ota.limits.toml")
     sizing.set_defaults(run=size_command)
+
+    balance = commands.add_parser("equilibria", help="the bias loop's equilibria, broken at VPG")
+    balance.add_argument("--corner", action="append", help="a corner of the specification; default: every one")
+    balance.add_argument("--vdd", type=float, default=None, help="V; default: the corner's own")
+    balance.add_argument("--vcm-load", type=float, default=1.0,
+                         help="uA sunk from VCM, negative to source it; default: the benches' 1 uA")
+    balance.add_argument("--record", default="design/cgm_bias.toml")
+    balance.add_argument("--input-stage", default="design/inv_pair.toml")
+    balance.add_argument("--limits", default="signoff/ota.limits.toml")
+    balance.set_defaults(run=equilibria_command)
 
     build = commands.add_parser("tables", help="sweep the kit's devices into look-up tables")
     build.add_argument("--output", default="build/tables")

@@ -65,10 +65,15 @@ class Design:
     reference_nmos: Mos            # nfet diode NREF
     startup_mirror: Mos            # pfet copy of the bias pass device
     startup_threshold: Mos         # nfet sink from NREF
-    startup_enable: Mos            # pfet from VDD to the start-up sources, gate ENB
-    startup_vqo: Mos               # pfet into VQO, gate X
-    startup_vx: Mos                # pfet into the first stage's output, gate X
-    startup_tail: Mos              # pfet into the first stage's tail, gate X
+    startup_vqo: Mos               # pfet from VDD towards VQO, gate X
+    startup_vx: Mos                # pfet from VDD towards the first stage's output, gate X
+    startup_tail: Mos              # pfet from VDD towards the first stage's tail, gate X
+    startup_vqo_switch: Mos        # pfet in series with each source, gate ENB
+    startup_vx_switch: Mos
+    startup_tail_switch: Mos
+    latch_p: Mos                   # inverter from X to XB
+    latch_n: Mos
+    latch_hold: Mos                # pfet from VDD to X, gate XB: holds the start-up released
     enable_inverter_n: Mos         # EN to ENB
     enable_inverter_p: Mos
     vpg_off: Mos                   # pfet, VPG to VDD while EN is low
@@ -275,17 +280,24 @@ class Support:
     reference_vsg: np.ndarray
 
 
+def reference_branch(design, nmos, pmos, temp, vdd, res):
+    """VSG of the PMOS diode PREF, its current, and the gate of NREF, which the start-up's sink copies."""
+    count = vdd.size
+    resistance = np.array([float(resistor.resistance(design.reference_width, design.reference_length,
+                                                     temp, corner)) for corner in res])
+    vref = bisect(lambda vsg: look(pmos, "id", design.reference, temp, vsg, vsg)
+                   - (vdd - vsg) / resistance, 0.0, vdd, count)
+    reference = look(pmos, "id", design.reference, temp, vref, vref)
+    nref = bisect(lambda vgs: look(nmos, "id", design.reference_nmos, temp, vgs, vgs)
+                   - look(pmos, "id", design.reference_mirror, temp, vref, vdd - vgs), 0.0, 1.5, count)
+    return vref, reference, nref
+
+
 def support(design, loop):
     nmos, pmos = device_tables(loop.process)
     temp, vdd = loop.temp, loop.vdd
     count = vdd.size
-    resistance = np.array([float(resistor.resistance(design.reference_width, design.reference_length,
-                                                     temp, corner)) for corner in loop.res])
-
-    # reference: PMOS diode into the resistor
-    vref = bisect(lambda vsg: look(pmos, "id", design.reference, temp, vsg, vsg)
-                   - (vdd - vsg) / resistance, 0.0, vdd, count)
-    reference = look(pmos, "id", design.reference, temp, vref, vref)
+    vref, reference, nref = reference_branch(design, nmos, pmos, temp, vdd, loop.res)
 
     # stage 1: tail, pair and NMOS mirror, solved for the tail's drain voltage
     tail_vds = np.full(count, 0.3)
@@ -319,8 +331,6 @@ def support(design, loop):
     def mirrored(vgs):
         return look(pmos, "id", design.reference_mirror, temp, vref, vdd - vgs)
 
-    nref = bisect(lambda vgs: look(nmos, "id", design.reference_nmos, temp, vgs, vgs) - mirrored(vgs),
-                   0.0, 1.5, count)
     threshold = look(nmos, "id", design.startup_threshold, temp, nref, vdd / 2)
     pass_vsg = vdd - loop.vpg
     per_mirror = (look(pmos, "id", design.bias_pass, temp, pass_vsg, loop.pass_vds)
@@ -452,9 +462,12 @@ CURRENT_SOURCE = (4.0, 1.0)
 CAP = (10.0, 1.0)
 SWITCH_N = Mos(1, 0.75, 0.15)
 SWITCH_P = Mos(1, 2.0, 0.15)
+STARTUP_SWITCH = Mos(1, 2.0, 0.5)   # 0.15 um leaks too much at ff, 125 C with EN low
 FIXED = {"bias_cap": Mos(16, *CAP), "input_cap": Mos(16, *CAP), "reference_switch": Mos(1, 2.0, 0.15),
-         "startup_enable": Mos(1, 10.0, 0.5), "startup_vqo": Mos(1, 2.0, 1.0),
-         "startup_vx": Mos(1, 2.0, 1.0), "startup_tail": Mos(1, 0.75, 1.0),
+         "startup_vqo": Mos(1, 2.0, 1.0), "startup_vx": Mos(1, 0.75, 1.0), "startup_tail": Mos(1, 0.75, 1.0),
+         "startup_vqo_switch": STARTUP_SWITCH, "startup_vx_switch": STARTUP_SWITCH,
+         "startup_tail_switch": STARTUP_SWITCH, "latch_p": Mos(1, 2.0, 0.15), "latch_n": Mos(1, 0.75, 1.0),
+         "latch_hold": Mos(1, 0.75, 1.0),
          "enable_inverter_n": SWITCH_N, "enable_inverter_p": SWITCH_P, "vpg_off": SWITCH_P,
          "pref_off": SWITCH_P, "vmb_off": Mos(1, 2.0, 0.15), "vmi_off": Mos(1, 2.0, 0.15),
          "vcm_off": SWITCH_N, "vx_off": SWITCH_N, "x_off": SWITCH_N}

@@ -105,3 +105,41 @@ def bias_wake(runs, output, corners=("ss_cold", "ff_hot")):
     figure.savefig(path, dpi=110, metadata={"Software": None})
     plt.close(figure)
     return path
+
+
+def bias_equilibria(output, record="design/cgm_bias.toml", input_stage="design/inv_pair.toml",
+                    limits="signoff/ota.limits.toml", corners=("ss_cold", "tt", "ff_hot")):
+    """The bias loop broken at VPG at three corners: returned against forced VPG, with the start-up
+    and without it, and without it with the pin's 1 uA sourced, against the diagonal."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    from cesia import equilibria, spec
+    from cesia.sizes import read_bias
+
+    design = read_bias(record, input_stage)
+    table = spec.corners(limits)
+    cases = (("start-up, 1 uA sunk", True, 1e-6, "-"), ("no start-up, 1 uA sunk", False, 1e-6, "--"),
+             ("no start-up, 1 uA sourced", False, -1e-6, ":"))
+    figure, axes = plt.subplots(1, len(corners), figsize=(4.2 * len(corners), 4.0))
+    for axis, name in zip(np.atleast_1d(axes), corners):
+        corner = table[name]
+        axis.plot([0, corner.vdd], [0, corner.vdd], color="0.6", linewidth=0.8)
+        for label, startup, load, style in cases:
+            loop = equilibria.transfer(design, corner.process, corner.temp, corner.vdd, corner.res, load, startup)
+            line, = axis.plot(loop.forced, loop.returned, style, label=label)
+            for found in equilibria.find(loop.forced, loop.returned, loop.current):
+                axis.plot(found.vpg, found.vpg, "o", color=line.get_color(),
+                          markerfacecolor=line.get_color() if found.stable else "white")
+        axis.set_xlabel("forced VPG (V)")
+        axis.set_ylabel("returned VPG (V)")
+        axis.set_title(f"{name}: {corner.process}, {corner.temp} C, {corner.vdd:g} V")
+        axis.grid(True, alpha=0.3)
+    np.atleast_1d(axes)[0].legend(loc="center left", fontsize=8)
+    figure.tight_layout()
+    path = Path(output) / "cgm_bias_equilibria.png"
+    figure.savefig(path, dpi=110, metadata={"Software": None})
+    plt.close(figure)
+    return path

@@ -231,8 +231,10 @@ def loop_gain(net):
 
 
 def settle_time(net, band):
-    """Time for VCM and the input rail to come within band (relative to their own step) after
-    the loop's reference steps; the step response comes from the closed network's eigenvalues."""
+    """Time for VCM and the input rail to come within band (relative to their own step, one for
+    both or a dict by node) after the loop's reference steps; the step response comes from the
+    closed network's eigenvalues."""
+    bands = band if isinstance(band, dict) else {"vcm": band, "vmi": band}
     system = -linalg.solve(net.capacitance, net.conductance)
     rates = linalg.eigvals(system)
     if np.any(rates.real >= 0):
@@ -242,14 +244,14 @@ def settle_time(net, band):
     final = linalg.solve(system, -forcing)
     slowest = np.min(np.abs(rates.real))
     times = np.linspace(0, 40 / slowest, 4001)
-    watched = [NODES.index("vcm"), NODES.index("vmi")]
     latest = 0.0
     values, vectors = linalg.eig(system)
     weights = linalg.solve(vectors, -final)
-    for node in watched:
+    for name in ("vcm", "vmi"):
+        node = NODES.index(name)
         response = final[node] + np.real((vectors[node] * weights) @ np.exp(np.outer(values, times)))
         error = np.abs(response - final[node])
-        outside = np.flatnonzero(error > band * abs(final[node]))
+        outside = np.flatnonzero(error > bands[name] * abs(final[node]))
         if outside.size and outside[-1] == times.size - 1:
             raise WakeError("the closed loop does not settle within forty of its slowest time constants")
         latest = max(latest, times[outside[-1] + 1] if outside.size else 0.0)
@@ -269,6 +271,26 @@ class Wake:
     crossover: np.ndarray          # Hz
     phase_margin: np.ndarray       # degrees
     total: np.ndarray
+
+
+def first_stage_time(reference, tail_charge, output_charge, tail, boost_tail, boost_output):
+    """From PREF's arrival until the first stage's output holds the second stage's VGS. The
+    start-up's sources push from EN's edge on while the tail waits for PREF, so the tail's node
+    may be charged before PREF arrives; the output is charged by its own source until the tail is
+    ready, and by both sources and the tail after it."""
+    head = boost_tail * reference
+    tail_time = np.where(tail_charge <= head, tail_charge / np.maximum(boost_tail, 1e-30),
+                         reference + (tail_charge - head) / (tail + boost_tail))
+    early = boost_output * tail_time
+    ready = np.where(early >= output_charge, output_charge / np.maximum(boost_output, 1e-30),
+                     tail_time + (output_charge - early) / (boost_output + tail + boost_tail))
+    return np.maximum(ready - reference, 0.0)
+
+
+def linear_share(slew_rate, crossover, step):
+    """Share of VPG's step left when the tail's slew gives way to the loop: the slew rate times
+    the loop's time constant, at most the whole step."""
+    return min(1.0, slew_rate / (2 * math.pi * crossover) / step)
 
 
 def predict(design, loop, parts):
@@ -300,10 +322,8 @@ def predict(design, loop, parts):
     tail = look(pmos, "id", design.tail, temp, vref, vdd / 2)
     boost_tail = look(pmos, "id", design.startup_tail, temp, vdd, vdd / 2)
     boost_output = look(pmos, "id", design.startup_vx, temp, vdd, vdd - parts.second_vgs / 2)
-    tail_time = tail_capacitance * tail_node / (tail + boost_tail)
-    alone = boost_output * tail_time / output
-    first = np.where(alone >= parts.second_vgs, parts.second_vgs * output / np.maximum(boost_output, 1e-30),
-                     tail_time + (parts.second_vgs - alone) * output / (boost_output + tail + boost_tail))
+    first = first_stage_time(reference, tail_capacitance * tail_node, output * parts.second_vgs, tail,
+                             boost_tail, boost_output)
 
     # slew: the first stage's whole current through the Miller capacitor
     slew = millers * (vdd - loop.vpg) / (tail + boost_tail + boost_output)
@@ -327,7 +347,12 @@ def predict(design, loop, parts):
         net = network(design, loop, parts, index)
         response = loop_gain(net)
         crossover[index], margin[index] = response.crossover, response.phase_margin
-        settle[index] = settle_time(net, BAND * loop.vcm[index] / loop.vmi[index])
+        # The slew gives way to the loop once the tail's slew rate falls under what the loop asks
+        # for, which leaves slew rate x time constant of VPG's step to settle. The bench's band is 1%
+        # of VCM on both, so the input rail's is narrower against its own step.
+        left = linear_share(tail[index] / millers[index], crossover[index], vdd[index] - loop.vpg[index])
+        settle[index] = settle_time(net, {"vcm": BAND / left,
+                                          "vmi": BAND * loop.vcm[index] / loop.vmi[index] / left})
     return Wake(reference=reference, first_stage=first, slew=slew, rails=rails, settle=settle,
                 crossover=crossover, phase_margin=margin, total=reference + first + slew + rails + settle)
 

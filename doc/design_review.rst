@@ -340,10 +340,18 @@ test or run that will hold each one.
        budget had no phase for NBIAS.
      - The start-up stays released until EN falls, or the tool models its
        return, and NBIAS's charge becomes a phase of the wake prediction.
-     - Not covered yet. The bias's zero-current issue repairs the release
-       and holds ``bias_wake_prediction`` at every corner; NBIAS comes with
-       the output CMFB issue. ``ota:spec:bias_wake_prediction/schematic``
-       lists the miss.
+     - The bias part is covered. The start-up is latched once released
+       and reset by EN, and its sources take VDD through a switch each, so
+       that EN's edge no longer lifts the latch's input. The tool's wake
+       prediction lets the reference and first-stage phases overlap and
+       settles only what the slew leaves. ``bias_wake_prediction`` holds
+       on the schematic at the seven corners (-19.1% to +8.1% in the runs
+       the bias cell's note gives), and
+       ``test_wake_prediction_near_the_edge`` in
+       ``tests/test_bias_spice.py`` holds it at ff, 125 C, 1.62 V with
+       high passives and the extracted ``inv_pair`` (+18.4%). The tests
+       of ``cesia.wake``'s new parts are in ``tests/test_wake.py``. NBIAS
+       comes with the output CMFB issue.
    * - 15
      - With the gain stage's pass gate on the CMFB amplifier, an EN low that
        only pulls VPG up lets 1.06 mA flow from VDD at ff_hot.
@@ -352,6 +360,26 @@ test or run that will hold each one.
      - Not covered yet. The output CMFB issue adds the off bench at ff_hot
        and an EN-low operating point that prints every rail; the switch
        waits under ``cesia:schematics``.
+
+The zero-current state
+----------------------
+
+The plan asks the tool for the loop's equilibria, with the loop broken at VPG,
+and a loop-broken ngspice sweep at three corners. ``cesia.equilibria`` forces
+VPG from VDD down to 0 V and returns the VPG that the amplifier drives, with
+the start-up as sized and removed, at any corner, supply and VCM load
+(``python -m cesia equilibria``). ``tests/test_equilibria.py`` holds the
+crossing finder on drawn transfers and the broken loop against the tool's
+closed-loop solve, and ``tests/test_equilibria_spice.py`` holds the tool
+against ngspice at ss_cold, tt and ff_hot, with and without the start-up,
+with 1 uA sunk, none and 1 uA sourced, and at 1.2 V and 0.9 V. With the
+load sunk or absent the loop has only its operating point, so the
+zero-current state is not a rest state and ``startup_removed`` stays a listed
+miss. With 1 uA sourced the loop rests at zero current at every corner, and
+the latched start-up was seen to leave the bias there in transient runs, so
+the pin table of ``cgm_bias`` now allows a sunk load only. The bias cell's
+note gives the runs, the two listed misses of the comparison and the one of
+the study below the supply range.
 
 Repairs after the third review
 ------------------------------

@@ -485,3 +485,28 @@ def test_gm_with_low_passives_against_tool(name, tmp_path, figure):
     assert band["min"] <= row["gm_dev_pct"] <= band["max"]
     assert low_passive_problems(found["gm_dev_pct"], found["gm_pred_pct"], (agreement["min"], agreement["max"]),
                                 (band["min"], band["max"])) == []
+
+
+# WAKE PREDICTION NEAR THE ROW'S EDGE (third review, finding 14)
+# ff at 125 C on the lowest supply with high passives, away from the specification's corners, on the
+# extracted input pair, where the third review saw the prediction at +25.02%.
+
+EDGE = spec.Point("edge", "ff", 125, 1.62, "high", "high")
+EXTRACTED = ROOT / "build/extracted"
+
+
+def test_wake_prediction_near_the_edge(tmp_path, figure):
+    copy_netlists(tmp_path)
+    if not (EXTRACTED / "inv_pair.spice").is_file():
+        raise AssertionError(f"no extracted inv_pair in {EXTRACTED}; run signoff extract signoff/ota.toml inv_pair")
+    shutil.copy(EXTRACTED / "inv_pair.spice", tmp_path / "inv_pair.spice")
+    text = ngspice(tmp_path, bench_deck(WAKE_BENCH, EDGE.process, EDGE.temp, EDGE.vdd, library(EDGE)))
+    found = figures.bias_wake(text, tmp_path, EDGE, RECORD, STAGE)
+    (phases,) = wake.predict_points(read_bias(RECORD, STAGE), [EDGE])
+    limits = spec.row("bias_wake_prediction", PROJECT)
+    figure("bias wake at ff, 125 C, 1.62 V, high passives, extracted inv_pair",
+           f"bench {found['bias_wake_us']:.3f} us, tool {found['tool_wake_us']:.3f} us"
+           f" ({found['bias_wake_err_pct']:+.1f}%); tool's phases "
+           + ", ".join(f"{name} {phases[name] * 1e9:.1f} ns" for name in ("reference", "first_stage", "slew",
+                                                                         "rails", "settle")))
+    assert limits["min"] <= found["bias_wake_err_pct"] <= limits["max"]

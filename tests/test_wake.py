@@ -160,3 +160,61 @@ def test_slower_rail_sets_the_rail_phase(design, tt_loop, slower):
     phases = [wake.predict(dataclasses.replace(design, **{slower: dataclasses.replace(
         capacitor, fingers=scale * capacitor.fingers)}), *tt_loop).rails[0] for scale in (4, 8)]
     assert phases[1] == pytest.approx(2 * phases[0], rel=0.05)
+
+
+# BAND BY NODE
+
+def test_each_node_has_its_own_band():
+    """VCM and the input rail rise alike; a wider band on the one that sets the settle shortens it."""
+    net = isolated({"vcm": node(20 * NS, 0.6), "vmi": node(10 * NS, 1.2)})
+    same = wake.settle_time(net, 0.01)
+    wider = wake.settle_time(net, {"vcm": 0.02, "vmi": 0.01})
+    assert same == pytest.approx(math.log(100) * 20 * NS, rel=SETTLE_TOLERANCE)
+    assert wider == pytest.approx(math.log(50) * 20 * NS, rel=SETTLE_TOLERANCE)
+    assert wake.settle_time(net, {"vcm": 0.01, "vmi": 0.02}) == pytest.approx(same, rel=SETTLE_TOLERANCE)
+
+
+# SLEW INTO THE LINEAR LOOP
+
+@pytest.mark.parametrize("share", [0.999, 1.001])
+def test_linear_share_just_either_side_of_the_whole_step(share):
+    """slew rate x time constant against a 1 V step: the whole step once it reaches 1 V."""
+    crossover = 5e6
+    rate = share * 2 * math.pi * crossover
+    assert wake.linear_share(rate, crossover, 1.0) == pytest.approx(min(share, 1.0))
+
+
+def test_linear_share_hand_calculation():
+    # 5 V/us against 3.36 MHz is 0.237 V, a fifth of a 1.19 V step
+    assert wake.linear_share(5e6, 3.36e6, 1.19) == pytest.approx(5e6 / (2 * math.pi * 3.36e6) / 1.19)
+    assert wake.linear_share(5e6, 3.36e6, 1.19) == pytest.approx(0.199, abs=0.001)
+
+
+# FIRST STAGE, OVERLAPPING THE REFERENCE
+
+UA = 1e-6
+
+
+def test_first_stage_after_the_reference():
+    """Tail of 1 pC at 10 uA and 2 uA, the output's 1 pC at 5 uA: the tail is ready at
+    50 ns + (1 pC - 100 fC) / 12 uA, the output has 5 uA of that time, and the rest comes at 17 uA."""
+    reference, tail_charge, output_charge = 50 * NS, 1e-12, 1e-12
+    found = wake.first_stage_time(reference, tail_charge, output_charge, 10 * UA, 2 * UA, 5 * UA)
+    tail_ready = reference + (tail_charge - 2 * UA * reference) / (12 * UA)
+    ready = tail_ready + (output_charge - 5 * UA * tail_ready) / (17 * UA)
+    assert found == pytest.approx(ready - reference)
+
+
+@pytest.mark.parametrize("share, before", [(0.99, True), (1.01, False)])
+def test_tail_charged_by_the_start_up_alone_just_either_side(share, before):
+    """A tail charge just under and just over what the start-up's tail source gives before PREF."""
+    reference, boost = 50 * NS, 2 * UA
+    tail_charge = share * boost * reference
+    found = wake.first_stage_time(reference, tail_charge, 1e-12, 10 * UA, boost, 5 * UA)
+    tail_ready = tail_charge / boost if before else reference + (tail_charge - boost * reference) / (12 * UA)
+    ready = tail_ready + (1e-12 - 5 * UA * tail_ready) / (17 * UA)
+    assert found == pytest.approx(ready - reference)
+
+
+def test_output_charged_before_the_reference_leaves_no_first_stage():
+    assert wake.first_stage_time(50 * NS, 1e-15, 1e-14, 10 * UA, 2 * UA, 5 * UA) == 0.0

@@ -537,9 +537,9 @@ N 240 -350 220 -350 {lab=NREF}
 C {devices/lab_pin.sym} 220 -350 0 0 {name=l98 sig_type=std_logic lab=NREF}
 N 280 -350 300 -350 {lab=VSS}
 C {devices/lab_pin.sym} 300 -350 2 0 {name=l99 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 420 -350 0 0 {name=MUE
+C {sky130_fd_pr/pfet_01v8.sym} 420 -350 0 0 {name=MEQ
 L=0.5
-W=10
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -551,10 +551,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 440 -380 440 -400 {lab=VDD}
-C {devices/lab_pin.sym} 440 -400 3 0 {name=l100 sig_type=std_logic lab=VDD}
-N 440 -320 440 -300 {lab=SU}
-C {devices/lab_pin.sym} 440 -300 1 0 {name=l101 sig_type=std_logic lab=SU}
+N 440 -380 440 -400 {lab=SQ}
+C {devices/lab_pin.sym} 440 -400 3 0 {name=l100 sig_type=std_logic lab=SQ}
+N 440 -320 440 -300 {lab=VQO}
+C {devices/lab_pin.sym} 440 -300 1 0 {name=l101 sig_type=std_logic lab=VQO}
 N 400 -350 380 -350 {lab=ENB}
 C {devices/lab_pin.sym} 380 -350 0 0 {name=l102 sig_type=std_logic lab=ENB}
 N 440 -350 460 -350 {lab=VDD}
@@ -573,17 +573,17 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 600 -380 600 -400 {lab=SU}
-C {devices/lab_pin.sym} 600 -400 3 0 {name=l104 sig_type=std_logic lab=SU}
-N 600 -320 600 -300 {lab=VQO}
-C {devices/lab_pin.sym} 600 -300 1 0 {name=l105 sig_type=std_logic lab=VQO}
+N 600 -380 600 -400 {lab=VDD}
+C {devices/lab_pin.sym} 600 -400 3 0 {name=l104 sig_type=std_logic lab=VDD}
+N 600 -320 600 -300 {lab=SQ}
+C {devices/lab_pin.sym} 600 -300 1 0 {name=l105 sig_type=std_logic lab=SQ}
 N 560 -350 540 -350 {lab=X}
 C {devices/lab_pin.sym} 540 -350 0 0 {name=l106 sig_type=std_logic lab=X}
 N 600 -350 620 -350 {lab=VDD}
 C {devices/lab_pin.sym} 620 -350 2 0 {name=l107 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 740 -350 0 0 {name=MUX
 L=1
-W=2
+W=0.75
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -595,10 +595,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 760 -380 760 -400 {lab=SU}
-C {devices/lab_pin.sym} 760 -400 3 0 {name=l108 sig_type=std_logic lab=SU}
-N 760 -320 760 -300 {lab=VX}
-C {devices/lab_pin.sym} 760 -300 1 0 {name=l109 sig_type=std_logic lab=VX}
+N 760 -380 760 -400 {lab=VDD}
+C {devices/lab_pin.sym} 760 -400 3 0 {name=l108 sig_type=std_logic lab=VDD}
+N 760 -320 760 -300 {lab=SX}
+C {devices/lab_pin.sym} 760 -300 1 0 {name=l109 sig_type=std_logic lab=SX}
 N 720 -350 700 -350 {lab=X}
 C {devices/lab_pin.sym} 700 -350 0 0 {name=l110 sig_type=std_logic lab=X}
 N 760 -350 780 -350 {lab=VDD}
@@ -617,14 +617,124 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 920 -380 920 -400 {lab=SU}
-C {devices/lab_pin.sym} 920 -400 3 0 {name=l112 sig_type=std_logic lab=SU}
-N 920 -320 920 -300 {lab=TAIL}
-C {devices/lab_pin.sym} 920 -300 1 0 {name=l113 sig_type=std_logic lab=TAIL}
+N 920 -380 920 -400 {lab=VDD}
+C {devices/lab_pin.sym} 920 -400 3 0 {name=l112 sig_type=std_logic lab=VDD}
+N 920 -320 920 -300 {lab=ST}
+C {devices/lab_pin.sym} 920 -300 1 0 {name=l113 sig_type=std_logic lab=ST}
 N 880 -350 860 -350 {lab=X}
 C {devices/lab_pin.sym} 860 -350 0 0 {name=l114 sig_type=std_logic lab=X}
 N 920 -350 940 -350 {lab=VDD}
 C {devices/lab_pin.sym} 940 -350 2 0 {name=l115 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1060 -350 0 0 {name=MEX
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1080 -380 1080 -400 {lab=SX}
+C {devices/lab_pin.sym} 1080 -400 3 0 {name=l300 sig_type=std_logic lab=SX}
+N 1080 -320 1080 -300 {lab=VX}
+C {devices/lab_pin.sym} 1080 -300 1 0 {name=l301 sig_type=std_logic lab=VX}
+N 1040 -350 1020 -350 {lab=ENB}
+C {devices/lab_pin.sym} 1020 -350 0 0 {name=l302 sig_type=std_logic lab=ENB}
+N 1080 -350 1100 -350 {lab=VDD}
+C {devices/lab_pin.sym} 1100 -350 2 0 {name=l303 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1220 -350 0 0 {name=MET
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1240 -380 1240 -400 {lab=ST}
+C {devices/lab_pin.sym} 1240 -400 3 0 {name=l304 sig_type=std_logic lab=ST}
+N 1240 -320 1240 -300 {lab=TAIL}
+C {devices/lab_pin.sym} 1240 -300 1 0 {name=l305 sig_type=std_logic lab=TAIL}
+N 1200 -350 1180 -350 {lab=ENB}
+C {devices/lab_pin.sym} 1180 -350 0 0 {name=l306 sig_type=std_logic lab=ENB}
+N 1240 -350 1260 -350 {lab=VDD}
+C {devices/lab_pin.sym} 1260 -350 2 0 {name=l307 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 -350 0 0 {name=MLP
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1400 -380 1400 -400 {lab=VDD}
+C {devices/lab_pin.sym} 1400 -400 3 0 {name=l308 sig_type=std_logic lab=VDD}
+N 1400 -320 1400 -300 {lab=XB}
+C {devices/lab_pin.sym} 1400 -300 1 0 {name=l309 sig_type=std_logic lab=XB}
+N 1360 -350 1340 -350 {lab=X}
+C {devices/lab_pin.sym} 1340 -350 0 0 {name=l310 sig_type=std_logic lab=X}
+N 1400 -350 1420 -350 {lab=VDD}
+C {devices/lab_pin.sym} 1420 -350 2 0 {name=l311 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1540 -350 0 0 {name=MLN
+L=1
+W=0.75
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1560 -380 1560 -400 {lab=XB}
+C {devices/lab_pin.sym} 1560 -400 3 0 {name=l312 sig_type=std_logic lab=XB}
+N 1560 -320 1560 -300 {lab=VSS}
+C {devices/lab_pin.sym} 1560 -300 1 0 {name=l313 sig_type=std_logic lab=VSS}
+N 1520 -350 1500 -350 {lab=X}
+C {devices/lab_pin.sym} 1500 -350 0 0 {name=l314 sig_type=std_logic lab=X}
+N 1560 -350 1580 -350 {lab=VSS}
+C {devices/lab_pin.sym} 1580 -350 2 0 {name=l315 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -350 0 0 {name=MUL
+L=1
+W=0.75
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1720 -380 1720 -400 {lab=VDD}
+C {devices/lab_pin.sym} 1720 -400 3 0 {name=l316 sig_type=std_logic lab=VDD}
+N 1720 -320 1720 -300 {lab=X}
+C {devices/lab_pin.sym} 1720 -300 1 0 {name=l317 sig_type=std_logic lab=X}
+N 1680 -350 1660 -350 {lab=XB}
+C {devices/lab_pin.sym} 1660 -350 0 0 {name=l318 sig_type=std_logic lab=XB}
+N 1720 -350 1740 -350 {lab=VDD}
+C {devices/lab_pin.sym} 1740 -350 2 0 {name=l319 sig_type=std_logic lab=VDD}
 T {POWER-DOWN} 40 -260 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -190 0 0 {name=MENP
 L=0.15

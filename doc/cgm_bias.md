@@ -31,28 +31,30 @@ The mirror that the offset needs is large, and its pole lies near 5 MHz. The Mil
 
 The reference branch is a PMOS diode PREF from VDD into a res_high_po and an NMOS switch on EN. It biases the amplifier and the start-up detector, so both are alive before the loop carries current. Its current is 6 uA at tt and 3.6 uA to 8.2 uA over the corners. It was 4 uA at tt at first, which woke the bias in 0.82 us at ss, -40 C.
 
-The loop also balances with no current at all, so it has a start-up. A mirror of the bias pass device (one finger of it) is compared at node X with a sink that copies the reference through NREF. While the pass current is under the release current, X is low, and three PMOS sources fed from VDD through a switch on ENB push current into VQO, into the amplifier's first-stage output and into its tail. The amplifier then sees Q's output above VCM, as it does whenever gm is too low, and its first stage is helped to its operating point, so VPG falls at the slew rate of the whole first stage. The tool places the release at 10% of the bias current at ss, -40 C, 1.62 V (9.0 uA) and gives the idle margin, the bias current over the release current, at every corner.
+The loop has a start-up, which the wake time needs (see the zero-current state below). A mirror of the bias pass device (one finger of it) is compared at node X with a sink that copies the reference through NREF. While the pass current is under the release current, X is low, and three PMOS sources push current into VQO, into the amplifier's first-stage output and into its tail. Each source has its source on VDD and its drain on its own PMOS switch, which ENB closes. The amplifier then sees Q's output above VCM, as it does whenever gm is too low, and its first stage is helped to its operating point, so VPG falls at the slew rate of the whole first stage. The tool places the release at 10% of the bias current at ss, -40 C, 1.62 V (9.0 uA) and gives the idle margin, the bias current over the release current, at every corner.
 
-The first start-up pulled VPG low directly, as the plan drew it. With the Miller capacitor that pull also dragged the amplifier's first stage down, and on release the loop overshot, dropped under the release current and started again. This relaxation oscillation went on for more than 1 us at tt and ss, -40 C in transient runs. A strong pull-up on the first-stage output alone gave the same result, and current into VQO alone woke the bias once but took 1.9 us at sf, -40 C. The three sources together wake it in 0.54 us or less at every corner (figures below). At ff, 125 C the start-up still lets go and takes hold again twice before the loop settles.
+Once the mirror wins, X is latched high. An inverter (2/0.15 PMOS, 0.75/1 NMOS) drives XB from X, and a PMOS from VDD with its gate on XB holds X at VDD. The start-up therefore lets go once and stays released until EN falls, when the NMOS switch on X, much stronger than the 0.75/1 hold device, resets the latch. The inverter is skewed high so that X must rise well above mid-supply before the latch closes. The latch is safe only because the loop without its start-up has no rest state other than its operating point with the VCM load that the pin table allows (see the zero-current state below). A supply dip that stops the loop while EN stays high is not recovered until EN is cycled.
 
-The switch that feeds the three sources is 0.5 um long. A 0.15 um switch leaked 119 nA at ff, 125 C with EN low, through the sources and the amplifier's input pair into the grounded first stage.
+The first start-up pulled VPG low directly, as the plan drew it. With the Miller capacitor that pull also dragged the amplifier's first stage down, and on release the loop overshot, dropped under the release current and started again. This relaxation oscillation went on for more than 1 us at tt and ss, -40 C in transient runs. The three sources that followed, fed from one switch on ENB, woke the bias in 0.54 us or less at every corner, but at ff, 125 C they let go and took hold again twice before the loop settled, and the tool's wake prediction missed there by -39% (third review, finding 14). The attempts that led to the present start-up are recorded in the wake section below.
+
+The switches in series with the sources are 0.5 um long. A 0.15 um switch leaked 119 nA at ff, 125 C with EN low, through the sources and the amplifier's input pair into the grounded first stage.
 
 ### Power-down
 
-EN low turns off the reference branch, pulls PREF and VPG to VDD and grounds VMB, VMI, VCM, the amplifier's first stage output and X through NMOS switches. ENB comes from an inverter inside the cell.
+EN low turns off the reference branch, pulls PREF and VPG to VDD, opens the start-up's three switches and grounds VMB, VMI, VCM, the amplifier's first stage output and X through NMOS switches, which also resets the start-up's latch. ENB comes from an inverter inside the cell.
 
 ## Pins
 
 | pin | direction | description |
 |---|---|---|
 | EN | in | high enables, low powers down (CMOS levels) |
-| VCM | out | common-mode reference, replica P's output; drives gates only, at most 1 uA DC either way and 2 pF |
+| VCM | out | common-mode reference, replica P's output; drives gates only, sinks at most 1 uA DC and sources none, at most 2 pF |
 | VPG | out | gate of the stages' pass devices |
 | VMI | out | rail of the input pair, from its own pass device |
 | VDD | supply | 1.62 V to 1.98 V |
 | VSS | supply | ground |
 
-VCM is replica P's node and the loop's reference, so a load on it moves gm (second review, case 3). It is not buffered. The pin may carry at most 1 uA of DC load and 2 pF. Every bench of the bias sinks that 1 uA and puts the 2 pF on the pin, and the tool carries both (`bias.VCM_LOAD`, `bias.VCM_CAPACITANCE`). The loop-gain test of `tests/test_bias_spice.py` inherits the load from the bias_op bench. At tt, 27 C the tool's solve moves gm from -0.08% with no load to +0.61% with the 1 uA sink and -0.83% with 1 uA sourced. The bound on the capacitance comes from the wake: with 5 pF on VCM a design run woke in 0.98 us at ss, -40 C, against 0.74 us with 2 pF, before the reference current was raised.
+VCM is replica P's node and the loop's reference, so a load on it moves gm (second review, case 3). It is not buffered. The pin may sink at most 1 uA of DC load and carry 2 pF. It must not source current into the cell, because a sourced load gives the loop a stable zero-current state (see below). The pin's own switch is an NMOS to VSS, and the blocks that VCM feeds take it on gates. Every bench of the bias sinks that 1 uA and puts the 2 pF on the pin, and the tool carries both (`bias.VCM_LOAD`, `bias.VCM_CAPACITANCE`). The loop-gain test of `tests/test_bias_spice.py` inherits the load from the bias_op bench. At tt, 27 C the tool's solve moves gm from -0.08% with no load to +0.61% with the 1 uA sink and -0.83% with 1 uA sourced. The bound on the capacitance comes from the wake: with 5 pF on VCM a design run woke in 0.98 us at ss, -40 C, against 0.74 us with 2 pF, before the reference current was raised.
 
 ## Sizes
 
@@ -72,7 +74,8 @@ VCM is replica P's node and the loop's reference, so a load on it moves gm (seco
 | compensation | | 2 x 28 x 28 MIM, 0.69 x 24.42 res_high_po | |
 | reference | 2 | 4/1 PMOS diode, 0.69 x 237.09 res_high_po | 6 uA at tt |
 | start-up detector | 1, 1, 10 | 4/0.5 pass copy, 4/1 sink and NREF | release at 10% of the bias current at ss, -40 C, 1.62 V |
-| start-up sources | 1, 1, 1 | 2/1 into VQO and the first-stage output, 0.75/1 into the tail | fed through a 10/0.5 PMOS switch on ENB |
+| start-up sources | 1, 1, 1 | 2/1 into VQO, 0.75/1 into the first-stage output and into the tail | from VDD, each through its own 2/0.5 PMOS switch on ENB |
+| start-up latch | 1, 1, 1 | inverter 2/0.15 PMOS and 0.75/1 NMOS, hold 0.75/1 PMOS | holds X at VDD once released |
 
 The record holds every device, switches included.
 
@@ -142,44 +145,98 @@ The crossing study of the third review, which runs the ac and loop benches at th
 
 ### Wake
 
-Per corner, from the same CI run (us; the prediction is the tool's, printed by the bias_wake post script):
+Per corner, from `signoff sim signoff/ota.toml BENCH --schematic --samples 0` for each bias bench, run on 2026-12-24 on the tree of the commit that brought the latch (us; the prediction is the tool's, printed by the bias_wake post script). These runs use the schematic of `inv_pair`, not its extraction.
 
 | corner | bias_wake | predicted | error | bias_rewake | bias_ramp | bias_off_current (nA) |
 |---|---|---|---|---|---|---|
-| tt | 0.256 | 0.313 | +22.4% | 0.230 | 0.004 | 0.28 |
-| ss_hot | 0.382 | 0.430 | +12.5% | 0.292 | 0.015 | 5.25 |
-| ss_cold | 0.541 | 0.538 | -0.5% | 0.370 | 0.363 | 0.20 |
-| ff_cold | 0.258 | 0.261 | +1.0% | 0.261 | 0 | 0.29 |
-| ff_hot | 0.350 | 0.214 | -39.0% | 0.351 | 0.009 | 10.91 |
-| sf_cold | 0.495 | 0.552 | +11.4% | 0.383 | 0.026 | 0.20 |
-| fs_cold | 0.471 | 0.403 | -14.4% | 0.301 | 0.001 | 0.20 |
+| tt | 0.334 | 0.270 | -19.1% | 0.248 | 0.004 | 0.28 |
+| ss_hot | 0.389 | 0.371 | -4.5% | 0.296 | 0.015 | 5.26 |
+| ss_cold | 0.577 | 0.553 | -4.1% | 0.378 | 0.351 | 0.20 |
+| ff_cold | 0.247 | 0.222 | -10.1% | 0.239 | 0 | 0.29 |
+| ff_hot | 0.251 | 0.205 | -18.1% | 0.285 | 0.009 | 10.92 |
+| sf_cold | 0.533 | 0.576 | +8.1% | 0.376 | 0.023 | 0.20 |
+| fs_cold | 0.492 | 0.411 | -16.4% | 0.298 | 0.000 | 0.20 |
 
-A bias_ramp of 0 means that VCM and VMI were in their bands when the ramp ended and stayed there. The figure is under 30 ns except at ss_cold, which suggests that the bias follows the 10 us ramp up; the ramp waveforms were not plotted. The settle code (`cesia.settle`) holds VCM and VMI within 1% of VCM around the healthy values, which the bench takes from an `.op` with EN high at the same corner and never from the end of the transient. The bias_wake bench at tt, run at its own 2 ns maximum step and at 1 ns in `make unit`, gave 0.2549 us and 0.2543 us (-0.24%, against 2%).
+In the same runs bias_held took 0.589 us at ss_cold and the start-up's sources saw at most 9.6 mV across gate and source with EN high (bias_startup_idle, ff_hot). A bias_ramp of 0 means that VCM and VMI were in their bands when the ramp ended and stayed there. The figure is under 30 ns except at ss_cold, which suggests that the bias follows the 10 us ramp up; the ramp waveforms were not plotted. The settle code (`cesia.settle`) holds VCM and VMI within 1% of VCM around the healthy values, which the bench takes from an `.op` with EN high at the same corner and never from the end of the transient. The bias_wake bench at tt, run at its own 2 ns maximum step and at 1 ns in `make unit`, gave 0.2549 us and 0.2543 us (-0.24%, against 2%) on the start-up before the latch.
 
 The tool's prediction is the sum of five phases, which `python -m cesia size bias` prints per corner. At ss, -40 C, 1.62 V they are, with a hand calculation of each phase that has a closed form:
 
 | phase | tool (ns) | hand calculation |
 |---|---|---|
 | reference: PREF falls from VDD through the 109.0 kOhm resistor onto the diode | 50.5 | R C ln(VDD / (VDD - VSG)) = 109.0 kOhm x 0.348 pF x ln(1.62 / 0.416) = 51.6 ns, with C from the gate area below |
-| first stage: the tail and the first-stage output charged by the tail and two start-up sources | 162.8 | none |
-| slew: VPG from VDD to its operating point through the Miller capacitor | 81.5 | Cc (VDD - VPG) / I = 3.170 pF x 1.188 V / (15.1 + 9.2 + 22.0) uA = 81.5 ns |
-| rails: VMB and VMI charged through their pass devices | 25.1 | none |
-| settle: the loop from its small-signal network into the 1% band | 217.7 | 1 / (2 pi 3.36 MHz) x ln(100) = 218 ns for a one-pole loop at the tool's crossover |
-| total | 537.6 | the bench gave 540.6 ns |
+| first stage: the tail's node and the first-stage output charged, from EN's edge by the start-up's sources and from PREF's arrival by the tail as well, until the output holds the second stage's VGS; the part after the reference phase | 196.2 | tail: 3.746 pC, of which the tail's source gives 9.2 uA x 50.5 ns = 0.463 pC before PREF, the rest at 24.2 uA, ready at 185.9 ns; output: 6.97 pF x 0.542 V = 3.778 pC, 9.3 uA x 185.9 ns = 1.737 pC of it by then, the rest at 33.6 uA, ready at 246.7 ns, 196.2 ns after the reference phase |
+| slew: VPG from VDD to its operating point through the Miller capacitor | 112.2 | Cc (VDD - VPG) / I = 3.170 pF x 1.188 V / (15.1 + 9.2 + 9.3) uA = 112.2 ns |
+| rails: VMB and VMI charged through their pass devices | 25.0 | none |
+| settle: the loop from its small-signal network, from what the slew leaves, into the band | 169.2 | the tail slews VPG at 15.1 uA / 3.170 pF = 4.76 V/us, and the loop's time constant is 1 / (2 pi 3.36 MHz) = 47.4 ns, so 0.226 V of the 1.188 V step (a share of 0.190) is left to the loop. VMI's band is 1% of VCM, 0.445% of its own step, so a single pole takes 47.4 ns x ln(0.190 / 0.00445) = 178 ns |
+| total | 553.1 | the bench gave 576.7 ns |
 
-PREF carries the gates of four PMOS of 1 um length, the diode (2 x 4 um), the tail (8 x 4 um), the second stage's source (4 x 4 um) and the start-up's reference mirror (2 x 4 um), 64 um2 in all. With the kit's oxide of 4.23 nm (8.16 fF/um2) and 2/3 of it in saturation, that is 0.348 pF, 2% over the 0.341 pF that the tool's tables give. The 3.170 pF is two 28 um x 28 um MIMs at 2.02 fF/um2 from the MIM capacitor table (Device tables note, "MIM capacitor table"). The 15.1 uA is the tail at the reference's VSG; 9.2 uA and 22.0 uA are the start-up sources into the tail and the first-stage output with all of VDD across gate and source. The settle term agrees with a single pole at the tool's crossover within 0.3% at this corner, where the tool's phase margin is 62.5 degrees.
-
-The prediction misses at ff, 125 C, 1.98 V by -39%: 0.214 us against 0.350 us. In the plot below VMI overshoots and falls back twice before it settles. In design runs during this issue the start-up was seen to let go, take hold again as VMI fell, and let go again, twice, before the loop settled. The tool predicts a single release, at the 24.2 uA of the budget. Four changes were tried in design runs during this issue to stop the re-engagement: hysteresis on the detector, a lower release threshold, a resistive boost into VX in place of the source, and a boost limited by the reference current. None was kept, and the figures of those runs were not recorded, so they do not count as the three recorded attempts that would let the row stand unmet at a release. The row `ota:spec:bias_wake_prediction/schematic` stays in the pending list with the figure above.
+PREF carries the gates of four PMOS of 1 um length, the diode (2 x 4 um), the tail (8 x 4 um), the second stage's source (4 x 4 um) and the start-up's reference mirror (2 x 4 um), 64 um2 in all. With the kit's oxide of 4.23 nm (8.16 fF/um2) and 2/3 of it in saturation, that is 0.348 pF, 2% over the 0.341 pF that the tool's tables give. The 3.170 pF is two 28 um x 28 um MIMs at 2.02 fF/um2 from the MIM capacitor table (Device tables note, "MIM capacitor table"). The 15.1 uA is the tail at the reference's VSG, and 9.2 uA and 9.3 uA are the start-up's sources into the tail and the first-stage output with all of VDD across gate and source. The tool's settle is 5% under the single pole, because its network has a second pole and 62.6 degrees of phase margin at this corner.
 
 ![cgm_bias waking at ss_cold and ff_hot](cgm_bias_wake.png)
 
-The plot is written by `make plots`, which runs `signoff sim signoff/ota.toml bias_wake --schematic --corner ss_cold,ff_hot` on commit 7fa6ddc. That run uses the schematic of `inv_pair` as well, so its settle time at ss_cold (0.539 us) is 0.3% under the CI run's 0.541 us with the extracted `inv_pair`.
+The plot is written by `make plots`, which runs `signoff sim signoff/ota.toml bias_wake --schematic --corner ss_cold,ff_hot` on the present sizes. At ff_hot the start-up lets go once, at about 66 ns after EN, and VMI overshoots once before it settles.
+
+#### Release and prediction: the attempts
+
+Before this change the bias woke at ff, 125 C, 1.98 V in 0.350 us while the tool predicted 0.214 us (-39%, CI run of 7fa6ddc), because the start-up let go, took hold again as VMI fell, and let go again, twice. Four earlier changes (hysteresis on the detector, a lower release threshold, a resistive boost into VX and a boost limited by the reference current) were tried in design runs without recorded figures, so they do not count. The recorded attempts below were each run as the bias_wake bench on the schematics in ngspice on 2026-12-24, with nominal passives at every corner unless the row says otherwise.
+
+| attempt | change | bias_wake (us) | result |
+|---|---|---|---|
+| release 1 | a latch on X (inverter, and a hold PMOS from the sources' switched supply) | ff_hot 0.469, ss_cold 0.535, tt 0.252, sf_cold 0.490, fs_cold 0.466 | the start-up let go once, but the loop then fell to VPG 1.675 V at ff_hot and took 200 ns to come back on its own; worse than before at ff_hot |
+| release 2 | the latch, and the source into the first-stage output narrowed from 2/1 to 0.75/1 | ff_hot 0.281, ss_cold 0.640, sf_cold 0.552, tt 0.349 | let go once at every corner run, but EN's edge coupled X up to 1.06 V to 1.11 V through the sources' gates from their common switched supply, near the latch's threshold |
+| release 3 (kept) | the sources' supply moved to VDD with a switch in each drain, the narrowed source, the latch's hold device from VDD | tt 0.334, ss_hot 0.389 (high passives), ss_cold 0.577, ff_cold 0.247 (low passives), ff_hot 0.251, sf_cold 0.533, fs_cold 0.492 (signoff sim, table above) | X now dips to -0.15 V at EN's edge instead of rising, and stays at VDD once released at all seven corners |
+
+Other arrangements were run at four corners with the first latch and not kept: without the source into VQO (ff_hot 0.570 us), without the source into the tail (ff_hot 0.298, ss_cold 0.635, sf_cold 0.603) and with the source into VQO alone (ss_cold 0.958, over the 0.8 us limit).
+
+With the kept start-up the tool's prediction, unchanged, ran from -4.5% (ff_hot) to +24.9% (ss_hot) on the signoff sim runs, and the point of the third review (ff, 125 C, 1.62 V, high passives, extracted `inv_pair`) gave +35.2% (0.361 us against 0.267 us). The waveforms showed the reference, first-stage and slew phases close to the bench at most corners, but the whole of VPG's step settling in the linear loop after the slew, where the bench had most of it done by the time VPG reached its operating point. Three changes to the prediction followed, each run against the same benches:
+
+| attempt | change | error over the seven corners | error at the third review's point |
+|---|---|---|---|
+| prediction 1 | each signal's own band against its own step (VCM's is 1% of VCM, VMI's 1% of VCM over VMI's step); before, both took VMI's | about -1.5 points at each corner, +23.2% at ss_hot (tool only, not re-run on the bench) | not run |
+| prediction 2 | the slew gives way to the loop once the tail's slew rate falls under what the loop's time constant asks for, so the loop settles only slew rate x time constant of VPG's step | -12.6% to +13.5% (tool against the runs above) | +27% |
+| prediction 3 (kept) | the reference and first-stage phases overlap, because the start-up's sources push from EN's edge while the tail waits for PREF | -19.1% (tt) to +8.1% (sf_cold), signoff sim | +18.4% (`test_wake_prediction_near_the_edge`) |
+
+The prediction still misses the bench's own overshoot. At tt, ff_hot and fs_cold VPG passes its operating point and the rails ring once, which the linear settle from a smooth approach does not see, so the tool is 16% to 19% low there.
+
+### Zero-current state
+
+A self-biased loop can rest with no current at all. `python -m cesia equilibria --corner C` (every corner without the option) breaks the loop at VPG. It forces VPG on the pass devices and the detector's mirror from VDD down to 0 V in 5 mV steps, solves VMB with the replicas, the dV source and R on it, the reference branch, the start-up's detector and sources, and the amplifier's two stages from the tables, and returns the VPG that the amplifier drives. An equilibrium lies where the returned VPG meets the forced one, and it is stable where the returned VPG rises more slowly than the forced one. One on the top rail, VPG at VDD with no current, is the zero-current state. The command prints each equilibrium with the start-up as sized and with it removed, the bias current there, the current at which the start-up lets go and the equilibrium that it leaves the loop at. `--vdd` and `--vcm-load` (uA, negative to source) move the supply and the pin's load.
+
+Close to the tables' least VDS the replicas carry nothing, and the tool then places VCM and Q's output from the pin's load alone. A sunk load pulls VCM under Q's output, which rests at 0 V unless the start-up pushes it, and a sourced load lifts VCM to the VGS of P's NMOS at that current. The sweep runs the way the bias wakes, so the start-up counts as released from the first point at which the mirror beats the sink, and the latch is not modelled further.
+
+`tests/test_equilibria_spice.py` holds the tool against an ngspice DC sweep of the same loop, broken at the same gates, with X set low at the first point as EN leaves it. Its run on 2026-12-24, on the tree of the commit that brought the latch, gave (VPG of each equilibrium, s stable, u unstable):
+
+| corner | VCM load | start-up | tool | ngspice |
+|---|---|---|---|---|
+| ss_cold | 1 uA sunk | sized, removed | 0.434 s | 0.433 s |
+| ss_cold | none | sized, removed | 0.434 s | 0.434 s |
+| ss_cold | 1 uA sourced | sized | 0.439 s | 0.438 s |
+| ss_cold | 1 uA sourced | removed | top s, 0.637 u (1.63 uA), 0.439 s | top s, 0.636 u (1.64 uA), 0.438 s |
+| tt | 1 uA sunk, none | sized, removed | 0.738 s | 0.738 s |
+| tt | 1 uA sourced | sized | 1.301 s, 1.299 u, 0.742 s | 0.742 s |
+| tt | 1 uA sourced | removed | top s, 0.998 u (1.61 uA), 0.742 s | top s, 0.998 u (1.61 uA), 0.742 s |
+| ff_hot | 1 uA sunk | sized, removed | 1.087 s | 1.087 s |
+| ff_hot | none | sized, removed | 1.087 s | 1.092 s |
+| ff_hot | 1 uA sourced | sized | 1.092 s | 1.092 s |
+| ff_hot | 1 uA sourced | removed | top s, 1.373 u (3.11 uA), 1.092 s | top s, 1.414 u (1.59 uA), 1.092 s |
+
+The test asks for the same equilibria within 20 mV, of the same stability and on the same rail. Two cases miss and stay in as listed misses. At tt with 1 uA sourced and the start-up as sized, the tool's replicas turn on within one step at 1.300 V and make a spurious pair of crossings. At ff_hot with 1 uA sourced and no start-up, the tool's unstable equilibrium lies 40.6 mV under ngspice's, where its zero-current model ends, while in ngspice the sourced current has already lifted VMB to 0.33 V through replica P. Both lie outside the pin table.
+
+![the bias loop broken at VPG at three corners](cgm_bias_equilibria.png)
+
+The plot is written by `make plots` from the tool's transfer (filled circles are stable equilibria, open ones unstable).
+
+With the load that the pin table allows, a sink of up to 1 uA or none, the loop has one equilibrium at each of the three corners, with or without its start-up, and it is the operating point. With no current both of the amplifier's inputs sit near 0 V, VCM under Q's output when the load sinks, and the amplifier drives VPG low, so the loop leaves the zero-current state by itself. That is why `startup_removed` is not caught, and why the latch is safe: once released, the loop has nowhere to go but its operating point.
+
+A sourced load changes this. With 1 uA sourced into VCM the loop without its start-up rests at zero current at all three corners, with an unstable equilibrium at 1.6 uA to 3.1 uA of bias current between that state and the operating point. The start-up lets go far above it (10.3 uA at ss_cold, 17 uA at tt and 26 uA at ff_hot in the tool), and in the DC sweep it leaves the loop at its operating point. In transient runs with the load sourced (the wake and held benches on the schematics with nominal passives, 2026-12-24), however, the bias was left with VPG at VDD four times. In the wake bench at sf_cold the start-up let go, the loop fell back and the latch kept the start-up off, leaving VCM at 0.496 V and VMI at 0.970 V. In the held bench at ss_cold the start-up let go 9 ns after the start and the loop fell back the same way, and at ff_hot and ss_hot the bench's initial operating point came up with the latch set and no current. The pin table therefore allows no sourced load.
+
+Below the supply range, with the start-up removed, the same test ran tt and ss_cold at 1.2 V and 0.9 V. The loop rests on the top rail at every one of those points with the load sourced and at none with the load sunk or with no load, in both the tool and ngspice. At tt, 0.9 V with the load sunk ngspice also finds a stable state at VPG 0.315 V carrying 15 nA, with an unstable one at 0.189 V, which the tool does not find (a listed miss of the test). At 1.2 V and under, every point has a stable equilibrium at VPG 0 V as well, where the pass devices are fully on and the loop no longer regulates. The zero-current state with a load the pin allows thus first appears, as far as these runs go, at tt and 0.9 V, half the least supply of the specification.
 
 ### Start-up fault
 
-The fault `startup_removed` (`tests/faults/startup_removed.patch`) sets the three start-up sources to 0 fingers in the bias record, so the build redraws the schematic without them. It is not caught: in the CI run no item of bias_ramp went from pass to fail. Without the sources the bias still starts in bias_ramp at every corner and in bias_held at ss_cold (0.99 us in a design run). With EN high and the loop at zero current, both inputs of the error amplifier sit at 0 V. Its second stage then sinks more than its 4-finger source gives while VPG sits at VDD, so VPG falls, the pass devices conduct and the loop takes over. The zero-current state that the plan warns about is therefore not a rest state of this amplifier. The fault stays in the pending list as a listed miss (`ota:faults:startup_removed`).
+The fault `startup_removed` (`tests/faults/startup_removed.patch`) sets the three start-up sources to 0 fingers in the bias record, so the build redraws the schematic without them and leaves their switches, the detector and the latch. It is not caught, and stays in the pending list as a listed miss (`ota:faults:startup_removed`). The study above finds no corner, temperature or supply in the specification's range where the loop without its start-up rests at zero current with the load the pin table allows, so no bench can catch it there. Its command runs bias_ramp at ss_cold, where the replicas start slowest. In a run of that command on a copy with the fault, on 2026-12-24, bias_ramp was met at 0.351 us.
 
-The second fault, `startup_removed_wake`, removes the same sources and is caught by bias_wake: 0.919 us at sf_cold, and 2 of the 7 corners over 0.8 us. The start-up is therefore needed for the wake time, not for starting.
+The second fault, `startup_removed_wake`, removes the same sources and is caught by bias_wake. On the same day its command gave 0.911 us and 0.914 us at ss_cold and sf_cold, against 0.8 us. The start-up is therefore needed for the wake time, not for starting.
 
 The fault `input_nmos_halved_gm` (`tests/faults/input_nmos_halved_gm.patch`) draws the input stage's NMOS fingers at 2 um in the input stage's record only, so the replicas keep their 4 um. In the same CI run it was caught by `gm_spread/schematic` at -25.96% to -40.69% over the 45 points. The design review expected about -29%. Until the bias has a layout, the fault names the schematic item, because the `gm_spread` item fails for want of the layout.
 

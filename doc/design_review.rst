@@ -345,8 +345,8 @@ test or run that will hold each one.
        that EN's edge no longer lifts the latch's input. The tool's wake
        prediction lets the reference and first-stage phases overlap and
        settles only what the slew leaves. ``bias_wake_prediction`` holds
-       on the schematic at the seven corners (-19.1% to +8.1% in the runs
-       the bias cell's note gives), and
+       on the schematic at the seven corners (-19.3% to +7.9% in the CI
+       run of 4504397), and
        ``test_wake_prediction_near_the_edge`` in
        ``tests/test_bias_spice.py`` holds it at ff, 125 C, 1.62 V with
        high passives and the extracted ``inv_pair`` (+18.4%). The tests

@@ -21,24 +21,26 @@ make test    # everything from source, unit tests, then signoff run signoff/ota.
 
 ## CI time
 
-`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of commit ab617c5, with the locked files beside it and the apt packages already installed, took 2142 s (36 minutes) on this machine held to two cores. The verdict was SIGNOFF OPEN. `make test` printed:
+`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of commit 4504397, with the locked files beside it and the apt packages already installed, spent 2603 s (43 minutes) in `make test` on this machine held to two cores, while other jobs used the other six cores for part of the run. The verdict was SIGNOFF OPEN. `make test` printed:
 
 | group | s |
 |---|---|
-| tables | 164 |
-| unit tests | 154 |
-| proof | 75 |
-| signoff drc, lvs, pex | 6, 1, 5 |
-| signoff spec | 998 |
-| signoff faults | 728 |
-| fault width_axis_dropped | 378 |
-| fault width_axis_dropped_proof | 459 |
-| fault gmp_dropped | 166 |
-| fault pfet_corner_mirrored | 113 |
-| fault input_nmos_halved_gm | 25 |
-| fault gdsp_dropped | 17 |
-| fault startup_removed_wake | 9 |
-| fault startup_removed | 6 |
+| tables | 176 |
+| unit tests | 327 |
+| proof | 78 |
+| signoff drc, lvs, pex | 5, 2, 3 |
+| signoff spec | 1237 |
+| signoff faults | 761 |
+| fault width_axis_dropped | 358 |
+| fault width_axis_dropped_proof | 460 |
+| fault gmp_dropped | 163 |
+| fault pfet_corner_mirrored | 139 |
+| fault input_nmos_halved_gm | 27 |
+| fault gdsp_dropped | 26 |
+| fault startup_removed_wake | 10 |
+| fault startup_removed | 8 |
+
+At ab617c5 `make test` took 2142 s, with 154 s of unit tests and 998 s of signoff's benches. The unit tests grew by the loop-broken ngspice sweeps of the bias and the wake prediction near the row's edge. The benches' growth was not traced.
 
 Faults run side by side on both cores, so their lines add up to more than the faults group. Each is timed from its own run folder and leaves out the shared clean runs. The faults that rebuild the tables or run the proof now take most of that group, and `startup_removed`, which took 887 s on eight cores at 7fa6ddc, runs one bench at one corner.
 

@@ -81,7 +81,7 @@ The record holds every device, switches included.
 
 ## Figures
 
-The tool's budget at the seven corners of the specification, as `python -m cesia size bias` prints it on commit 7fa6ddc:
+The tool's budget at the seven corners of the specification, as `python -m cesia size bias` prints it on commit 7fa6ddc and again on 4504397:
 
 | corner | VDD (V) | VMB (V) | VCM (V) | dV (mV) | VPG (V) | VMI (V) | gm dev (%) | bias current (uA) | pass VDS / 2 ID/gm (V) | tail VDS (V) | gain (dB) | release (uA) | idle margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -93,32 +93,32 @@ The tool's budget at the seven corners of the specification, as `python -m cesia
 | sf_cold | 1.62 | 1.442 | 0.595 | 48.2 | 0.401 | 1.441 | +4.37 | 90.6 | 0.178 / 0.128 | 0.299 | 65.4 | 9.0 | 10.1 |
 | fs_cold | 1.62 | 1.376 | 0.675 | 47.9 | 0.505 | 1.375 | +4.35 | 89.9 | 0.244 / 0.126 | 0.345 | 65.8 | 10.9 | 8.3 |
 
-The bias current is what flows through the bias pass device. The reference branch, the amplifier and the start-up add 28 uA to 67 uA from VDD. gm dev at ss_hot and ff_cold follows the resistor corner (high and low), which the gm_spread row leaves out. At ff, 125 C, 1.98 V the tool places the start-up's release at 24.2 uA of bias current against the 136.1 uA the bias runs at, an idle margin of 5.6. The least margin is 4.6, at ff_cold. On the bench the start-up sources see at most 19 mV across gate and source with EN high (bias_startup_idle below), at ff_hot.
+The bias current is what flows through the bias pass device. The reference branch, the amplifier and the start-up add 28 uA to 67 uA from VDD. gm dev at ss_hot and ff_cold follows the resistor corner (high and low), which the gm_spread row leaves out. At ff, 125 C, 1.98 V the tool places the start-up's release at 24.2 uA of bias current against the 136.1 uA the bias runs at, an idle margin of 5.6. The least margin is 4.6, at ff_cold. On the bench the start-up sources see at most 9.6 mV across gate and source with EN high (bias_startup_idle below), at ff_hot.
 
 The rail is highest at ss, -40 C, 1.62 V, where VMB must reach 1.505 V. There the bias pass device has 115 mV across it against 4 UT (80 mV), and VPG is 0.432 V against the 0.3 V that the tool allows the amplifier's output. VPG is lowest at sf, -40 C, 1.62 V (0.401 V). The pass device's 2 ID/gm is 140 mV at ss, -40 C, so it runs in triode, which holds the current ratio to the input pair's pass device because both see nearly the same VDS. A bias pass device of one finger is refused there.
 
-The benches ran on the bias schematic with the extracted `inv_pair` in `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of commit 7fa6ddc, with the locked files beside it. It took 2271 s in `make test`, of which 810 s went to signoff's benches and 1070 s to its fault runs. The verdict was SIGNOFF OPEN, and every item below passed on the schematic (the `/schematic` items, see the pending list) except bias_wake_prediction, which missed at ff_hot.
+The benches ran on the bias schematic with the extracted `inv_pair` in `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of commit 4504397, with the locked files beside it. It took 2603 s in `make test`, of which 1237 s went to signoff's benches and 761 s to its fault runs. The verdict was SIGNOFF OPEN, and every item below passed on the schematic (the `/schematic` items, see the pending list).
 
 | figure | bench | result |
 |---|---|---|
 | gm_spread, 45 points | gm | -5.03% to +5.14%, against +/-20% |
-| gm_spread_mc, 40 samples at tt | gm | -4.40% to +10.42%, mean +0.67%, sigma 3.03% |
-| sigma(gm) predicted by `bias.gm_sigma` | | 3.30%, 9% above the 40 samples |
+| gm_spread_mc, 40 samples at tt | gm | -6.87% to +7.75%, mean +0.57%, sigma 3.05% |
+| sigma(gm) predicted by `bias.gm_sigma` | | 3.30%, 8% above the 40 samples |
 | error amplifier offset sigma, 40 samples (bias_amp_offset) | bias_op | 0.474 mV against 0.5 mV, 0.460 mV predicted |
 | tool against bench, VMB and VMI (bias_rail_error) | bias_op | worst -0.82 mV (ss_hot), against 30 mV |
 | tool against bench, VCM (bias_vcm_error) | bias_op | worst -0.23 mV (ss_hot), against 15 mV |
 | tool against bench, gm_dev_pct (bias_gm_prediction) | gm | worst -1.14 points (ff_cold), against 5 |
 | error amplifier tail (bias_tail_headroom) | bias_op | least 12.1 UT (ss_cold), against 4 |
 | bias pass device (bias_pass_headroom) | bias_op | least 5.72 UT (ss_cold), against 4 |
-| start-up source VGS with EN high (bias_startup_idle) | bias_op | at most 19 mV (ff_hot), against 0.1 V |
-| bias_wake | bias_wake | at most 0.541 us (ss_cold), against 0.8 us |
-| bias_rewake | bias_rewake | at most 0.383 us (sf_cold), against 0.8 us |
-| bias_ramp, from the end of the ramp | bias_ramp | at most 0.363 us (ss_cold), against 5 us |
-| bias_held, from the zero-current state at ss_cold | bias_held | 0.283 us, against 5 us |
+| start-up source VGS with EN high (bias_startup_idle) | bias_op | at most 9.6 mV (ff_hot), against 0.1 V |
+| bias_wake | bias_wake | at most 0.613 us (ss_cold), against 0.8 us |
+| bias_rewake | bias_rewake | at most 0.377 us (ss_cold), against 0.8 us |
+| bias_ramp, from the end of the ramp | bias_ramp | at most 0.351 us (ss_cold), against 5 us |
+| bias_held, from the zero-current state at ss_cold | bias_held | 0.588 us, against 5 us |
 | bias_off_current, EN low (stretch row) | bias_off | at most 10.9 nA (ff_hot), against 25 nA |
-| bias_wake_prediction | bias_wake | -38.97% at ff_hot, against +/-25%: missed; -14.4% to +22.4% at the other six corners |
+| bias_wake_prediction | bias_wake | -19.3% (tt) to +7.9% (sf_cold), against +/-25% |
 
-The sample at +10.42% (sample 39) is 3.2 sigma out. Its other input inverter, which shares the rail, gives +6.2%, so about 6% comes from the loop and about 4% from the input inverter's own mismatch. The start-up is idle in that sample: X sits at 1.786 V, 14 mV under VDD, and VQO is 0.05 mV under VCM. These numbers come from a rerun of that sample's deck from the CI run, with the CI run's `.spiceinit`. Without that file ngspice selects no compatibility mode, and the same deck gave -3.4%, so a rerun of a signoff deck needs it. The samples are not the draws of the run of a3d9d9a (-6.98% to +7.02%). The start-up's devices changed in between, and ngspice draws the mismatch in netlist order. That is reasoning from the netlists; the draws were not compared.
+In the CI run of 7fa6ddc, before the latch, the samples of gm_spread_mc ran from -4.40% to +10.42%. The sample at +10.42% (sample 39) was 3.2 sigma out. Its other input inverter, which shares the rail, gave +6.2%, so about 6% came from the loop and about 4% from the input inverter's own mismatch. The start-up was idle in that sample, with X at 1.786 V, 14 mV under VDD, and VQO 0.05 mV under VCM. These numbers came from a rerun of that sample's deck from the CI run, with the CI run's `.spiceinit`. Without that file ngspice selects no compatibility mode, and the same deck gave -3.4%, so a rerun of a signoff deck needs it. The samples of 4504397 are not the draws of 7fa6ddc, because the start-up's devices changed in between and ngspice draws the mismatch in netlist order. That is reasoning from the netlists; the draws were not compared.
 
 The sigma of gm is shared as the tool lists it: Q's NMOS 2.59%, the input inverter's own NMOS 1.61%, the error amplifier's offset 0.85%, P's NMOS 0.58%, the two pass devices 0.52% and 0.44%, and the rest under 0.3% each. Q's NMOS leads because it carries the dV source's current as well as the unit's, so its gm is the largest in the loop.
 
@@ -145,19 +145,21 @@ The crossing study of the third review, which runs the ac and loop benches at th
 
 ### Wake
 
-Per corner, from `signoff sim signoff/ota.toml BENCH --schematic --samples 0` for each bias bench, run on 2026-12-24 on the tree of the commit that brought the latch (us; the prediction is the tool's, printed by the bias_wake post script). These runs use the schematic of `inv_pair`, not its extraction.
+Per corner, from the same CI run of 4504397 (us; the prediction is the tool's, printed by the bias_wake post script):
 
 | corner | bias_wake | predicted | error | bias_rewake | bias_ramp | bias_off_current (nA) |
 |---|---|---|---|---|---|---|
-| tt | 0.334 | 0.270 | -19.1% | 0.248 | 0.004 | 0.28 |
-| ss_hot | 0.389 | 0.371 | -4.5% | 0.296 | 0.015 | 5.26 |
-| ss_cold | 0.577 | 0.553 | -4.1% | 0.378 | 0.351 | 0.20 |
-| ff_cold | 0.247 | 0.222 | -10.1% | 0.239 | 0 | 0.29 |
-| ff_hot | 0.251 | 0.205 | -18.1% | 0.285 | 0.009 | 10.92 |
-| sf_cold | 0.533 | 0.576 | +8.1% | 0.376 | 0.023 | 0.20 |
-| fs_cold | 0.492 | 0.411 | -16.4% | 0.298 | 0.000 | 0.20 |
+| tt | 0.335 | 0.270 | -19.3% | 0.248 | 0.004 | 0.28 |
+| ss_hot | 0.389 | 0.371 | -4.6% | 0.296 | 0.015 | 5.26 |
+| ss_cold | 0.613 | 0.553 | -9.8% | 0.377 | 0.351 | 0.20 |
+| ff_cold | 0.255 | 0.222 | -12.8% | 0.239 | 0 | 0.29 |
+| ff_hot | 0.251 | 0.205 | -18.2% | 0.284 | 0.009 | 10.92 |
+| sf_cold | 0.534 | 0.576 | +7.9% | 0.376 | 0.023 | 0.20 |
+| fs_cold | 0.492 | 0.411 | -16.5% | 0.298 | 0.001 | 0.20 |
 
-In the same runs bias_held took 0.589 us at ss_cold and the start-up's sources saw at most 9.6 mV across gate and source with EN high (bias_startup_idle, ff_hot). A bias_ramp of 0 means that VCM and VMI were in their bands when the ramp ended and stayed there. The figure is under 30 ns except at ss_cold, which suggests that the bias follows the 10 us ramp up; the ramp waveforms were not plotted. The settle code (`cesia.settle`) holds VCM and VMI within 1% of VCM around the healthy values, which the bench takes from an `.op` with EN high at the same corner and never from the end of the transient. The bias_wake bench at tt, run at its own 2 ns maximum step and at 1 ns in `make unit`, gave 0.2549 us and 0.2543 us (-0.24%, against 2%) on the start-up before the latch.
+The runs of `signoff sim signoff/ota.toml BENCH --schematic --samples 0` on the same tree, which use the schematic of `inv_pair` instead of its extraction, gave the same bias_wake within 0.3% at five corners, and 0.577 us at ss_cold (-4.1% for the prediction) and 0.247 us at ff_cold (-10.1%).
+
+bias_held took 0.588 us at ss_cold, the only corner of its row. The held bench was also run at all seven corners with the extracted `inv_pair`, through a deck of our own built as signoff builds it (2026-12-24, on the same tree). It took 0.24 us to 0.63 us at five corners, and 2.41 us at ss_hot and 1.24 us at ff_hot. At those two the bench's initial operating point comes up with the latch set (X at VDD from the start), so the loop starts on its own, which it can because it has no zero-current rest state. A bias_ramp of 0 means that VCM and VMI were in their bands when the ramp ended and stayed there. The figure is under 30 ns except at ss_cold, which suggests that the bias follows the 10 us ramp up; the ramp waveforms were not plotted. The settle code (`cesia.settle`) holds VCM and VMI within 1% of VCM around the healthy values, which the bench takes from an `.op` with EN high at the same corner and never from the end of the transient. The bias_wake bench at tt, run at its own 2 ns maximum step and at 1 ns in `make unit`, gave 0.2549 us and 0.2543 us (-0.24%, against 2%) on the start-up before the latch.
 
 The tool's prediction is the sum of five phases, which `python -m cesia size bias` prints per corner. At ss, -40 C, 1.62 V they are, with a hand calculation of each phase that has a closed form:
 
@@ -174,7 +176,7 @@ PREF carries the gates of four PMOS of 1 um length, the diode (2 x 4 um), the ta
 
 ![cgm_bias waking at ss_cold and ff_hot](cgm_bias_wake.png)
 
-The plot is written by `make plots`, which runs `signoff sim signoff/ota.toml bias_wake --schematic --corner ss_cold,ff_hot` on the present sizes. At ff_hot the start-up lets go once, at about 66 ns after EN, and VMI overshoots once before it settles.
+The plot is written by `make plots`, which runs `signoff sim signoff/ota.toml bias_wake --schematic --corner ss_cold,ff_hot` on the present sizes. At ff_hot the start-up lets go once, about 65 ns after EN rises, and VMI then rings down in two swings of the loop's own before it settles.
 
 #### Release and prediction: the attempts
 
@@ -184,17 +186,17 @@ Before this change the bias woke at ff, 125 C, 1.98 V in 0.350 us while the tool
 |---|---|---|---|
 | release 1 | a latch on X (inverter, and a hold PMOS from the sources' switched supply) | ff_hot 0.469, ss_cold 0.535, tt 0.252, sf_cold 0.490, fs_cold 0.466 | the start-up let go once, but the loop then fell to VPG 1.675 V at ff_hot and took 200 ns to come back on its own; worse than before at ff_hot |
 | release 2 | the latch, and the source into the first-stage output narrowed from 2/1 to 0.75/1 | ff_hot 0.281, ss_cold 0.640, sf_cold 0.552, tt 0.349 | let go once at every corner run, but EN's edge coupled X up to 1.06 V to 1.11 V through the sources' gates from their common switched supply, near the latch's threshold |
-| release 3 (kept) | the sources' supply moved to VDD with a switch in each drain, the narrowed source, the latch's hold device from VDD | tt 0.334, ss_hot 0.389 (high passives), ss_cold 0.577, ff_cold 0.247 (low passives), ff_hot 0.251, sf_cold 0.533, fs_cold 0.492 (signoff sim, table above) | X now dips to -0.15 V at EN's edge instead of rising, and stays at VDD once released at all seven corners |
+| release 3 (kept) | the sources' supply moved to VDD with a switch in each drain, the narrowed source, the latch's hold device from VDD | tt 0.334, ss_hot 0.389 (high passives), ss_cold 0.577, ff_cold 0.247 (low passives), ff_hot 0.251, sf_cold 0.533, fs_cold 0.492 (signoff sim on the schematics) | X now dips to -0.15 V at EN's edge instead of rising, and stays at VDD once released at all seven corners |
 
 Other arrangements were run at four corners with the first latch and not kept: without the source into VQO (ff_hot 0.570 us), without the source into the tail (ff_hot 0.298, ss_cold 0.635, sf_cold 0.603) and with the source into VQO alone (ss_cold 0.958, over the 0.8 us limit).
 
-With the kept start-up the tool's prediction, unchanged, ran from -4.5% (ff_hot) to +24.9% (ss_hot) on the signoff sim runs, and the point of the third review (ff, 125 C, 1.62 V, high passives, extracted `inv_pair`) gave +35.2% (0.361 us against 0.267 us). The waveforms showed the reference, first-stage and slew phases close to the bench at most corners, but the whole of VPG's step settling in the linear loop after the slew, where the bench had most of it done by the time VPG reached its operating point. Three changes to the prediction followed, each run against the same benches:
+With the kept start-up the tool's prediction, unchanged, ran from -4.5% (ff_hot) to +24.9% (ss_hot) on the signoff sim runs, and the point of the third review (ff, 125 C, 1.62 V, high passives, extracted `inv_pair`) gave +35.2% (0.361 us against 0.267 us). Against the waveforms of VPG, X and PREF at the seven corners, the tool's reference, first-stage and slew phases together ended between 15 ns before (sf_cold) and 54 ns after (tt) the bench's VPG first reached its operating point. The settle phase let the whole of VPG's step settle in the linear loop after the slew, where at ss_hot and sf_cold the bench took 173 ns and 115 ns from that moment against the tool's 236 ns and 216 ns. Three changes to the prediction followed, each run against the same benches:
 
 | attempt | change | error over the seven corners | error at the third review's point |
 |---|---|---|---|
-| prediction 1 | each signal's own band against its own step (VCM's is 1% of VCM, VMI's 1% of VCM over VMI's step); before, both took VMI's | about -1.5 points at each corner, +23.2% at ss_hot (tool only, not re-run on the bench) | not run |
+| prediction 1 | each signal's own band against its own step (VCM's is 1% of VCM, VMI's 1% of VCM over VMI's step); before, both took VMI's | 1 to 2 points lower at each corner, +23.1% at ss_hot (the tool against the bench runs above) | not run |
 | prediction 2 | the slew gives way to the loop once the tail's slew rate falls under what the loop's time constant asks for, so the loop settles only slew rate x time constant of VPG's step | -12.6% to +13.5% (tool against the runs above) | +27% |
-| prediction 3 (kept) | the reference and first-stage phases overlap, because the start-up's sources push from EN's edge while the tail waits for PREF | -19.1% (tt) to +8.1% (sf_cold), signoff sim | +18.4% (`test_wake_prediction_near_the_edge`) |
+| prediction 3 (kept) | the reference and first-stage phases overlap, because the start-up's sources push from EN's edge while the tail waits for PREF | -19.1% (tt) to +8.1% (sf_cold) in signoff sim on the schematics, -19.3% to +7.9% in the CI run | +18.4% (`test_wake_prediction_near_the_edge`) |
 
 The prediction still misses the bench's own overshoot. At tt, ff_hot and fs_cold VPG passes its operating point and the rails ring once, which the linear settle from a smooth approach does not see, so the tool is 16% to 19% low there.
 
@@ -204,7 +206,7 @@ A self-biased loop can rest with no current at all. `python -m cesia equilibria 
 
 Close to the tables' least VDS the replicas carry nothing, and the tool then places VCM and Q's output from the pin's load alone. A sunk load pulls VCM under Q's output, which rests at 0 V unless the start-up pushes it, and a sourced load lifts VCM to the VGS of P's NMOS at that current. The sweep runs the way the bias wakes, so the start-up counts as released from the first point at which the mirror beats the sink, and the latch is not modelled further.
 
-`tests/test_equilibria_spice.py` holds the tool against an ngspice DC sweep of the same loop, broken at the same gates, with X set low at the first point as EN leaves it. Its run on 2026-12-24, on the tree of the commit that brought the latch, gave (VPG of each equilibrium, s stable, u unstable):
+`tests/test_equilibria_spice.py` holds the tool against an ngspice DC sweep of the same loop, broken at the same gates, with X set low at the first point as EN leaves it. Its run on 2026-12-24, on the tree committed as 4504397, gave (VPG of each equilibrium, s stable, u unstable):
 
 | corner | VCM load | start-up | tool | ngspice |
 |---|---|---|---|---|
@@ -265,8 +267,11 @@ The tool's small-signal network, which the wake prediction uses, stays within 2.
 | `tests/test_bias_figures.py` | the post scripts of bias_op, gm and the wake benches, the pick of the worse rail error and the later signal in both orders, waves that end just inside and just outside the band, and every missing or garbled input |
 | `tests/test_spec.py` | the corners and points read from the specification |
 | `tests/test_settle.py` | the settle code on synthetic waveforms: a healthy value of zero, re-entry into the band, an end settled around the wrong value, never settling, excursions just over and under the band, uneven time steps, two signals settling in both orders, a run just shorter than three budgets, and missing or garbled waves |
-| `tests/test_wake.py` | the tool's loop network and settle on one-pole cases, a pole just left of the origin and refused ones, a node that never settles, and the wake phases at tt |
+| `tests/test_wake.py` | the tool's loop network and settle on one-pole cases, a pole just left of the origin and refused ones, a node that never settles, the wake phases at tt, each node's own band, the slew's share left to the loop just either side of the whole step, and the first stage's time with the tail's node charged just before and just after PREF arrives |
 | `tests/test_bias_spice.py` (wake) | the bias_wake deck at half its maximum step within 2%, and that comparison just either side of 2% |
+| `tests/test_bias_spice.py` (edge) | the wake prediction against the bias_wake bench at ff, 125 C, 1.62 V with high passives and the extracted `inv_pair`, within the bias_wake_prediction row |
+| `tests/test_equilibria.py` | the crossing finder on drawn transfers: one crossing, the zero-current state with its separatrix, the top rail just either side of its 5 mV, the bottom rail, a slope just either side of 1, a band and its mirror image, and garbled transfers; the broken loop's operating point within 10 mV of the closed solve at ss_cold, tt and ff_hot; the start-up's release above the separatrix; the command |
+| `tests/test_equilibria_spice.py` | the tool's equilibria against an ngspice DC sweep of the loop broken at VPG (see the zero-current state), the comparison just either side of 20 mV in both senses, counts, stability and rails that differ, the deck's edits of the netlist, and missing or garbled sweeps |
 | `tests/test_resistor.py`, `tests/test_capacitor.py`, `tests/test_mismatch.py` | the resistor, MIM capacitor and mismatch tables (Device tables note, Mismatch note) |
 
 The hand calculation takes the tool's VMB, VCM, VQI and R at tt, 27 C, 1.8 V (1.2029 V, 0.5856 V, 0.6454 V and 805.3 Ohm). Q's extra pull-down from the device tables, 9 units with the input at VQI and the output at VCM, is 74.26 uA, and (VQI - VCM)/R is 59.80 mV / 805.3 Ohm = 74.26 uA, so the secant gm times R is 1.000. The tangent gm of Q times R is 0.73, so the secant is 1.36 times the tangent at this drive, and R is that much smaller than 1/gm_Q.

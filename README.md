@@ -40,7 +40,7 @@ make test    # everything from source, unit tests, then signoff run signoff/ota.
 | fault startup_removed_wake | 10 |
 | fault startup_removed | 8 |
 
-At ab617c5 `make test` took 2142 s, with 154 s of unit tests and 998 s of signoff's benches. The unit tests grew by the loop-broken ngspice sweeps of the bias and the wake prediction near the row's edge. The benches' growth was not traced.
+A second run, at b9eb105 with nothing else on the machine, took 2846 s (47 minutes): tables 159 s, unit tests 356 s, proof 91 s, signoff spec 1402 s and faults 814 s. At ab617c5 `make test` took 2142 s, with 154 s of unit tests and 998 s of signoff's benches. The unit tests grew by the loop-broken ngspice sweeps of the bias and the wake prediction near the row's edge. Part of the benches' growth comes from the start-up's latch and its three switches: the held and ramp benches at ss_cold took 24% and 32% longer on the netlist of b9eb105 than on that of 520e393 (our own decks with the extracted `inv_pair`, two runs sharing a core). The rest was not traced, and the proof and the faults were also 10% to 20% slower in the second run than at ab617c5.
 
 Faults run side by side on both cores, so their lines add up to more than the faults group. Each is timed from its own run folder and leaves out the shared clean runs. The faults that rebuild the tables or run the proof now take most of that group, and `startup_removed`, which took 887 s on eight cores at 7fa6ddc, runs one bench at one corner.
 

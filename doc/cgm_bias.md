@@ -33,7 +33,7 @@ The reference branch is a PMOS diode PREF from VDD into a res_high_po and an NMO
 
 The loop has a start-up, which the wake time needs (see the zero-current state below). A mirror of the bias pass device (one finger of it) is compared at node X with a sink that copies the reference through NREF. While the pass current is under the release current, X is low, and three PMOS sources push current into VQO, into the amplifier's first-stage output and into its tail. Each source has its source on VDD and its drain on its own PMOS switch, which ENB closes. The amplifier then sees Q's output above VCM, as it does whenever gm is too low, and its first stage is helped to its operating point, so VPG falls at the slew rate of the whole first stage. The tool places the release at 10% of the bias current at ss, -40 C, 1.62 V (9.0 uA) and gives the idle margin, the bias current over the release current, at every corner.
 
-Once the mirror wins, X is latched high. An inverter (2/0.15 PMOS, 0.75/1 NMOS) drives XB from X, and a PMOS from VDD with its gate on XB holds X at VDD. The start-up therefore lets go once and stays released until EN falls, when the NMOS switch on X, much stronger than the 0.75/1 hold device, resets the latch. The inverter is skewed high so that X must rise well above mid-supply before the latch closes. The latch is safe only because the loop without its start-up has no rest state other than its operating point with the VCM load that the pin table allows (see the zero-current state below). A supply dip that stops the loop while EN stays high is not recovered until EN is cycled.
+Once the mirror wins, X is latched high. An inverter (2/0.15 PMOS, 0.75/1 NMOS) drives XB from X, and a PMOS from VDD with its gate on XB holds X at VDD. The start-up therefore lets go once and stays released until EN falls, when the NMOS switch on X, much stronger than the 0.75/1 hold device, resets the latch. The inverter trips at 0.71 V (sf_cold) to 1.25 V (ff_hot), in DC sweeps of the inverter alone at tt, ss_cold, ff_hot, sf_cold and fs_cold on 2026-12-24, while the detector holds X near 0 V until it lets go. The latch is safe only because the loop without its start-up has no rest state other than its operating point with the VCM load that the pin table allows (see the zero-current state below). A supply dip that stops the loop while EN stays high is not recovered until EN is cycled.
 
 The first start-up pulled VPG low directly, as the plan drew it. With the Miller capacitor that pull also dragged the amplifier's first stage down, and on release the loop overshot, dropped under the release current and started again. This relaxation oscillation went on for more than 1 us at tt and ss, -40 C in transient runs. The three sources that followed, fed from one switch on ENB, woke the bias in 0.54 us or less at every corner, but at ff, 125 C they let go and took hold again twice before the loop settled, and the tool's wake prediction missed there by -39% (third review, finding 14). The attempts that led to the present start-up are recorded in the wake section below.
 
@@ -185,8 +185,8 @@ Before this change the bias woke at ff, 125 C, 1.98 V in 0.350 us while the tool
 | attempt | change | bias_wake (us) | result |
 |---|---|---|---|
 | release 1 | a latch on X (inverter, and a hold PMOS from the sources' switched supply) | ff_hot 0.469, ss_cold 0.535, tt 0.252, sf_cold 0.490, fs_cold 0.466 | the start-up let go once, but the loop then fell to VPG 1.675 V at ff_hot and took 200 ns to come back on its own; worse than before at ff_hot |
-| release 2 | the latch, and the source into the first-stage output narrowed from 2/1 to 0.75/1 | ff_hot 0.281, ss_cold 0.640, sf_cold 0.552, tt 0.349 | let go once at every corner run, but EN's edge coupled X up to 1.06 V to 1.11 V through the sources' gates from their common switched supply, near the latch's threshold |
-| release 3 (kept) | the sources' supply moved to VDD with a switch in each drain, the narrowed source, the latch's hold device from VDD | tt 0.334, ss_hot 0.389 (high passives), ss_cold 0.577, ff_cold 0.247 (low passives), ff_hot 0.251, sf_cold 0.533, fs_cold 0.492 (signoff sim on the schematics) | X now dips to -0.15 V at EN's edge instead of rising, and stays at VDD once released at all seven corners |
+| release 2 | the latch, and the source into the first-stage output narrowed from 2/1 to 0.75/1 | ff_hot 0.281, ss_cold 0.640, sf_cold 0.552, tt 0.349 | let go once at every corner run, but EN's edge coupled X up to 1.06 V to 1.11 V through the sources' gates from their common switched supply, two thirds of VDD at 1.62 V, which left the latch's inverter little or no margin |
+| release 3 (kept) | the sources' supply moved to VDD with a switch in each drain, the narrowed source, the latch's hold device from VDD | tt 0.334, ss_hot 0.389 (high passives), ss_cold 0.577, ff_cold 0.247 (low passives), ff_hot 0.251, sf_cold 0.533, fs_cold 0.492 (signoff sim on the schematics) | X now dips by 0.08 V to 0.16 V at EN's edge instead of rising, and stays within 20 mV of VDD once released, at all seven corners and at the third review's point (our decks with the extracted `inv_pair`) |
 
 Other arrangements were run at four corners with the first latch and not kept: without the source into VQO (ff_hot 0.570 us), without the source into the tail (ff_hot 0.298, ss_cold 0.635, sf_cold 0.603) and with the source into VQO alone (ss_cold 0.958, over the 0.8 us limit).
 

@@ -38,8 +38,9 @@ $(VENV)/.installed: pyproject.toml
 # DEVICE TABLES
 tables: $(TABLES) $(RESISTOR_TABLE) $(CAPACITOR_TABLE)
 
+# A fault's copy may build some corners alone (TABLE_CORNERS=tt), for the cases it runs.
 $(TABLES): cesia/tables.py cesia/kit.py $(VENV)/.installed
-	$(PY) -m cesia tables --output build/tables
+	$(PY) -m cesia tables --output build/tables $(if $(TABLE_CORNERS),--corners $(TABLE_CORNERS))
 
 # The MOS build replaces the whole folder, so the resistor table is written after it.
 $(RESISTOR_TABLE): cesia/resistor.py cesia/tables.py cesia/kit.py $(TABLES)
@@ -99,10 +100,11 @@ build/extracted/inv_pair.spice: build/gds/inv_pair.gds
 unit: $(VENV)/.installed $(TABLES) $(RESISTOR_TABLE) $(CAPACITOR_TABLE) build/extracted/inv_pair.spice
 	$(PY) -m pytest -q tests
 
-# Inverter solver against ngspice .op over tests/cases/inverters.csv
+# Inverter solver against ngspice .op over tests/cases/inverters.csv, or over the cases named
+# in PROOF_CASES (a fault's own list)
 proof: $(VENV)/.installed $(TABLES)
 	rm -rf build/proof
-	$(PY) -m cesia.proof --runs build/proof --csv build/proof/results.csv
+	$(PY) -m cesia.proof --runs build/proof --csv build/proof/results.csv $(if $(PROOF_CASES),--only $(PROOF_CASES))
 
 # The width cases alone, for the width_axis_dropped fault.
 test-width: $(VENV)/.installed $(TABLES)

@@ -99,7 +99,7 @@ def equilibria_command(args):
 def tables_command(args):
     from cesia import tables
 
-    tables.build(args.output, workers=args.workers)
+    tables.build(args.output, corners=tables.read_corners(args.corners), workers=args.workers)
 
 
 def resistor_command(args):
@@ -183,6 +183,8 @@ def main(argv=None):
     build = commands.add_parser("tables", help="sweep the kit's devices into look-up tables")
     build.add_argument("--output", default="build/tables")
     build.add_argument("--workers", type=int, default=None, help="default: one per core")
+    build.add_argument("--corners", default=None,
+                       help="kit corners, comma separated; default: every one (a fault's copy may need fewer)")
     build.set_defaults(run=tables_command)
 
     resistor = commands.add_parser("resistor", help="tabulate res_high_po at the resistor corners")

@@ -5,6 +5,7 @@ import numpy as np
 
 from cesia import device, mismatch, resistor
 from cesia.inverter import Inverter
+from cesia.kit import SizeError
 from cesia.numeric import bisect, refine
 
 BOLTZMANN = 8.617333262e-5     # k/q, V/K
@@ -478,6 +479,7 @@ NULLING_WIDTH = 0.69
 NULLING_FACTOR = 3.5
 TAIL_RATIO = 4                 # tail fingers per reference finger
 SECOND_RATIO = 2               # second-stage source fingers per reference finger
+MIRROR_PASSES = 4              # mirror sizing passes, of which the last must leave it unchanged
 
 
 def _at(design, point, **shift):
@@ -521,11 +523,17 @@ def size(input_unit, input_units, spread_points, corner_points, log=print):
     # the pair's; the second stage carries what one side of the pair does, at the mirror's density
     pair = math.ceil((math.sqrt(2) * _finger_sigma("pfet_01v8", Mos(1, *PAIR)) / OFFSET_PAIR) ** 2)
     design = replace(design, pair=Mos(pair, *PAIR))
-    for _ in range(3):
+    for _ in range(MIRROR_PASSES):
         ratio = support(design, _at(design, DESIGN_POINT)).gm_ratio.item()
         load = math.ceil((math.sqrt(2) * _finger_sigma("nfet_01v8", Mos(1, *LOAD)) * ratio
                           / OFFSET_LOAD) ** 2)
+        if load == design.load.fingers:
+            break
+        moved = design.load.fingers
         design = replace(design, load=Mos(load, *LOAD), second=Mos(load, *LOAD))
+    else:
+        raise SizeError(f"the error amplifier's mirror moves from {moved} to {load} fingers on the last"
+                        f" of {MIRROR_PASSES} sizing passes")
     log(f"size bias: error amplifier pair {pair} and mirror {load} fingers,"
         f" offset sigma {offset_sigma(design) * 1000:.3f} mV")
 

@@ -110,6 +110,24 @@ def read_misses(path, cases):
     return set(names)
 
 
+def read_subset(path, cases):
+    """The cases named in the file, one name a line, in the case file's order."""
+    text = _read(path, "list of cases")
+    names = [line.strip() for line in text.splitlines() if line.strip() and not line.lstrip().startswith("#")]
+    if not names:
+        raise ProofError(f"{path}: no cases named")
+    garbled = [name for name in names if len(name.split()) != 1]
+    if garbled:
+        raise ProofError(f"{path}: not one name a line: {', '.join(garbled)}")
+    unknown = sorted(set(names) - {case.name for case in cases})
+    if unknown:
+        raise ProofError(f"{path}: not cases: {', '.join(unknown)}")
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise ProofError(f"{path}: named twice: {', '.join(repeated)}")
+    return [case for case in cases if case.name in set(names)]
+
+
 # PREDICTION
 
 def predict(cases, folder=None):
@@ -280,10 +298,13 @@ def main(argv=None):
     parser.add_argument("--tables", default="build/tables")
     parser.add_argument("--runs", default=None, help="run folder; default: a fresh temporary one")
     parser.add_argument("--csv", default=None, help="write every case's figures here")
+    parser.add_argument("--only", default=None, help="file of case names to run; default: every case")
     args = parser.parse_args(argv)
     try:
         cases = read_cases(args.cases)
         misses = read_misses(args.misses, cases)
+        if args.only:
+            cases = read_subset(args.only, cases)
         predicted = predict(cases, args.tables)
         runs = Path(args.runs or tempfile.mkdtemp(prefix="proof-"))
         results = compare(cases, predicted, simulate(cases, runs))
@@ -299,7 +320,8 @@ def main(argv=None):
                 writer.writerow([result.case.name, result.case.corner, f"{result.trip_error_mv:.3f}",
                                  f"{result.gm_error_pct:.3f}", f"{result.predicted_gm * 1e6:.5g}",
                                  f"{result.simulated_gm * 1e6:.5g}"])
-    print(f"proof: {len(results)} inverter cases against ngspice .op,"
+    subset = f" named in {args.only}" if args.only else ""
+    print(f"proof: {len(results)} inverter cases{subset} against ngspice .op,"
           f" limits {GM_LIMIT_PCT:g}% in gm and {TRIP_LIMIT_MV:g} mV in trip point")
     for line in summary(results):
         print("  " + line)

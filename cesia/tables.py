@@ -256,6 +256,21 @@ def table_name(device, corner):
     return f"{device}_{corner}.npz"
 
 
+def read_corners(text):
+    """Kit corners from a comma-separated list, every one when the list is not given."""
+    if text is None:
+        return CORNERS
+    names = [name.strip() for name in text.split(",")]
+    if not all(names):
+        raise TableBuildError(f"empty corner name in {text!r}")
+    unknown = [name for name in names if name not in CORNERS]
+    if unknown:
+        raise TableBuildError(f"unknown corners {', '.join(unknown)}; the tables have {', '.join(CORNERS)}")
+    if len(set(names)) != len(names):
+        raise TableBuildError(f"a corner named twice in {text!r}")
+    return tuple(names)
+
+
 def build(output, devices=DEVICES, corners=CORNERS, workers=None, progress=print):
     """Sweep every device and corner and write the tables; nothing is written unless all succeed."""
     from spicelib import SimRunner

@@ -494,3 +494,83 @@ the tree and the named test was run there against it.
      - ``tests/test_miller.py``: Rz against the hand formula with and
        without the load, and p2 at tt against the hand formula with the
        load. Each of the three fails one test.
+
+Repairs after the fourth review
+-------------------------------
+
+The fourth review measured the project at 520e393. Three mutants of the tool
+survived every test, the wake prediction's phases were checked for their sum
+but not their size, one sizing loop stopped by count without a check, and the
+four faults of the inverter proof took most of CI's faults group. Each row
+says what was changed and which test or run holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 66
+
+   * - No.
+     - Defect
+     - Repair and cover
+   * - 1
+     - ``cesia/settle.py``, ``read_waves``: line numbers counted from 2
+       survived, since the tests matched the wording only.
+     - ``test_short_row_named_by_line`` in ``tests/test_settle.py`` writes a
+       wave file whose third row is short and expects line 3, and line 4
+       with a blank line in front. Both cases fail on the mutant.
+   * - 2
+     - ``cesia/bias.py``: the input pass device's headroom taken as
+       ``vdd + vmi`` survived, since no test reached that branch.
+     - ``test_input_pass_headroom`` in ``tests/test_bias.py`` widens
+       ``input_pass`` in a copy of the record at ss, -40 C, 1.62 V. With 45
+       fingers it leaves 81.0 mV across the device and no problem, and with
+       46 it leaves 80.2 mV, under the 80.4 mV limit, and exactly that
+       problem. The test fails on the mutant.
+   * - 3
+     - ``cesia/device.py``: an empty look-up with ``else 1`` in place of
+       ``else 0.0`` took the spline branch and crashed.
+     - ``test_empty_lookup`` in ``tests/test_tables.py`` looks up ``id``
+       with empty VGS and VDS, with an empty VSB and with VSB left out, and
+       expects a float array of shape (0,). Both cases fail on the mutant.
+   * - 4
+     - ``tests/test_wake.py`` did not bound the phases' size.
+     - ``test_phase_near_hand_figure_at_tt`` holds each phase at tt within
+       30% of a hand figure written out in the test: charge over current for
+       the reference, first-stage, slew and rail phases, and ln(1/band) over
+       the crossover for the settling. The hand figures come within 15% of
+       the prediction, and ``test_hand_band_refuses_half_and_twice`` shows
+       that half or twice the prediction falls outside the band for every
+       phase. Of 15 mutants of ``cesia/wake.py`` tried on a copy, 11 fail
+       the file, among them the tail capacitance halved in the network and
+       in the first-stage phase and the Miller capacitor's count divided in
+       both. Four survive. Two divide the replica PMOS's finger count, which
+       is about 14% of the bias rail's capacitance while the input rail sets
+       the rail phase at tt. One divides the input PMOS's finger count in a
+       conductance. One doubles the start-up's tail current, which moves the
+       first-stage and slew phases by about 25%. They stand under
+       ``cesia:mutants`` in the pending list.
+   * - 5
+     - ``cesia/bias.py`` sized the mirror in three passes without checking
+       that the last one left it unchanged.
+     - Up to ``MIRROR_PASSES`` (4) passes run, the loop stops at the first
+       pass that leaves the mirror's fingers unchanged, and sizing fails
+       with ``SizeError`` when the last pass still moved them. Today's input
+       goes 42, 55, 56 and then 56 unchanged, so the record is the same byte
+       for byte (``test_record_is_current``). ``test_mirror_still_moving``
+       allows one pass and expects the error.
+   * - 6
+     - ``width_axis_dropped``, ``width_axis_dropped_proof``,
+       ``gmp_dropped`` and ``pfet_corner_mirrored`` ran the whole proof of
+       1044 cases, and the first two rebuilt all ten tables.
+     - ``python -m cesia.proof --only FILE`` runs the cases named in the file
+       (``make proof PROOF_CASES=FILE``), and ``python -m cesia tables
+       --corners tt`` builds some corners alone (``TABLE_CORNERS=tt``). The
+       three lists in ``tests/faults/*.cases`` are written by
+       ``tests/faults/make_cases.py`` from the full proof on the clean tree
+       and on a copy with each patch (2026-12-24). Each holds the cases that
+       its fault moves past a limit at tt for the width patch (141 of 546,
+       the only tables its copy builds), at tt and 27 C for the PMOS gm
+       (84 of 1044) and at sf and fs and 27 C for the mirrored corner
+       (96 of 288, every case it moves being at sf or fs). On copies here
+       each subset failed with every case a miss and passed on the clean
+       tree, in 9 to 13 s against about 80 s for the whole proof. The
+       README gives the faults group's time before and after.

@@ -95,6 +95,39 @@ def test_tail_headroom(design, monkeypatch, figure):
                  f"the error amplifier's tail has {tail * 1000:.0f} mV, under")
 
 
+def test_input_pass_headroom(design, cold, figure):
+    # a wider input pass device carries the pair's current with less |VDS|
+    least = max(bias.HEADROOM * bias.thermal_voltage(COLD.temp), bias.TABLE_FLOOR)
+
+    def widened(fingers):
+        wide = replace(design, input_pass=with_fingers(design.input_pass, fingers))
+        (row,) = bias.solve_points(wide, [COLD])
+        return wide, COLD.vdd - row["vmi"]
+
+    # fewest fingers that leave less than the headroom
+    inside, past = design.input_pass.fingers, 2 * design.input_pass.fingers
+    assert widened(inside)[1] >= least
+    while widened(past)[1] >= least:
+        inside, past = past, 2 * past
+    while past - inside > 1:
+        middle = (inside + past) // 2
+        if widened(middle)[1] >= least:
+            inside = middle
+        else:
+            past = middle
+
+    (roomy, roomy_vds), (crowded, crowded_vds) = widened(inside), widened(past)
+    figure("bias input pass |VDS| at ss, -40 C, 1.62 V",
+           f"{(COLD.vdd - cold['vmi']) * 1000:.1f} mV with {design.input_pass.fingers} fingers,"
+           f" {roomy_vds * 1000:.1f} mV with {inside}, {crowded_vds * 1000:.1f} mV with {past},"
+           f" against {least * 1000:.1f} mV")
+    assert bias.check(roomy, [COLD]) == []
+
+    only_problem(bias.check(crowded, [COLD]),
+                 f"the input pair's pass device has {crowded_vds * 1000:.0f} mV across it,"
+                 f" under {least * 1000:.0f} mV")
+
+
 def test_gain(design, cold, monkeypatch, figure):
     figure("bias error amplifier gain at ss, -40 C, 1.62 V", f"{cold['gain_db']:.2f} dB")
     monkeypatch.setattr(bias, "MIN_GAIN_DB", cold["gain_db"] - HAIR)
@@ -194,6 +227,18 @@ def test_record_is_current(tmp_path, figure):
     figure("bias sizing from design/inv_pair.toml", f"{seconds:.1f} s; {lines[-1]}")
     write_bias(sized, tmp_path / "cgm_bias.toml", COMMAND)
     assert (tmp_path / "cgm_bias.toml").read_bytes() == RECORD.read_bytes(), "\n".join(lines)
+
+
+def size_input_stage():
+    stage = read_inv_pair(STAGE)
+    return bias.size(stage.unit, stage.units, spec.points("gm_spread", LIMITS), spec.corner_points(LIMITS),
+                     log=lambda line: None)
+
+
+def test_mirror_still_moving(monkeypatch):
+    monkeypatch.setattr(bias, "MIRROR_PASSES", 1)
+    with pytest.raises(SizeError, match=r"mirror moves from \d+ to \d+ fingers on the last of 1 sizing passes"):
+        size_input_stage()
 
 
 def test_write_and_read_back(design, tmp_path):

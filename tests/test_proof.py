@@ -3,10 +3,11 @@ from pathlib import Path
 import pytest
 
 from cesia import proof
-from cesia.proof import (Case, ProofError, Result, compare, read_cases, read_misses, summary,
-                         verdict, worst)
+from cesia.proof import (Case, ProofError, Result, compare, read_cases, read_misses, read_subset,
+                         summary, verdict, worst)
 
 CASES = Path(__file__).resolve().parent / "cases"
+FAULTS = Path(__file__).resolve().parent / "faults"
 HEADER = "name,nmos_width,nmos_fingers,pmos_width,pmos_fingers,length,rail,corner,temp\n"
 ROWS = "unit_08,4,2,4,4,0.15,0.8,tt,27\nunit_18,0.75,1,2,3,0.5,1.8,ss,-40\n"
 GOOD = "# two inverters\n" + HEADER + ROWS
@@ -202,6 +203,58 @@ def test_misses_missing_file(tmp_path):
     cases = read_cases(write(tmp_path, GOOD))
     with pytest.raises(ProofError, match="cannot read"):
         read_misses(tmp_path / "none.txt", cases)
+
+
+# SUBSET OF CASES
+
+def test_subset_in_case_order(tmp_path):
+    cases = read_cases(write(tmp_path, GOOD))
+    subset = read_subset(write(tmp_path, "# both\nunit_18\n\n  unit_08\n", "only.txt"), cases)
+    assert [case.name for case in subset] == ["unit_08", "unit_18"]
+
+
+@pytest.mark.parametrize("text, wording", [
+    ("# nothing\n\n", "no cases"),
+    ("unit_08 low\n", "one name a line"),
+    ("unit_08\nunit_99\n", "unit_99"),
+    ("unit_18\nunit_18\n", "named twice"),
+])
+def test_subset_refused(text, wording, tmp_path):
+    cases = read_cases(write(tmp_path, GOOD))
+    with pytest.raises(ProofError, match=wording):
+        read_subset(write(tmp_path, text, "only.txt"), cases)
+
+
+def test_subset_missing_file(tmp_path):
+    cases = read_cases(write(tmp_path, GOOD))
+    with pytest.raises(ProofError, match="cannot read"):
+        read_subset(tmp_path / "none.txt", cases)
+
+
+def test_fault_subsets_name_project_cases():
+    cases = read_cases(CASES / "inverters.csv")
+    lists = sorted(FAULTS.glob("*.cases"))
+    assert lists
+    for path in lists:
+        assert read_subset(path, cases)
+
+
+def test_main_runs_only_the_subset(tmp_path, capsys):
+    paths = [str(write(tmp_path, GOOD)), str(write(tmp_path, "unit_18 a reason\n", "misses.txt")),
+             str(write(tmp_path, "unit_08\n", "only.txt"))]
+    proof.main(["--cases", paths[0], "--misses", paths[1], "--only", paths[2],
+                "--runs", str(tmp_path / "runs")])
+    output = capsys.readouterr().out
+    assert "proof: 1 inverter cases named in" in output
+    assert "unit_18" not in output
+    assert not (tmp_path / "runs" / "ss_-40").exists()
+
+
+def test_main_garbled_subset(tmp_path, capsys):
+    paths = [str(write(tmp_path, GOOD)), str(write(tmp_path, "# none\n", "misses.txt")),
+             str(write(tmp_path, "unit_08, unit_18\n", "only.txt"))]
+    assert proof.main(["--cases", paths[0], "--misses", paths[1], "--only", paths[2]]) != 0
+    assert "one name a line" in capsys.readouterr().err
 
 
 # COMMAND LINE

@@ -305,6 +305,14 @@ def test_broken_waves(fault, tmp_path):
         read_waves(write(tmp_path, text), ["vcm", "vmi"])
 
 
+@pytest.mark.parametrize("blank, line", [(0, 3), (1, 4)], ids=["no blank line", "blank line first"])
+def test_short_row_named_by_line(blank, line, tmp_path):
+    rows = [list(row) for row in GOOD]
+    rows[2] = rows[2][:3]
+    with pytest.raises(SettleError, match=f"line {line} has 3 columns, not 4"):
+        read_waves(write(tmp_path, "\n" * blank + wrdata(rows)), ["vcm", "vmi"])
+
+
 def test_more_vectors_named_than_written(tmp_path):
     with pytest.raises(SettleError, match="has 4 columns, not 6"):
         read_waves(write(tmp_path, wrdata(GOOD)), ["vcm", "vmi", "vpg"])

@@ -174,6 +174,13 @@ def test_lookup_keeps_query_shape():
     assert np.shape(nfet.noise(4.0, 0.15, 27, 1e3, 0.9, 0.81)) == ()
 
 
+@pytest.mark.parametrize("vsb", [{"vsb": []}, {}], ids=["empty", "default"])
+def test_empty_lookup(vsb):
+    current = looked_up("nfet_01v8").lookup("id", 4.0, 0.15, 27, [], [], **vsb)
+    assert current.shape == (0,)
+    assert current.dtype == float
+
+
 # REFUSED QUERIES
 
 QUERY = {"width": 4.0, "length": 0.15, "temp": 27, "vgs": 0.9, "vds": 0.9, "vsb": 0.0}
@@ -317,3 +324,15 @@ def test_made_up_corner_fails_build(tmp_path):
         tables.build(tmp_path / "tables", devices=("nfet_01v8",), corners=("nokit",), workers=1,
                      progress=lambda line: None)
     assert not (tmp_path / "tables").exists()
+
+
+@pytest.mark.parametrize("text, corners", [(None, tables.CORNERS), ("tt", ("tt",)), ("sf, fs", ("sf", "fs"))])
+def test_corners_named_for_a_build(text, corners):
+    assert tables.read_corners(text) == corners
+
+
+@pytest.mark.parametrize("text, wording", [("tt,nokit", "unknown corners nokit"), ("tt,,ss", "empty"),
+                                           ("", "empty"), ("ss,ss", "twice")])
+def test_corners_refused(text, wording):
+    with pytest.raises(tables.TableBuildError, match=wording):
+        tables.read_corners(text)

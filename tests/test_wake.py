@@ -162,6 +162,86 @@ def test_slower_rail_sets_the_rail_phase(design, tt_loop, slower):
     assert phases[1] == pytest.approx(2 * phases[0], rel=0.05)
 
 
+# PHASES AGAINST HAND FIGURES
+# Charge over current for the slewing phases and time constants of the crossover for the loop,
+# from the tables, the loop's levels and the MIM's area. They come within 15% of the prediction at
+# tt, so the band is twice that, and the prediction at half or twice its size falls outside it.
+
+MIM_DENSITY = 2e-15            # cap_mim_m3_1, F/um2
+HAND_TOLERANCE = 0.3
+
+
+def near_hand(predicted, hand):
+    return abs(predicted / hand - 1) < HAND_TOLERANCE
+
+
+@pytest.fixture(scope="module")
+def tt_wake(design, tt_loop):
+    return {name: value[0].item() for name, value in vars(wake.predict(design, *tt_loop)).items()}
+
+
+@pytest.fixture(scope="module")
+def tt_hand(design, tt_loop, tt_network):
+    loop, parts = tt_loop
+    nmos, pmos = bias.device_tables(loop.process)
+    temp, vdd, vpg, vmb, vcm, vmi = loop.temp, loop.vdd, loop.vpg, loop.vmb, loop.vcm, loop.vmi
+    vref, mirror, second_vgs = parts.reference_vsg, parts.mirror_vgs, parts.second_vgs
+    tail_node = vdd - parts.tail_vds
+    pair_vds = tail_node - mirror
+
+    def table(device, quantity, mos, vgs, vds):
+        return bias.look(device, quantity, mos, temp, vgs, vds)
+
+    # reference: C_pref vref / I, I the mean of VDD / R and I_ref, R = (VDD - vref) / I_ref
+    pref = sum(table(pmos, "cgg", mos, vref, vref) for mos in (design.reference, design.tail, design.second_load,
+                                                                design.reference_mirror))
+    resistance = (vdd - vref) / parts.reference_current
+    reference = pref * vref / ((vdd / resistance + parts.reference_current) / 2)
+
+    # slew: C_mim (VDD - VPG) / (I_tail + I_boost), the start-up's sources at VSG = VDD
+    width, length, count = design.compensation
+    miller = count * width * length * MIM_DENSITY
+    boost = (table(pmos, "id", design.startup_tail, vdd, vdd / 2)
+             + table(pmos, "id", design.startup_vx, vdd, vdd / 2))
+    slew = miller * (vdd - vpg) / (parts.tail_current + boost)
+
+    # first stage: (C_tail V_tail + C_out VGS2 - I_boost t_ref) / (I_tail + I_boost); at tt the tail
+    # is still charging when PREF arrives and the output when the tail is ready, so one charge
+    # balance covers both; a source junction is taken as its drain's
+    pair_junction = table(pmos, "cbd", design.pair, parts.pair_vsg, pair_vds)
+    pair_source = np.abs(table(pmos, "cgs", design.pair, parts.pair_vsg, pair_vds)) + pair_junction
+    first_output = (table(nmos, "cgg", design.second, second_vgs, vpg) + pair_junction
+                    + table(nmos, "cbd", design.load, mirror, mirror) + miller)
+    charge = 2 * pair_source * tail_node + first_output * second_vgs
+    first_stage = (charge - boost * reference) / (parts.tail_current + boost)
+
+    # rails: C_cap V / I_pass for each rail, the pass devices saturated at their own current
+    rails = np.maximum(table(nmos, "cgg", design.bias_cap, vmb, bias.TABLE_FLOOR) * vmb / loop.bias_current,
+                       table(nmos, "cgg", design.input_cap, vmi, bias.TABLE_FLOOR) * vmi / loop.input_current)
+
+    # settle: ln(1 / band) / wc on the input rail, band = 1% VCM / (share VMI), where the share of
+    # VPG's step left to the loop is (I_tail / C_mim) / wc / (VDD - VPG)
+    omega = 2 * math.pi * wake.loop_gain(tt_network).crossover
+    share = parts.tail_current / miller / omega / (vdd - vpg)
+    settle = np.log(share * vmi / (wake.BAND * vcm)) / omega
+
+    phases = {"reference": reference, "first_stage": first_stage, "slew": slew, "rails": rails, "settle": settle}
+    return {name: value[0].item() for name, value in phases.items()}
+
+
+@pytest.mark.parametrize("phase", PHASES)
+def test_phase_near_hand_figure_at_tt(tt_wake, tt_hand, figure, phase):
+    predicted, hand = tt_wake[phase], tt_hand[phase]
+    figure("bias wake at tt against the hand figures", f"{phase} {predicted / NS:.1f} ns, hand {hand / NS:.1f} ns")
+    assert near_hand(predicted, hand), f"{phase}: predicted {predicted / NS:.1f} ns, hand {hand / NS:.1f} ns"
+
+
+@pytest.mark.parametrize("scale", [0.5, 2.0])
+def test_hand_band_refuses_half_and_twice(tt_wake, tt_hand, scale):
+    for phase in PHASES:
+        assert not near_hand(scale * tt_wake[phase], tt_hand[phase]), phase
+
+
 # BAND BY NODE
 
 def test_each_node_has_its_own_band():

@@ -21,28 +21,28 @@ make test    # everything from source, unit tests, then signoff run signoff/ota.
 
 ## CI time
 
-`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of commit 4504397, with the locked files beside it and the apt packages already installed, spent 2603 s (43 minutes) in `make test` on this machine held to two cores, while other jobs used the other six cores for part of the run. The verdict was SIGNOFF OPEN. `make test` printed:
+`HOME=$(mktemp -d) taskset -c 2,3 bash .ci/run` on a clean clone of commit a2f03db, with the locked files beside it, spent 1592 s (27 minutes) in `make test` on this machine held to two cores. The verdict was SIGNOFF OPEN. For its first 19 minutes the run of f59f41d below ran beside it on two other cores. `make test` printed the left column. The right column is the run of f59f41d, the tree before the proof's faults ran a subset of cases (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone, 1967 s, SIGNOFF OPEN), which for part of its run shared the machine with that run and with full proofs of our own on four other cores.
 
-| group | s |
-|---|---|
-| tables | 176 |
-| unit tests | 327 |
-| proof | 78 |
-| signoff drc, lvs, pex | 5, 2, 3 |
-| signoff spec | 1237 |
-| signoff faults | 761 |
-| fault width_axis_dropped | 358 |
-| fault width_axis_dropped_proof | 460 |
-| fault gmp_dropped | 163 |
-| fault pfet_corner_mirrored | 139 |
-| fault input_nmos_halved_gm | 27 |
-| fault gdsp_dropped | 26 |
-| fault startup_removed_wake | 10 |
-| fault startup_removed | 8 |
+| group | a2f03db (s) | f59f41d (s) |
+|---|---|---|
+| tables | 130 | 122 |
+| unit tests | 240 | 203 |
+| proof | 67 | 49 |
+| signoff drc, lvs, pex | 4, 1, 3 | 4, 1, 3 |
+| signoff spec | 961 | 941 |
+| signoff faults | 175 | 630 |
+| fault width_axis_dropped | 66 | 281 |
+| fault width_axis_dropped_proof | 70 | 380 |
+| fault gmp_dropped | 8 | 163 |
+| fault pfet_corner_mirrored | 21 | 102 |
+| fault input_nmos_halved_gm | 19 | 21 |
+| fault gdsp_dropped | 15 | 17 |
+| fault startup_removed_wake | 7 | 9 |
+| fault startup_removed | 3 | 6 |
 
-A second run, at b9eb105 with nothing else on the machine, took 2846 s (47 minutes): tables 159 s, unit tests 356 s, proof 91 s, signoff spec 1402 s and faults 814 s. At ab617c5 `make test` took 2142 s, with 154 s of unit tests and 998 s of signoff's benches. The unit tests grew by the loop-broken ngspice sweeps of the bias and the wake prediction near the row's edge. Part of the benches' growth comes from the start-up's latch and its three switches: the held and ramp benches at ss_cold took 24% and 32% longer on the netlist of b9eb105 than on that of 520e393 (our own decks with the extracted `inv_pair`, two runs sharing a core). The rest was not traced, and the proof and the faults were also 10% to 20% slower in the second run than at ab617c5.
+Faults run side by side on both cores, so their lines add up to more than the faults group. Each is timed from its own run folder and leaves out signoff's clean runs, which run each fault's command once on an unpatched copy. The four faults of the inverter proof now run the cases listed beside their patches in `tests/faults/*.cases`, and the two of the width patch build the tt tables alone, so the faults group fell from 630 s to 175 s. The unit tests grew by 29 tests, among them a bias sizing that stops at its mirror, most of the 13 s of a whole sizing.
 
-Faults run side by side on both cores, so their lines add up to more than the faults group. Each is timed from its own run folder and leaves out the shared clean runs. The faults that rebuild the tables or run the proof now take most of that group, and `startup_removed`, which took 887 s on eight cores at 7fa6ddc, runs one bench at one corner.
+Earlier runs on two cores: 4504397 took 2603 s and b9eb105 2846 s with nothing else on the machine (tables 159 s, unit tests 356 s, proof 91 s, signoff spec 1402 s and faults 814 s), and ab617c5 took 2142 s. Both runs above were faster at every group than the run of b9eb105 (signoff spec 961 s and 941 s against 1402 s) on nearly the same benches, and we have not traced why. `startup_removed`, which took 887 s on eight cores at 7fa6ddc, runs one bench at one corner.
 
 ### Projection for the extracted block
 

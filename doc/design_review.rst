@@ -572,7 +572,8 @@ says what was changed and which test or run holds it.
        (84 of 1044) and at sf and fs and 27 C for the mirrored corner
        (96 of 288, every case it moves being at sf or fs). On copies here
        each subset failed with every case a miss and passed on the clean
-       tree, in 9 to 13 s against about 80 s for the whole proof. In the
+       tree, in 8.6 s to 13.2 s each, where the whole proof took 49 s and
+       67 s in the CI runs of f59f41d and a2f03db. In the
        two-core CI run of a2f03db the four faults took 66, 70, 8 and 21 s
        and were caught, and the faults group 175 s, against 630 s in the
        run of f59f41d (README, "CI time").

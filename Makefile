@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := build/venv
 PY := $(VENV)/bin/python
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := inv_pair cgm_bias gain_stage driver cmrs
+CELLS := inv_pair cgm_bias gain_stage driver cmrs cmfb
 LAYOUT_CELLS := inv_pair
 LAYOUT_SOURCES := $(wildcard cesia/*.py cesia/layout/*.py)
 
@@ -67,11 +67,12 @@ build/xschem/%.sch: xschem/%.sch design/%.toml cesia/annotate.py cesia/sizes.py 
 # The bias takes the input stage's unit and count from the stage's record.
 build/xschem/cgm_bias.sch: design/inv_pair.toml cesia/bias.py
 
-# The CMRS, the gain stage and the driver share the OTA's record.
-OTA_SOURCES := $(addprefix cesia/,annotate.py sizes.py ota.py cmrs.py network.py gain_stage.py driver.py \
-  miller.py roots.py)
+# The CMRS, the gain stage, the driver and the output CMFB share the OTA's record.
+OTA_SOURCES := $(addprefix cesia/,annotate.py sizes.py ota.py cmrs.py cmfb.py network.py gain_stage.py \
+  driver.py miller.py roots.py)
 
-build/xschem/cmrs.sch build/xschem/gain_stage.sch build/xschem/driver.sch: build/xschem/%.sch: xschem/%.sch \
+build/xschem/cmrs.sch build/xschem/gain_stage.sch build/xschem/driver.sch build/xschem/cmfb.sch: \
+  build/xschem/%.sch: xschem/%.sch \
   design/ota.toml $(OTA_SOURCES) $(VENV)/.installed
 	$(PY) -m cesia annotate $* --record design/ota.toml --schematic $< --output $@
 

@@ -12,9 +12,10 @@ IVCM vcm vss 1u
 CVCM vcm vss 2p
 
 * LOAD: the gain stage, and the driver with each output returned to its input through 1 GH, so
-* that the driver's inputs rest at its trip point
-XG vop1 vom1 xop xom vcm vpg vmg nbias pbias vdd vss gain_stage
-XD xom xop ob oa vpg vmd vdd vss driver
+* that the driver's inputs rest at its trip point. No output CMFB is placed, so the gain stage's
+* pass gate (VCF) is held on VPG.
+XG vop1 vom1 xop xom vcm vpg vpg vmg nbias pbias en vdd vss gain_stage
+XD xom xop ob oa vpg vmd en vdd vss driver
 L1 oa xom 1e9
 L2 ob xop 1e9
 CL1 oa vss 1p

@@ -23,7 +23,8 @@ def layout_command(args):
 
 
 def annotate_command(args):
-    from cesia.annotate import annotate_file, bias_sizes, cmrs_sizes, driver_sizes, gain_stage_sizes, inv_pair_sizes
+    from cesia.annotate import (annotate_file, bias_sizes, cmfb_sizes, cmrs_sizes, driver_sizes, gain_stage_sizes,
+                                inv_pair_sizes)
     from cesia.sizes import read_bias, read_inv_pair, read_ota
 
     if args.cell == "cgm_bias":
@@ -34,6 +35,8 @@ def annotate_command(args):
         sizes = driver_sizes(read_ota(args.record))
     elif args.cell == "cmrs":
         sizes = cmrs_sizes(read_ota(args.record))
+    elif args.cell == "cmfb":
+        sizes = cmfb_sizes(read_ota(args.record))
     else:
         sizes = inv_pair_sizes(read_inv_pair(args.record))
     annotate_file(args.schematic, args.output, sizes)
@@ -74,9 +77,12 @@ def size_ota(args):
     write_ota(design, record, "python -m cesia size ota")
     print(f"size ota: written to {record}")
     budgets = ota.budgets(design, bias_design, points)
-    print(ota.report(budgets))
+    crossings = ota.budgets(design, bias_design, list(ota.CROSSINGS))
+    print(ota.report(budgets + crossings))
     print()
     print(cmrs.report([budget.cmrs for budget in budgets]))
+    print()
+    print(ota.cmfb_report(budgets + crossings))
     found = [line for budget in budgets for line in ota.problems(budget)]
     for line in found:
         print(f"size ota: {line}", file=sys.stderr)
@@ -156,7 +162,7 @@ def main(argv=None):
     layout.set_defaults(run=layout_command)
 
     annotate = commands.add_parser("annotate", help="write sizes into a schematic")
-    annotate.add_argument("cell", choices=["inv_pair", "cgm_bias", "gain_stage", "driver", "cmrs"])
+    annotate.add_argument("cell", choices=["inv_pair", "cgm_bias", "gain_stage", "driver", "cmrs", "cmfb"])
     annotate.add_argument("--record", required=True)
     annotate.add_argument("--input-stage", default="design/inv_pair.toml",
                           help="record of the input stage, for cgm_bias")

@@ -51,7 +51,8 @@ GAIN_INSTANCES = {
     "MPASS": "stage_pass", "MCAP": "rail_cap", "MP1": "main_p", "MP2": "main_p", "MPC1": "cascode_p",
     "MPC2": "cascode_p", "MNC1": "cascode_n", "MNC2": "cascode_n", "MN1": "main_n", "MN2": "main_n",
     "MBP": "nbias_source", "MBNC": "nbias_diode", "MBNM": "nbias_bottom", "MBN": "pbias_sink",
-    "MBPC": "pbias_diode", "MBPM": "pbias_top"}
+    "MBPC": "pbias_diode", "MBPM": "pbias_top", "MENP": "enable_inverter_p", "MENN": "enable_inverter_n",
+    "MDG": "rail_off", "MDP": "output_off", "MDM": "output_off"}
 
 
 def gain_stage_sizes(design):
@@ -59,14 +60,21 @@ def gain_stage_sizes(design):
             for name, mos in ((name, getattr(design.gain, device)) for name, device in GAIN_INSTANCES.items())}
 
 
+# instance of driver.sch, besides its inverters and compensation, and the device it draws
+DRIVER_INSTANCES = {
+    "MPASS": "stage_pass", "MCAP": "rail_cap", "MENP": "enable_inverter_p", "MENN": "enable_inverter_n",
+    "MDD": "rail_off", "MDP": "output_off", "MDM": "output_off"}
+
+
 def driver_sizes(design):
     driver, unit = design.driver, design.driver.unit
     nmos = _fingers(driver.units * unit.nmos_fingers, unit.nmos_width, unit.length)
     pmos = _fingers(driver.units * unit.pmos_fingers, unit.pmos_width, unit.length)
     compensation = design.compensation
-    sizes = {"MN1": nmos, "MN2": nmos, "MP1": pmos, "MP2": pmos,
-             "MPASS": _fingers(driver.stage_pass.fingers, driver.stage_pass.width, driver.stage_pass.length),
-             "MCAP": _fingers(driver.rail_cap.fingers, driver.rail_cap.width, driver.rail_cap.length)}
+    sizes = {"MN1": nmos, "MN2": nmos, "MP1": pmos, "MP2": pmos}
+    for name, device in DRIVER_INSTANCES.items():
+        mos = getattr(driver, device)
+        sizes[name] = _fingers(mos.fingers, mos.width, mos.length)
     for side in ("1", "2"):
         sizes["CC" + side] = {"W": compensation.width, "L": compensation.length, "MF": compensation.count}
         sizes["XRZ" + side] = {"W": compensation.resistor_width, "L": compensation.resistor_length, "mult": 1}
@@ -91,6 +99,24 @@ def cmrs_sizes(design):
         sizes[name] = _fingers(mos.fingers, mos.width, mos.length)
     for name in ("XRS1", "XRS2"):
         sizes[name] = {"W": cmrs.sense_width, "L": cmrs.sense_length, "mult": 1}
+    return sizes
+
+
+# instance of cmfb.sch and the device of the output CMFB's sizes it draws
+CMFB_INSTANCES = {
+    "MTA": "tail", "MA1": "pair", "MA2": "pair", "MTB": "level_tail", "MB1": "level_pair", "MB2": "level_pair",
+    "MN1": "sink", "MN2": "sink", "MN3": "sink", "MN4": "sink", "MP1": "source", "MP2": "source",
+    "MOFF": "gate_off"}
+
+
+def cmfb_sizes(design):
+    cmfb = design.cmfb
+    sizes = {}
+    for name, device in CMFB_INSTANCES.items():
+        mos = getattr(cmfb, device)
+        sizes[name] = _fingers(mos.fingers, mos.width, mos.length)
+    for name in ("XRS1", "XRS2"):
+        sizes[name] = {"W": cmfb.sense_width, "L": cmfb.sense_length, "mult": 1}
     return sizes
 
 

@@ -10,7 +10,7 @@ from cesia.bias import TABLE_FLOOR, Mos, look, thermal_voltage
 from cesia.inverter import Inverter
 from cesia.kit import SizeError
 from cesia.miller import crossover
-from cesia.network import Network
+from cesia.network import Network, gate_capacitance, return_ratio, small_signal
 from cesia.numeric import bisect
 
 SWITCH_N = Mos(1, 0.75, 0.15)
@@ -152,16 +152,9 @@ def operating_point(design, bias_design, condition):
 
 NODES = ("op", "om", "rail", "vmi", "sense", "tail", "diode", "ctl", "st", "ip", "im")
 GROUNDS = ("vdd", "vss", "vcm", "vpg")
-SMALL = ("gm", "gds", "gmb", "cgs", "cgd", "cgso", "cgdo", "cbd", "cgg")
 PROBE = 2                      # index of the loop probe among the sources, VST less VCTL
 
 
-def _small(table, mos, temp, vgs, vds):
-    return {name: float(look(table, name, mos, temp, vgs, vds)) for name in SMALL}
-
-
-def _gate_capacitance(values):
-    return values["cgg"] + values["cgso"] + values["cgdo"]
 
 
 def network(design, bias_design, condition, operating):
@@ -174,12 +167,12 @@ def network(design, bias_design, condition, operating):
     net = Network(NODES, GROUNDS)
 
     # input pair, loads and steering, each side
-    devices = {"input_n": _small(nmos, input_n, temp, vcm, vout),
-               "input_p": _small(pmos, input_p, temp, vmi - vcm, vmi - vout),
-               "load_n": _small(nmos, design.load_n, temp, vout, vout),
-               "load_p": _small(pmos, design.load_p, temp, rail - vout, rail - vout),
-               "steering": _small(nmos, design.steering, temp, point.vst, vout),
-               "output_off": _small(nmos, design.output_off, temp, 0.0, vout)}
+    devices = {"input_n": small_signal(nmos, input_n, temp, vcm, vout),
+               "input_p": small_signal(pmos, input_p, temp, vmi - vcm, vmi - vout),
+               "load_n": small_signal(nmos, design.load_n, temp, vout, vout),
+               "load_p": small_signal(pmos, design.load_p, temp, rail - vout, rail - vout),
+               "steering": small_signal(nmos, design.steering, temp, point.vst, vout),
+               "output_off": small_signal(nmos, design.output_off, temp, 0.0, vout)}
     for out, gate in (("op", "ip"), ("om", "im")):
         net.mos(devices["input_n"], out, gate, "vss", "vss")
         net.mos(devices["input_p"], out, gate, "vmi", "vmi")
@@ -190,11 +183,11 @@ def network(design, bias_design, condition, operating):
         net.capacitor(out, "vss", condition.load_capacitance)
 
     # rails
-    net.mos(_small(pmos, design.load_pass, temp, vdd - vpg, vdd - rail), "rail", "vpg", "vdd", "vdd")
-    net.capacitor("rail", "vss", _gate_capacitance(_small(nmos, design.rail_cap, temp, rail, TABLE_FLOOR)))
-    net.mos(_small(nmos, design.rail_off, temp, 0.0, rail), "rail", "vss", "vss", "vss")
-    net.mos(_small(pmos, bias_design.input_pass, temp, vdd - vpg, vdd - vmi), "vmi", "vpg", "vdd", "vdd")
-    net.capacitor("vmi", "vss", _gate_capacitance(_small(nmos, bias_design.input_cap, temp, vmi, TABLE_FLOOR)))
+    net.mos(small_signal(pmos, design.load_pass, temp, vdd - vpg, vdd - rail), "rail", "vpg", "vdd", "vdd")
+    net.capacitor("rail", "vss", gate_capacitance(small_signal(nmos, design.rail_cap, temp, rail, TABLE_FLOOR)))
+    net.mos(small_signal(nmos, design.rail_off, temp, 0.0, rail), "rail", "vss", "vss", "vss")
+    net.mos(small_signal(pmos, bias_design.input_pass, temp, vdd - vpg, vdd - vmi), "vmi", "vpg", "vdd", "vdd")
+    net.capacitor("vmi", "vss", gate_capacitance(small_signal(nmos, bias_design.input_cap, temp, vmi, TABLE_FLOOR)))
 
     # sense resistors
     resistance = float(resistor.resistance(design.sense_width, design.sense_length, temp, condition.res))
@@ -205,13 +198,13 @@ def network(design, bias_design, condition, operating):
         net.capacitor("sense", "vss", body / 2)
 
     # common-mode amplifier
-    net.mos(_small(pmos, design.tail, temp, vdd - vpg, vdd - point.tail), "tail", "vpg", "vdd", "vdd")
-    net.mos(_small(pmos, design.pair, temp, point.tail - vout, point.tail - point.diode), "diode", "sense", "tail",
+    net.mos(small_signal(pmos, design.tail, temp, vdd - vpg, vdd - point.tail), "tail", "vpg", "vdd", "vdd")
+    net.mos(small_signal(pmos, design.pair, temp, point.tail - vout, point.tail - point.diode), "diode", "sense", "tail",
             "tail")
-    net.mos(_small(pmos, design.pair, temp, point.tail - vcm, point.tail - point.vst), "ctl", "vcm", "tail", "tail")
-    net.mos(_small(nmos, design.mirror, temp, point.diode, point.diode), "diode", "diode", "vss", "vss")
-    net.mos(_small(nmos, design.mirror, temp, point.diode, point.vst), "ctl", "diode", "vss", "vss")
-    net.mos(_small(nmos, design.steering_off, temp, 0.0, point.vst), "st", "vss", "vss", "vss")
+    net.mos(small_signal(pmos, design.pair, temp, point.tail - vcm, point.tail - point.vst), "ctl", "vcm", "tail", "tail")
+    net.mos(small_signal(nmos, design.mirror, temp, point.diode, point.diode), "diode", "diode", "vss", "vss")
+    net.mos(small_signal(nmos, design.mirror, temp, point.diode, point.vst), "ctl", "diode", "vss", "vss")
+    net.mos(small_signal(nmos, design.steering_off, temp, 0.0, point.vst), "st", "vss", "vss", "vss")
 
     # inputs, then the probe between VCTL and VST
     net.source("ip", "vss")
@@ -221,13 +214,8 @@ def network(design, bias_design, condition, operating):
 
 
 def loop_gain(net, frequencies):
-    """The common-mode loop's gain at the probe by double injection, positive at DC for negative feedback."""
-    voltages, _ = net.solve(frequencies, voltages={PROBE: 1.0})
-    by_voltage = -voltages["ctl"] / voltages["st"]
-    _, currents = net.solve(frequencies, currents={"st": 1.0})
-    into_amplifier = currents[:, PROBE]
-    by_current = into_amplifier / (1.0 - into_amplifier)
-    return (by_voltage * by_current - 1) / (by_voltage + by_current + 2)
+    """The common-mode loop's gain at the probe, positive at DC for negative feedback."""
+    return return_ratio(net, frequencies, PROBE, "st", "ctl")
 
 
 # PREDICTIONS

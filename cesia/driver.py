@@ -5,7 +5,7 @@ from functools import lru_cache
 import numpy as np
 
 from cesia import bias, roots
-from cesia.bias import TABLE_FLOOR, Mos
+from cesia.bias import SWITCH_N, SWITCH_P, TABLE_FLOOR, Mos
 from cesia.gain_stage import RAIL_CAP
 from cesia.inverter import Inverter
 from cesia.inverter import solve as solve_inverter
@@ -24,6 +24,13 @@ class Driver:
     units: int                     # per side
     stage_pass: Mos                # pfet from VDD to VMD, gate VPG
     rail_cap: Mos
+    enable_inverter_n: Mos = SWITCH_N
+    enable_inverter_p: Mos = SWITCH_P
+    rail_off: Mos = SWITCH_N       # VMD to VSS with EN low
+    output_off: Mos = SWITCH_N     # each output to VSS with EN low
+
+
+DRIVER_DEVICES = tuple(name for name, kind in Driver.__annotations__.items() if kind is Mos)
 
 
 # OPERATING POINT

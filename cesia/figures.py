@@ -180,14 +180,29 @@ def bias_wake(log_text, folder, point, record=BIAS_RECORD, input_stage=INPUT_STA
     return figures | {"tool_wake_us": tool, "bias_wake_err_pct": (tool / measured - 1) * 100}
 
 
-# The off bench's figure is read by signoff from the deck's own line; the post only holds the
-# log to one number per line, which signoff does not.
+# The figures of these benches are read by signoff from the deck's own lines. The posts only hold
+# each log to one number per line, which signoff does not, so a margin left as the word "positive
+# feedback" fails the run.
 def bias_off(log_text):
     read_figures(log_text, ("ioff_na",), "bias_off")
     return {}
 
 
-BENCHES = {"inv_pair": inv_pair, "bias_op": bias_op, "gm": gm, "bias_off": bias_off, "cmrs": cmrs}
+CMFB = ("cm_err_pct", "cm_loop_db", "cm_crossover_mhz", "cm_margin_deg")
+
+
+def cmfb(log_text):
+    read_figures(log_text, CMFB, "cmfb")
+    return {}
+
+
+def cmfb_off(log_text):
+    read_figures(log_text, ("ioff_na",), "cmfb_off")
+    return {}
+
+
+BENCHES = {"inv_pair": inv_pair, "bias_op": bias_op, "gm": gm, "bias_off": bias_off, "cmrs": cmrs,
+           "cmfb": cmfb, "cmfb_off": cmfb_off}
 BENCHES |= {name: None for name in SETTLE_BUDGETS}
 POINTED = ("bias_op", "gm", "cmrs")
 

@@ -6,13 +6,20 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 
 from cesia import bias, roots
-from cesia.bias import HEADROOM, TABLE_FLOOR, Mos, thermal_voltage
+from cesia.bias import HEADROOM, SWITCH_N, SWITCH_P, TABLE_FLOOR, Mos, thermal_voltage
 from cesia.kit import SizeError
 from cesia.roots import CACHE, look
 
 DROPS = np.linspace(0.0, 0.8, 81)   # grid of the self-cascode's |VDS|, V
 DIODE_TOP = 1.5                # upper end of every diode's VGS bisection, V
 DIODE_CURVE = np.linspace(0.0, DIODE_TOP, 151)   # VGS grid of the diode's tabulated curve, V
+GATE_SPAN = 0.3                # the balanced pass gate is searched this far either side of VPG, V
+GATE_STEPS = 10
+NBIAS_SETTLED = 0.99           # NBIAS's wake phase ends at this share of its settled level
+NBIAS_STEPS = 64
+MAIN_DROP = 0.15               # V, about the main nfets' settled |VDS| at every corner
+GATE_SECANTS = 6
+BALANCE_TOLERANCE = 0.01       # %, of the balanced stage's imbalance
 
 
 @dataclass(frozen=True)
@@ -27,8 +34,12 @@ class GainStage:
     pbias_sink: Mos                # nfet from PBIAS, gate VCM
     pbias_diode: Mos               # pfet diode on PBIAS, a copy of the cascode
     pbias_top: Mos                 # pfet above it, gate PBIAS; sets the main pfet's |VDS|
-    stage_pass: Mos                # pfet from VDD to VMG, gate VPG
+    stage_pass: Mos                # pfet from VDD to VMG, gate VCF from the output CMFB
     rail_cap: Mos                  # nfet capacitor on VMG
+    enable_inverter_n: Mos = SWITCH_N
+    enable_inverter_p: Mos = SWITCH_P
+    rail_off: Mos = SWITCH_N       # VMG to VSS with EN low
+    output_off: Mos = SWITCH_N     # each output to VSS with EN low
 
 
 GAIN_DEVICES = tuple(GainStage.__annotations__)
@@ -118,6 +129,33 @@ def _nbias_branch(source, bottom, diode, nmos, pmos, temp, vdd, vpg):
     return node, lower, current
 
 
+def nbias_time(stage, process, temp, vdd, vpg, share=NBIAS_SETTLED):
+    """Wake phase of NBIAS: from VSS to share of its settled level, charged by its source's current less
+    what its two diodes in series already take, s. The gates of both cascode nfets and of the diodes are
+    counted."""
+    nmos, pmos = bias.device_tables(process)
+    node, _, current = (float(value) for value in _nbias(stage, nmos, pmos, temp, vdd, vpg))
+
+    # the diode stack's current against its top, tabulated through its own solve
+    currents = np.geomspace(1e-13, 2 * current, NBIAS_STEPS)
+    stack = [_diodes(nmos, stage.nbias_bottom, stage.nbias_diode, temp, value) for value in currents]
+    lowers, tops = (np.array([float(item[index]) for item in stack]) for index in (0, 1))
+
+    levels = np.linspace(0.0, share * node, NBIAS_STEPS + 1)[1:] - share * node / (2 * NBIAS_STEPS)
+    taken = np.exp(np.interp(levels, tops, np.log(currents), left=np.log(currents[0])))
+    inner = np.interp(levels, tops, lowers, left=0.0)
+    # a cascode's source, the main nfet's drain, follows its gate once the cascode reaches the main nfet's
+    # current, so its gate-source part is charged only below that
+    follows = levels > node - MAIN_DROP
+    vgs = np.minimum(levels, node - MAIN_DROP)
+    cascode = (look(nmos, "cgg", stage.cascode_n, temp, vgs, 0.5)
+               - np.where(follows, np.abs(look(nmos, "cgs", stage.cascode_n, temp, vgs, 0.5)), 0.0))
+    capacitance = (2 * cascode + look(nmos, "cgg", stage.nbias_diode, temp, levels - inner, levels - inner, inner)
+                   + look(nmos, "cgg", stage.nbias_bottom, temp, inner, inner))
+    charging = look(pmos, "id", stage.nbias_source, temp, vdd - vpg, vdd - levels) - taken
+    return float(np.sum(capacitance / charging) * share * node / NBIAS_STEPS)
+
+
 def _pbias(stage, nmos, pmos, temp, rail, vcm):
     """PBIAS, the top device's |VDS| and the branch current. The branch leaves out the main devices,
     so that candidates of the search that differ only there share it."""
@@ -187,19 +225,64 @@ class StagePoint:
     drops: dict                    # |VDS| of every device, V
 
 
-def gain_point(stage, process, temp, vdd, vpg, vcm, vout):
-    point = _gain_point(stage, process, temp, *(float(value) for value in (vdd, vpg, vcm, vout)))
+def gain_point(stage, process, temp, vdd, vpg, vcm, vout, gate=None):
+    """The stage with its outputs held at vout and its pass gate at gate (VPG when not given)."""
+    gate = vpg if gate is None else gate
+    point = _gain_point(stage, process, temp, *(float(value) for value in (vdd, vpg, vcm, vout, gate)))
     return replace(point, drops=dict(point.drops))
+
+
+def balanced_gate(stage, process, temp, vdd, vpg, vcm, vout):
+    """The pass gate at which the pull-ups carry exactly what the main nfets set, as the output CMFB
+    holds it, and the stage's point there."""
+    nmos, pmos = bias.device_tables(process)
+    nbias = float(_nbias(stage, nmos, pmos, temp, vdd, vpg)[0])
+    top = vdd - TABLE_FLOOR
+
+    def imbalance(gate):
+        return gain_point(stage, process, temp, vdd, vpg, vcm, vout, gate).imbalance
+
+    def above(gate):
+        try:
+            return imbalance(gate) > 0
+        except SizeError:
+            # no rail between the outputs and VDD: the pass device gives too much even at the top, or too little
+            supply = look(pmos, "id", stage.stage_pass, temp, vdd - gate, vdd - top)
+            return bool(supply > _stage_draw(stage, nmos, pmos, temp, top, vcm, vout, nbias))
+
+    low, high = vpg - GATE_SPAN, vpg + GATE_SPAN
+    for _ in range(GATE_STEPS):
+        middle = (low + high) / 2
+        low, high = (middle, high) if above(middle) else (low, middle)
+
+    # the imbalance is smooth inside the bracket, so secant steps finish it
+    gate = (low + high) / 2
+    try:
+        points = [(low, imbalance(low)), (high, imbalance(high))]
+        for _ in range(GATE_SECANTS):
+            (first, at_first), (second, at_second) = points[-2:]
+            if at_second == at_first or abs(at_second) < BALANCE_TOLERANCE / 10:
+                break
+            gate = min(max(second - at_second * (second - first) / (at_second - at_first), low), high)
+            points.append((gate, imbalance(gate)))
+        gate = min(points, key=lambda item: abs(item[1]))[0]
+    except SizeError:
+        pass
+    point = gain_point(stage, process, temp, vdd, vpg, vcm, vout, gate)
+    if abs(point.imbalance) > BALANCE_TOLERANCE:
+        raise SizeError(f"gain stage at {process}, {temp} C, {vdd:g} V: no pass gate within {GATE_SPAN * 1000:.0f} mV"
+                        f" of VPG balances it ({point.imbalance:+.2f}% left)")
+    return gate, point
 
 
 # the search, the compensation and the budgets ask for the same points again
 @lru_cache(maxsize=CACHE)
-def _gain_point(stage, process, temp, vdd, vpg, vcm, vout):
+def _gain_point(stage, process, temp, vdd, vpg, vcm, vout, pass_gate):
     nmos, pmos = bias.device_tables(process)
     supply_mos = stage.stage_pass
 
     def supply(rail):
-        return look(pmos, "id", supply_mos, temp, vdd - vpg, vdd - rail)
+        return look(pmos, "id", supply_mos, temp, vdd - pass_gate, vdd - rail)
 
     nbias, _, nbias_current = (float(value) for value in _nbias(stage, nmos, pmos, temp, vdd, vpg))
     rail = roots.rail(lambda value: _stage_draw(stage, nmos, pmos, temp, value, vcm, vout, nbias), supply,
@@ -273,7 +356,7 @@ PBIAS_DIODES = (2, 4, 6, 8)
 FIRST_FINGERS = 8              # main nfet fingers while the rest is searched
 RAIL_CAP = Mos(16, 10.0, 1.0)
 MAIN_N_FINGERS = range(6, 13)
-MAIN_P_RATIOS = (2.5, 3, 4)    # main pfet fingers per main nfet finger
+MAIN_P_RATIOS = (2.5, 3, 3.5, 4)   # main pfet fingers per main nfet finger
 CASCODE_TARGET = 4.5           # least cascode and main |VDS| that the bias branches aim for, in UT
 
 
@@ -285,13 +368,14 @@ def _stage(n, p, cascode_p_length, bottom, diode, pbias_diode, passes, top=PBIAS
                      pbias_top=top, stage_pass=Mos(passes, *PASS), rail_cap=RAIL_CAP)
 
 
-def evaluate(stage, conditions):
-    """Every condition's point, or None when one does not solve."""
+def evaluate(stage, conditions, balanced=False):
+    """Every condition's point with the pass gate on VPG, or balanced where the output CMFB holds it;
+    None when one does not solve."""
     found = []
     for point, row, driver in conditions:
+        arguments = (stage, point.process, point.temp, point.vdd, row["vpg"], row["vcm"], driver.trip)
         try:
-            found.append(gain_point(stage, point.process, point.temp, point.vdd, row["vpg"], row["vcm"],
-                                    driver.trip))
+            found.append(balanced_gate(*arguments)[1] if balanced else gain_point(*arguments))
         except SizeError:
             return None
     return found
@@ -335,10 +419,11 @@ def _centred(points, passes):
     return passes / math.sqrt(ratios.max() * ratios.min())
 
 
-def size_gain_stage(conditions, log):
-    """The pfet side's fingers, PBIAS branch and pass device at FIRST_FINGERS nfet fingers for the largest
-    least |VDS|, then the nfet and pass fingers, with the bias branches scaled alike, for the smallest
-    worst imbalance over the corners with every |VDS| at HEADROOM UT or more."""
+def size_gain_stage(conditions, log, ratios=MAIN_P_RATIOS):
+    """For each pfet ratio, the PBIAS branch at FIRST_FINGERS nfet fingers for the largest least |VDS|;
+    then, ratio by ratio in that order, the nfet and pass fingers, with the bias branches scaled alike,
+    for the smallest worst imbalance with the pass gate on VPG and every |VDS| at HEADROOM UT or more
+    with the pass gate where the output CMFB holds it. The first ratio that leaves one is kept."""
     n0 = FIRST_FINGERS
     bottom, diode = _nbias_diodes(n0, conditions)
     passes = n0
@@ -347,8 +432,8 @@ def size_gain_stage(conditions, log):
         raise SizeError("the first gain stage of the search does not solve at every corner")
     passes = max(1, round(_centred(trial, passes)))
 
-    best = None
-    for ratio in MAIN_P_RATIOS:
+    sides = {}
+    for ratio in ratios:
         for top in PBIAS_TOPS:
             for pbias_diode in PBIAS_DIODES:
                 stage = _stage(n0, round(ratio * n0), CASCODE_P_LENGTH, bottom, diode, pbias_diode, passes, top)
@@ -356,17 +441,31 @@ def size_gain_stage(conditions, log):
                 if points is None:
                     continue
                 least, where = _least(points, conditions)
-                gain = min(point.gain_db for point in points)
-                if best is None or (round(least, 1), gain) > best[0]:
-                    best = ((round(least, 1), gain), ratio, top, pbias_diode, points, where)
-    if best is None:
+                score = (round(least, 1), min(point.gain_db for point in points))
+                if ratio not in sides or score > sides[ratio][0]:
+                    sides[ratio] = (score, ratio, top, pbias_diode, points, where)
+    if not sides:
         raise SizeError("no gain stage of the search solves at every corner")
-    _, ratio, top, pbias_diode, points, where = best
-    log(f"size ota: pfet ratio {ratio:g}, PBIAS diode {pbias_diode} and top {top.fingers} x {top.width:g}/"
-        f"{top.length:g}, least |VDS| {_least(points, conditions)[0]:.2f} UT ({where})")
-    per_finger = _centred(points, passes) / n0
 
-    kept = None
+    closest = None
+    for _, ratio, top, pbias_diode, points, where in sorted(sides.values(), key=lambda side: side[0], reverse=True):
+        log(f"size ota: pfet ratio {ratio:g}, PBIAS diode {pbias_diode} and top {top.fingers} x {top.width:g}/"
+            f"{top.length:g}, least |VDS| {_least(points, conditions)[0]:.2f} UT ({where})")
+        kept, nearest = _nfet_side(conditions, log, ratio, top, pbias_diode, bottom, diode,
+                                   _centred(points, passes) / n0)
+        if kept is not None:
+            return kept
+        if nearest is not None and (closest is None or nearest[0] > closest[0]):
+            closest = nearest
+    if closest is None:
+        raise SizeError("no gain stage of the search solves at every corner")
+    log(f"size ota: no gain stage leaves every |VDS| at {HEADROOM:g} UT; kept the one nearest: {closest[2]}")
+    return closest[1]
+
+
+def _nfet_side(conditions, log, ratio, top, pbias_diode, bottom, diode, per_finger):
+    n0 = FIRST_FINGERS
+    kept = nearest = None
     tried = []
     for n in MAIN_N_FINGERS:
         scale = n / n0
@@ -374,18 +473,22 @@ def size_gain_stage(conditions, log):
             stage = _stage(n, round(ratio * n), CASCODE_P_LENGTH, max(1, round(bottom * scale)),
                            max(1, round(diode * scale)), max(1, round(pbias_diode * scale)), count, top)
             points = evaluate(stage, conditions)
-            if points is None:
+            held = evaluate(stage, conditions, balanced=True)
+            if points is None or held is None:
                 tried.append(f"{n} nfet and {count} pass fingers: does not solve")
                 continue
             worst = max(abs(point.imbalance) for point in points)
-            least, where = _least(points, conditions)
+            least, where = _least(held, conditions)
             tried.append(f"{n} nfet and {count} pass fingers: worst imbalance {worst:.2f}%,"
                          f" least |VDS| {least:.2f} UT ({where})")
             if least >= HEADROOM and (kept is None or worst < kept[0] - 1e-9):
                 kept = (worst, stage, tried[-1])
+            if nearest is None or (round(least, 2), -worst) > nearest[0]:
+                nearest = ((round(least, 2), -worst), stage, tried[-1])
     for line in tried:
         log(f"size ota: tried {line}")
     if kept is None:
-        raise SizeError(f"no gain stage of the search leaves every |VDS| at {HEADROOM:g} UT at every corner")
+        log(f"size ota: no nfet side leaves every |VDS| at {HEADROOM:g} UT with a pfet ratio of {ratio:g}")
+        return None, nearest
     log(f"size ota: gain stage kept: {kept[2]}")
-    return kept[1]
+    return kept[1], nearest

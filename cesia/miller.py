@@ -83,15 +83,15 @@ def miller_values(compensation, temp, res, cap):
     return miller, nulling
 
 
-def compensation_for(miller, conditions, node, feedback=0.0):
-    """MIM squares for a Cc at tt, and Rz for a zero on p2 at tt, node being the gain stage's
-    output capacitance there and feedback what the feedback adds to each output."""
+def compensation_for(miller, conditions, node, feedback=0.0, corner=DESIGN_CORNER):
+    """MIM squares for a Cc at tt, and Rz for a zero on p2 at the named corner, node being the gain
+    stage's output capacitance there and feedback what the feedback adds to each output."""
     largest = float(capacitor.capacitance(capacitor.SIDE_RANGE[1], capacitor.SIDE_RANGE[1], 27, "nominal"))
     count = math.ceil(miller / largest)
     side = math.ceil(float(capacitor.side_for(miller / count, 27, "nominal")) * 100) / 100
     miller = float(capacitor.capacitance(side, side, 27, "nominal")) * count
-    _, _, driver_tt = next(item for item in conditions if item[0].corner == DESIGN_CORNER)
-    load = driver_tt.output_capacitance + LOAD_CAPACITANCE + feedback
-    nulling = (1 + (node + load + node * load / miller) / miller) / driver_tt.gm
-    length = round(float(resistor.length_for(nulling, NULLING_WIDTH, 27, "nominal")), 2)
+    point, _, driver = next(item for item in conditions if item[0].corner == corner)
+    load = driver.output_capacitance + LOAD_CAPACITANCE + feedback
+    nulling = (1 + (node + load + node * load / miller) / miller) / driver.gm
+    length = round(float(resistor.length_for(nulling, NULLING_WIDTH, point.temp, point.res)), 2)
     return Compensation(width=side, length=side, count=count, resistor_width=NULLING_WIDTH, resistor_length=length)

@@ -2,6 +2,10 @@ import math
 
 import numpy as np
 
+from cesia.roots import look
+
+SMALL = ("gm", "gds", "gmb", "cgs", "cgd", "cgso", "cgdo", "cbd", "cgg")
+
 
 class Network:
     """Nodal admittances, with ideal voltage sources as extra rows. Nodes named in grounds are AC ground."""
@@ -68,3 +72,23 @@ class Network:
             right[:, size + index] = value
         solution = np.linalg.solve(matrix, right[..., None])[..., 0]
         return {node: solution[:, index] for index, node in enumerate(self.nodes)}, solution[:, size:]
+
+
+def return_ratio(net, frequencies, probe, load, amplifier):
+    """A loop's gain by double injection at a probe source from the amplifier's output to its load,
+    positive at DC for negative feedback. probe is the source's index, load its plus node."""
+    voltages, _ = net.solve(frequencies, voltages={probe: 1.0})
+    by_voltage = -voltages[amplifier] / voltages[load]
+    _, currents = net.solve(frequencies, currents={load: 1.0})
+    into_amplifier = currents[:, probe]
+    by_current = into_amplifier / (1.0 - into_amplifier)
+    return (by_voltage * by_current - 1) / (by_voltage + by_current + 2)
+
+
+def small_signal(table, mos, temp, vgs, vds, vsb=0.0):
+    """A device's small-signal values from the tables, as Network.mos takes them."""
+    return {name: float(look(table, name, mos, temp, vgs, vds, vsb)) for name in SMALL}
+
+
+def gate_capacitance(values):
+    return values["cgg"] + values["cgso"] + values["cgdo"]

@@ -194,8 +194,9 @@ def write_bias(design, path, command):
 
 def read_ota(path):
     """CMRS, gain stage, driver and compensation from the OTA's record."""
+    from cesia.cmfb import CMFB_DEVICES, Cmfb
     from cesia.cmrs import CMRS_DEVICES, Cmrs
-    from cesia.driver import Driver
+    from cesia.driver import DRIVER_DEVICES, Driver
     from cesia.gain_stage import GAIN_DEVICES, GainStage
     from cesia.miller import Compensation
     from cesia.ota import Design
@@ -212,10 +213,12 @@ def read_ota(path):
     table = record.get("driver")
     if not isinstance(table, dict):
         raise SizeError(f"{where}: the [driver] table is missing")
+    unknown = sorted(set(table) - set(DRIVER_DEVICES) - {"units"})
+    if unknown:
+        raise SizeError(f"{where} [driver]: unknown entries {', '.join(unknown)}")
     driver = Driver(unit=_inverter(read_unit(record, where, "driver_unit")),
                     units=_number(table, "units", int, f"{where} [driver]"),
-                    stage_pass=_mos(table, "stage_pass", f"{where} [driver]"),
-                    rail_cap=_mos(table, "rail_cap", f"{where} [driver]"))
+                    **{name: _mos(table, name, f"{where} [driver]") for name in DRIVER_DEVICES})
     table = record.get("compensation")
     if not isinstance(table, dict):
         raise SizeError(f"{where}: the [compensation] table is missing")
@@ -241,10 +244,23 @@ def read_ota(path):
                  sense_width=check_resistor_width(_number(table, "sense_width", float, at)),
                  sense_length=_number(table, "sense_length", float, at),
                  **{name: _mos(table, name, at) for name in CMRS_DEVICES})
-    return Design(gain=gain, driver=driver, compensation=compensation, cmrs=first)
+    table = record.get("cmfb")
+    if not isinstance(table, dict):
+        raise SizeError(f"{where}: the [cmfb] table is missing")
+    at = f"{where} [cmfb]"
+    unknown = sorted(set(table) - set(CMFB_DEVICES) - {"sense_width", "sense_length"})
+    if unknown:
+        raise SizeError(f"{at}: unknown entries {', '.join(unknown)}")
+    output = Cmfb(sense_width=check_resistor_width(_number(table, "sense_width", float, at)),
+                  sense_length=_number(table, "sense_length", float, at),
+                  **{name: _mos(table, name, at) for name in CMFB_DEVICES})
+    return Design(gain=gain, driver=driver, compensation=compensation, cmrs=first, cmfb=output)
 
 
 def write_ota(design, path, command):
+    from cesia.cmfb import CMFB_DEVICES
+    from cesia.driver import DRIVER_DEVICES
+
     unit = design.driver.unit
     compensation = design.compensation
     first = design.cmrs
@@ -275,10 +291,9 @@ def write_ota(design, path, command):
     lines += [mos(name, getattr(design.gain, name)) for name in type(design.gain).__annotations__]
     lines += ["",
               "[driver]",
-              f"units = {design.driver.units}                # per side",
-              mos("stage_pass", design.driver.stage_pass),
-              mos("rail_cap", design.driver.rail_cap),
-              "",
+              f"units = {design.driver.units}                # per side"]
+    lines += [mos(name, getattr(design.driver, name)) for name in DRIVER_DEVICES]
+    lines += ["",
               "# The driver's unit is a copy of the replica unit at sizing time.",
               "[driver_unit]", *unit_lines(unit),
               "",
@@ -287,6 +302,11 @@ def write_ota(design, path, command):
               f"length = {compensation.length:g}",
               f"count = {compensation.count}",
               f"resistor_width = {compensation.resistor_width:g}",
-              f"resistor_length = {compensation.resistor_length:g}"]
+              f"resistor_length = {compensation.resistor_length:g}",
+              "",
+              "[cmfb]                    # fingers, finger width (um), length (um)",
+              f"sense_width = {design.cmfb.sense_width:g}         # res_high_po, um",
+              f"sense_length = {design.cmfb.sense_length:g}"]
+    lines += [mos(name, getattr(design.cmfb, name)) for name in CMFB_DEVICES]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")

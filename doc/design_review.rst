@@ -106,9 +106,11 @@ the pending list that holds it.
        gain stage at ff, 125 C and ss, -40 C on the bias's solved VPG and VCM
        (within 15 mV, 0.1%, 1.7 points and 1.2 dB). The stage still does not
        balance within 5%: the tool gives -11.9% at ss_cold and +11.6% at
-       ff_hot, ngspice -12.0% and +13.3%. ``test_balance_at_every_corner``
-       stays in as a listed miss under ``cesia:ota_sizing:gain_balance``, and
-       the OTA sizing note records what was tried.
+       ff_hot, ngspice -12.0% and +13.3%. The output CMFB now drives the
+       gain stage's pass gate and takes the imbalance with the range the
+       plan asks for at every corner but ss, -40 C, where
+       ``test_cmfb_range_at_every_corner`` is a listed miss under
+       ``cesia:ota_sizing:cmfb_range`` (output CMFB note).
    * - 5
      - The input_nmos_halved fault does not fail gbw. Halving the NMOS brings
        the input gm to 70.5% at every corner, so 70 MHz drops to 49 MHz and
@@ -319,8 +321,11 @@ test or run that will hold each one.
        the main devices' whole gm; it now counts what passes the cascode.
        ``tests/test_cmrs_spice.py`` also holds the CMRS's gain, pole,
        common-mode gain, loop margin and noise at four corners (CMRS
-       note). The gain stage's current with the CMFB on its pass gate
-       comes with the output CMFB issue, and the ac bench at every corner
+       note). With the CMFB on its pass gate the tool now holds the gain
+       stage at its balanced gate, where its current follows its NMOS, at
+       every corner, and ``test_gain_stage_against_tool`` in
+       ``tests/test_ota_spice.py`` holds that point against .op runs with
+       the same gate at ff_hot and ss_cold. The ac bench at every corner
        waits under ``ota:spec:gbw``.
    * - 12
      - No pair of Cc and Rz holds both ends of the corners. With the loop
@@ -329,10 +334,23 @@ test or run that will hold each one.
        high passives, 49.5 deg at ss, -40 C, 1.62 V with low passives).
      - Cc at the case of least GBW, Rz and the driver's gm at the case of
        greatest crossover, with the loop load in the model.
-     - Not covered yet. The output CMFB issue adds GBW and phase margin
-       against ac and loop runs at ss_cold and ff_cold; the crossing study
-       waits under ``cesia:crossings``. The gm part of the crossings is
-       held now (see item 8 of the table below).
+     - The tool part is covered. Cc is sized at the least-GBW case for
+       48 MHz, and Rz starts on p2 at the greatest-crossover case and is
+       moved for the largest least margin, with the loop load in the model
+       (OTA sizing note). The tool gives 48.1 MHz and 61.4 deg at worst
+       over the seven corners, and prints both crossings: 52.8 deg at
+       ss, -40 C, 1.62 V with low passives and 37.6 MHz at ff, 125 C with
+       high passives, under its targets. The driver was not grown, since
+       25 units a side gained 0.6 deg with Rz on p2 at the greatest-crossover
+       case. ``test_loop_crossover_against_ngspice`` and
+       ``test_loop_margin_against_ngspice`` in ``tests/test_cmrs_spice.py``
+       hold CMRS, gain stage and driver with the committed Cc and Rz and
+       the feedback's input against ac runs: 103.8 against 103.5 MHz and
+       61.4 against 56.8 deg at ss_cold, 87.3 against 92.6 MHz and 73.9
+       against 69.1 deg at ff_cold. The tool's margin reads 4.6 deg high
+       at ss_cold, so ngspice's 56.8 deg is 1.8 deg over the
+       specification's 55. The crossing study waits
+       under ``cesia:crossings``.
    * - 13
      - CI cannot fit in 60 minutes on two cores once the block is extracted
        finger by finger.
@@ -360,16 +378,24 @@ test or run that will hold each one.
        ``test_wake_prediction_near_the_edge`` in
        ``tests/test_bias_spice.py`` holds it at ff, 125 C, 1.62 V with
        high passives and the extracted ``inv_pair`` (+18.4%). The tests
-       of ``cesia.wake``'s new parts are in ``tests/test_wake.py``. NBIAS
-       comes with the output CMFB issue.
+       of ``cesia.wake``'s new parts are in ``tests/test_wake.py``.
+       NBIAS's charge is a phase of the tool's OTA budget (0.195 us to
+       0.326 us), and ``test_nbias_wake_against_tool`` holds it against a
+       transient of the gain stage at tt and ff_hot (within 25%); at
+       ss_cold it reads 33% high and is a listed miss. The block's wake
+       prediction waits under ``ota:spec:wake_prediction``.
    * - 15
      - With the gain stage's pass gate on the CMFB amplifier, an EN low that
        only pulls VPG up lets 1.06 mA flow from VDD at ff_hot.
      - EN low pulls the pass gate to VDD through a PMOS switch and cuts the
        CMFB amplifier's bias.
-     - Not covered yet. The output CMFB issue adds the off bench at ff_hot
-       and an EN-low operating point that prints every rail; the switch
-       waits under ``cesia:schematics``.
+     - Covered on the schematics. The ``cmfb`` cell's MOFF pulls VCF to
+       VDD with EN low, VPG cuts its tails, and the gain stage and driver
+       ground their rails and outputs through their own switches. The
+       ``cmfb_off`` bench at ff_hot (row ``cmfb_off_current``, a stretch
+       row of 25 nA) prints every rail, both pass gates and the supply
+       current: 12.3 nA, with every rail within 0.1 uV of VSS (output
+       CMFB note). The block's off bench comes with the top level.
 
 The zero-current state
 ----------------------

@@ -1,12 +1,16 @@
 import re
+from dataclasses import replace
 from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
-from cesia.annotate import CMRS_INSTANCES, annotate, cmrs_sizes, inv_pair_sizes
+from cesia.annotate import (CMFB_INSTANCES, CMRS_INSTANCES, GAIN_INSTANCES, annotate, cmfb_sizes, cmrs_sizes,
+                            driver_sizes, gain_stage_sizes, inv_pair_sizes)
 from cesia.bias import Mos
+from cesia.cmfb import CMFB_DEVICES, Cmfb
 from cesia.cmrs import CMRS_DEVICES, Cmrs
+from cesia.gain_stage import GAIN_DEVICES
 from cesia.inverter import Inverter
 from cesia.kit import SizeError
 from cesia.sizes import read_inv_pair, read_ota
@@ -83,3 +87,72 @@ def test_cmrs_sizes_written():
 def test_cmrs_missing_instance(name):
     with pytest.raises(SizeError, match=name):
         annotate(CMRS_SCHEMATIC.replace(f"name={name}\n", "name=MX\n"), cmrs_sizes(SimpleNamespace(cmrs=CMRS_RECORD)))
+
+
+# OUTPUT CMFB
+
+CMFB_SCHEMATIC = (ROOT / "xschem/cmfb.sch").read_text()
+CMFB_RECORD = read_ota(ROOT / "design/ota.toml").cmfb
+
+CMFB_DISTINCT = Cmfb(sense_width=1.41, sense_length=41.5, tail=Mos(6, 2.0, 0.35), pair=Mos(7, 4.0, 0.5),
+                     level_tail=Mos(3, 2.0, 0.5), level_pair=Mos(5, 4.0, 0.18), sink=Mos(2, 2.0, 1.0),
+                     source=Mos(9, 2.0, 0.5), gate_off=Mos(11, 2.0, 0.15))
+
+
+def drawn(text):
+    return set(re.findall(r"^C \{sky130_fd_pr/\S+\.sym\} [-\d. ]+\{name=(\w+)\b", text, re.M))
+
+
+def test_cmfb_every_instance_sized():
+    assert drawn(CMFB_SCHEMATIC) == set(cmfb_sizes(SimpleNamespace(cmfb=CMFB_RECORD)))
+    assert set(CMFB_INSTANCES.values()) == set(CMFB_DEVICES)
+
+
+def test_cmfb_sizes_written():
+    text = annotate(CMFB_SCHEMATIC, cmfb_sizes(SimpleNamespace(cmfb=CMFB_DISTINCT)))
+    expected = {"MTA": (6, 2.0, 0.35), "MA1": (7, 4.0, 0.5), "MA2": (7, 4.0, 0.5), "MTB": (3, 2.0, 0.5),
+                "MB1": (5, 4.0, 0.18), "MB2": (5, 4.0, 0.18), "MN1": (2, 2.0, 1.0), "MN2": (2, 2.0, 1.0),
+                "MN3": (2, 2.0, 1.0), "MN4": (2, 2.0, 1.0), "MP1": (9, 2.0, 0.5), "MP2": (9, 2.0, 0.5),
+                "MOFF": (11, 2.0, 0.15)}
+    for name, (mult, width, length) in expected.items():
+        assert attributes(text, name) == {"L": length, "W": width, "nf": 1, "mult": mult}, name
+    for name in ("XRS1", "XRS2"):
+        assert attributes(text, name) == {"W": 1.41, "L": 41.5, "mult": 1}, name
+
+
+def test_cmfb_schematic_carries_record():
+    assert annotate(CMFB_SCHEMATIC, cmfb_sizes(SimpleNamespace(cmfb=CMFB_RECORD))) == CMFB_SCHEMATIC
+
+
+@pytest.mark.parametrize("name", ["MB2", "MN4", "MP2", "XRS2"])
+def test_cmfb_missing_instance(name):
+    with pytest.raises(SizeError, match=name):
+        annotate(CMFB_SCHEMATIC.replace(f"name={name}\n", "name=MX\n"), cmfb_sizes(SimpleNamespace(cmfb=CMFB_RECORD)))
+
+
+# POWER-DOWN OF THE GAIN STAGE AND THE DRIVER
+
+OTA_RECORD = read_ota(ROOT / "design/ota.toml")
+SWITCHES = {"enable_inverter_n": Mos(2, 0.75, 0.15), "enable_inverter_p": Mos(3, 2.0, 0.15),
+            "rail_off": Mos(4, 0.75, 0.25), "output_off": Mos(5, 0.75, 0.35)}
+
+
+@pytest.mark.parametrize("cell, sizes", [("gain_stage", gain_stage_sizes), ("driver", driver_sizes)])
+def test_every_instance_sized(cell, sizes):
+    assert drawn((ROOT / f"xschem/{cell}.sch").read_text()) == set(sizes(OTA_RECORD))
+
+
+def test_gain_stage_devices_all_drawn():
+    assert set(GAIN_INSTANCES.values()) == set(GAIN_DEVICES)
+
+
+@pytest.mark.parametrize("cell, sizes, rail", [("gain_stage", gain_stage_sizes, "MDG"),
+                                               ("driver", driver_sizes, "MDD")])
+def test_power_down_sizes_written(cell, sizes, rail):
+    design = replace(OTA_RECORD, gain=replace(OTA_RECORD.gain, **SWITCHES),
+                     driver=replace(OTA_RECORD.driver, **SWITCHES))
+    text = annotate((ROOT / f"xschem/{cell}.sch").read_text(), sizes(design))
+    expected = {"MENN": (2, 0.75, 0.15), "MENP": (3, 2.0, 0.15), rail: (4, 0.75, 0.25), "MDP": (5, 0.75, 0.35),
+                "MDM": (5, 0.75, 0.35)}
+    for name, (mult, width, length) in expected.items():
+        assert attributes(text, name) == {"L": length, "W": width, "nf": 1, "mult": mult}, name

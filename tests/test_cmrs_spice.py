@@ -18,6 +18,7 @@ CM_GAIN_DB = 3.0
 MARGIN = 5.0                   # degrees, the common-mode loop
 NOISE = 0.15                   # relative
 CROSSOVER = 0.10               # relative, CMRS, gain stage and driver with Cc and Rz
+LOOP_MARGIN = 5.0              # degrees, the same loop
 HAND = 0.10                    # relative, the hand calculation against the tool
 
 
@@ -36,8 +37,8 @@ def front_end(corner):
         "XBIAS en vcm vpg vmi vdd vss cgm_bias",
         "XPAIR vip vim vop1 vom1 vmi vss inv_pair",
         "IVCM vcm vss 1u", "CVCM vcm vss 2p",
-        "XG vop1 vom1 xop xom vcm vpg vmg nbias pbias vdd vss gain_stage",
-        "XD xom xop ob oa vpg vmd vdd vss driver",
+        "XG vop1 vom1 xop xom vcm vpg vpg vmg nbias pbias en vdd vss gain_stage",
+        "XD xom xop ob oa vpg vmd en vdd vss driver",
         f"L1 oa xom {INDUCTANCE}", f"L2 ob xop {INDUCTANCE}",
         f"CL1 oa vss {driver.LOAD_CAPACITANCE:g}", f"CL2 ob vss {driver.LOAD_CAPACITANCE:g}",
         # one differential source, so that .noise refers the output to the differential input
@@ -150,26 +151,50 @@ def test_noise_against_ngspice(name, design, bias_design, stage_runs, figure):
 
 # THREE STAGES WITH CC AND RZ
 
-@pytest.mark.parametrize("name", ["ff_hot", "ss_cold"])
-def test_loop_crossover_against_ngspice(name, design, bias_design, tmp_path, figure):
-    corner, budget = tool_budget(design, bias_design, name)
+def loop_bench(name, folder):
+    corner, _ = at(name)
     for cell in CELLS:
-        copy_netlist(tmp_path, cell)
+        copy_netlist(folder, cell)
     # The feedback's input pair loads each output. Its rail follows VMI through an ideal source,
     # because a second pair on the bias's own VMI would double that rail's current.
-    ngspice(tmp_path, header(f"cesia cmrs, gain stage and driver: {name}", corner, CELLS) + front_end(corner) + [
+    ngspice(folder, header(f"cesia cmrs, gain stage and driver: {name}", corner, CELLS) + front_end(corner) + [
         "XCMRS vop1 vom1 vctl vctl vcm vpg en vdd vss cmrs",
         "EFVM fvm vss vmi vss 1", "EFBP fbp vss vcm vss 1", "EFBM fbm vss vcm vss 1",
         "XFB oa ob fbm fbp fvm vss inv_pair",
         ".control", "op", "alter @vdiff[acmag] = 1", f"ac dec 100 1 {miller.FREQUENCIES[-1]:g}",
         "let gain = (v(oa) - v(ob)) / (v(vip) - v(vim))", "wrdata gain.txt gain", ".endc", ".end"])
-    frequencies, gain = read_response(tmp_path / "gain.txt")
-    measured, measured_margin = miller.crossover(frequencies, gain)
+    frequencies, gain = read_response(folder / "gain.txt")
+    crossover, margin = miller.crossover(frequencies, gain)
+    return {"crossover": crossover, "phase_margin": margin, "gain_db": low_frequency_gain(frequencies, gain)}
+
+
+@pytest.fixture(scope="module")
+def loop_runs(tmp_path_factory):
+    runs = {}
+
+    def run(name):
+        if name not in runs:
+            runs[name] = loop_bench(name, tmp_path_factory.mktemp(f"loop_{name}"))
+        return runs[name]
+    return run
+
+
+@pytest.mark.parametrize("name", ["ff_hot", "ss_cold", "ff_cold"])
+def test_loop_crossover_against_ngspice(name, design, bias_design, loop_runs, figure):
+    _, budget = tool_budget(design, bias_design, name)
+    measured = loop_runs(name)
     figure(f"cmrs, gain stage and driver at {name}",
-           f"crossover {budget.crossover / 1e6:.1f} MHz against {measured / 1e6:.1f} MHz, margin"
-           f" {budget.phase_margin:.1f} against {measured_margin:.1f} deg, DC gain {budget.total_db:.2f} against"
-           f" {low_frequency_gain(frequencies, gain):.2f} dB")
-    assert not off(budget.crossover, measured, CROSSOVER)
+           f"crossover {budget.crossover / 1e6:.1f} MHz against {measured['crossover'] / 1e6:.1f} MHz, DC gain"
+           f" {budget.total_db:.2f} against {measured['gain_db']:.2f} dB")
+    assert not off(budget.crossover, measured["crossover"], CROSSOVER)
+
+
+@pytest.mark.parametrize("name", ["ss_cold", "ff_cold"])
+def test_loop_margin_against_ngspice(name, design, bias_design, loop_runs, figure):
+    _, budget = tool_budget(design, bias_design, name)
+    measured = loop_runs(name)["phase_margin"]
+    figure(f"cmrs, gain stage and driver margin at {name}", f"{budget.phase_margin:.1f} deg against {measured:.1f} deg")
+    assert abs(budget.phase_margin - measured) < LOOP_MARGIN
 
 
 # HAND CALCULATION

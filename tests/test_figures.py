@@ -119,18 +119,22 @@ def test_main_garbled_log(case, tmp_path, capsys):
 # OFF BENCH
 
 OFF_LOG = "Circuit: bias_off\nioff_na = 2.793900e-01\n"
+OFF_BENCHES = ["bias_off", "cmfb_off"]
 
 
-def test_off_log_adds_no_figure(tmp_path, capsys):
-    assert figures.main(["bias_off", str(write(tmp_path, OFF_LOG))]) == 0
+@pytest.mark.parametrize("bench", OFF_BENCHES)
+def test_off_log_adds_no_figure(bench, tmp_path, capsys):
+    assert figures.main([bench, str(write(tmp_path, OFF_LOG))]) == 0
     assert capsys.readouterr().out == ""
 
 
+@pytest.mark.parametrize("bench", OFF_BENCHES)
 @pytest.mark.parametrize("log", [OFF_LOG.replace("2.793900e-01", "1 2"), OFF_LOG + "ioff_na = 3\n",
-                                 "Circuit: bias_off\n"], ids=["vector", "twice", "missing"])
-def test_off_log_garbled(log, tmp_path, capsys):
-    assert figures.main(["bias_off", str(write(tmp_path, log))]) == 1
-    assert "bias_off" in capsys.readouterr().err
+                                 "Circuit: bias_off\n", OFF_LOG + "vmg_v = off\n"],
+                         ids=["vector", "twice", "missing", "rail a word"])
+def test_off_log_garbled(bench, log, tmp_path, capsys):
+    assert figures.main([bench, str(write(tmp_path, log))]) == 1
+    assert f"run.log: {bench}" in capsys.readouterr().err
 
 
 # CMRS POST
@@ -214,3 +218,49 @@ def test_cmrs_main_without_point(cmrs_tool, monkeypatch, tmp_path, capsys):
         monkeypatch.delenv(name, raising=False)
     assert figures.main(["cmrs", str(write(tmp_path, CMRS_LOG))]) == 1
     assert "SIGNOFF_CORNER" in capsys.readouterr().err
+
+
+# CMFB POST
+
+CMFB_LOG = """\
+Circuit: * cmfb: common mode of the driver's outputs and the output CMFB loop
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+cm_err_pct = -5.136581641e-01
+vcm_v = 0.585707
+vcf_v = 0.738615
+vsense_v = 0.582698
+cm_loop_db = 8.0603786181e+01
+crossover_hz        =  1.783527e+07
+crossover_phase     =  -1.413469e+02
+cm_crossover_mhz = 1.7835270000e+01
+cm_margin_deg = 3.8653100000e+01
+"""
+CMFB_BROKEN = {
+    "error a vector": ("cm_err_pct = -5.136581641e-01", "cm_err_pct = -5.136581641e-01 -0.5"),
+    "loop twice": ("cm_crossover_mhz =", "cm_loop_db = 80.6\ncm_crossover_mhz ="),
+    "rail a quoted vector": ("vcf_v = 0.738615", '"vcf_v = 0.738615 0.738615[0]"'),
+    "rail a word": ("vsense_v = 0.582698", "vsense_v = off"),
+} | {f"{name} missing": (f"{name} =", f"other_{name} =")
+     for name in ("cm_err_pct", "cm_loop_db", "cm_crossover_mhz", "cm_margin_deg")}
+
+
+def test_cmfb_log_adds_no_figure(monkeypatch, tmp_path, capsys):
+    for name in ENVIRONMENT:
+        monkeypatch.delenv(name, raising=False)
+    assert figures.main(["cmfb", str(write(tmp_path, CMFB_LOG))]) == 0
+    assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("case", CMFB_BROKEN)
+def test_cmfb_log_broken(case, tmp_path, capsys):
+    old, new = CMFB_BROKEN[case]
+    text = CMFB_LOG.replace(old, new)
+    assert text != CMFB_LOG
+    assert figures.main(["cmfb", str(write(tmp_path, text))]) == 1
+    assert "run.log: cmfb" in capsys.readouterr().err
+
+
+def test_cmfb_positive_feedback(tmp_path, capsys):
+    text = CMFB_LOG.replace("cm_margin_deg = 3.8653100000e+01", "cm_margin_deg = positive feedback")
+    assert figures.main(["cmfb", str(write(tmp_path, text))]) == 1
+    assert "cm_margin_deg: 'positive feedback' is not a number" in capsys.readouterr().err

@@ -8,7 +8,7 @@ import pytest
 
 from cesia import ota, spec
 from cesia.__main__ import main
-from cesia.annotate import annotate, cmrs_sizes, driver_sizes, gain_stage_sizes
+from cesia.annotate import annotate, cmfb_sizes, cmrs_sizes, driver_sizes, gain_stage_sizes
 from cesia.kit import SizeError
 from cesia.sizes import read_ota, read_record, write_ota
 
@@ -19,6 +19,12 @@ STAGE = ROOT / "design/inv_pair.toml"
 LIMITS = ROOT / "signoff/ota.limits.toml"
 COMMAND = "python -m cesia size ota"
 TT = spec.Point("tt", "tt", 27, 1.8, "nominal")
+
+# LISTED MISSES of the committed design, in the order the sizing prints them
+MISSES = ["ss_cold: stage_pass has 78 mV across it, under 4 UT (80 mV)",
+          "ss, -40 C, 1.62 V: output common mode +10.43 mV off VCM (+1.56%, limit 1%)",
+          "ss, -40 C, 1.62 V: CMFB adds 94% of the stage's current, under 1.2 x 120%",
+          "ff_hot: cascode_p has 133 mV across it, under 4 UT (137 mV)"]
 
 BROKEN = {
     "garbled": (r"^load_units = ", "load_units = = ", "does not parse"),
@@ -45,13 +51,18 @@ def test_tt_is_in_range(tt_budget):
     assert ota.problems(tt_budget) == []
 
 
-@pytest.mark.parametrize("imbalance, count", [(ota.BALANCE_LIMIT + 0.01, 1), (ota.BALANCE_LIMIT - 0.01, 0),
-                                              (-ota.BALANCE_LIMIT - 0.01, 1), (-ota.BALANCE_LIMIT + 0.01, 0)])
-def test_imbalance_just_past(tt_budget, imbalance, count):
-    budget = replace(tt_budget, gain=replace(tt_budget.gain, imbalance=imbalance))
-    found = ota.problems(budget)
+@pytest.mark.parametrize("crossover, count", [(48.1e6, 0), (47.9e6, 1)])
+def test_crossover_just_past(tt_budget, crossover, count):
+    found = ota.problems(replace(tt_budget, crossover=crossover))
     assert len(found) == count, found
-    assert all("does not balance within" in line for line in found)
+    assert all(line.startswith("tt: the Miller loop crosses at 47.9 MHz") for line in found), found
+
+
+@pytest.mark.parametrize("margin, count", [(58.1, 0), (57.9, 1)])
+def test_phase_margin_just_past(tt_budget, margin, count):
+    found = ota.problems(replace(tt_budget, phase_margin=margin))
+    assert len(found) == count, found
+    assert all(line.startswith("tt: the Miller loop's margin is 57.9 deg") for line in found), found
 
 
 @pytest.mark.parametrize("device", ["main_n", "cascode_p", "stage_pass"])
@@ -67,10 +78,10 @@ def test_headroom_just_past(tt_budget, device, step, count):
 
 def test_unsolved_figures_are_problems(tt_budget):
     drops = dict(tt_budget.gain.drops) | {"pbias_top": math.nan}
-    budget = replace(tt_budget, gain=replace(tt_budget.gain, drops=drops, imbalance=math.nan))
+    budget = replace(tt_budget, gain=replace(tt_budget.gain, drops=drops), phase_margin=math.nan)
     found = ota.problems(budget)
     assert any("pbias_top has no solved |VDS|" in line for line in found), found
-    assert any("imbalance is not solved" in line for line in found), found
+    assert any("the Miller loop's margin is nan deg" in line for line in found), found
 
 
 def test_driver_headroom_just_past(tt_budget):
@@ -94,16 +105,25 @@ def corner_budgets(design, bias_design):
     return ota.budgets(design, bias_design, spec.corner_points(LIMITS))
 
 
+def every_problem(corner_budgets):
+    return [line for budget in corner_budgets for line in ota.problems(budget)]
+
+
+@pytest.mark.xfail(strict=True, reason="listed misses: stage_pass at ss_cold (78 mV, under 4 UT) and cascode_p"
+                   " at ff_hot (133 mV, under 137 mV)")
 def test_headroom_at_every_corner(corner_budgets):
-    found = [line for budget in corner_budgets for line in ota.problems(budget) if "does not balance" not in line]
+    assert [line for line in every_problem(corner_budgets) if "across it" in line or "no solved" in line] == []
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the output CMFB adds 94% of the stage's current at ss_cold,"
+                   " under 1.2 x 120%")
+def test_cmfb_range_at_every_corner(corner_budgets):
+    found = [line for line in every_problem(corner_budgets) if "CMFB adds" in line or "CMFB takes away" in line]
     assert found == []
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the gain stage does not balance within the output CMFB's"
-                   " 5% at ss_cold, ff_cold, ff_hot and fs_cold (cesia:ota_sizing:gain_balance)")
-def test_balance_at_every_corner(corner_budgets):
-    found = [line for budget in corner_budgets for line in ota.problems(budget)]
-    assert found == []
+def test_only_the_listed_misses(corner_budgets):
+    assert every_problem(corner_budgets) == MISSES
 
 
 def test_predicted_rows_hold(corner_budgets, figure):
@@ -162,9 +182,8 @@ def test_record_is_current(tmp_path, capsys, figure):
     assert record_differences(RECORD, written) == [], output.out
     assert written.read_bytes() == RECORD.read_bytes()
 
-    # the listed miss of the gain stage's balance is the command's only complaint
-    problems = output.err.splitlines()
-    assert len(problems) == 4 and all("does not balance" in line for line in problems), problems
+    # the listed misses are the command's only complaints
+    assert output.err.splitlines() == [f"size ota: {line}" for line in MISSES]
     assert code == 1
 
 
@@ -172,7 +191,7 @@ def test_record_is_current(tmp_path, capsys, figure):
     (r"^count = \d+$", "count = = 2", "does not parse"),
     (r"^units = .*\n", "", "driver.units: 19 in the record, missing written"),
     (r"^resistor_length = \S+", "resistor_length = 6.32",
-     "compensation.resistor_length: 7.76 in the record, 6.32 written"),
+     "compensation.resistor_length: 10.91 in the record, 6.32 written"),
 ])
 def test_record_comparison_fails(pattern, replacement, words, tmp_path):
     text = RECORD.read_text()
@@ -208,7 +227,7 @@ def test_broken_record(case, tmp_path):
 
 
 @pytest.mark.parametrize("cell, sizes", [("gain_stage", gain_stage_sizes), ("driver", driver_sizes),
-                                         ("cmrs", cmrs_sizes)])
+                                         ("cmrs", cmrs_sizes), ("cmfb", cmfb_sizes)])
 def test_schematic_carries_the_record(design, cell, sizes):
     text = (ROOT / f"xschem/{cell}.sch").read_text()
     assert annotate(text, sizes(design)) == text

@@ -144,7 +144,7 @@ C {devices/lab_pin.sym} 300 -830 2 0 {name=l24 sig_type=std_logic lab=VSS}
 T {MILLER COMPENSATION} 40 -740 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 120 -670 0 0 {name=XRZ1
 W=2.85
-L=7.76
+L=10.91
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -154,14 +154,14 @@ N 120 -640 120 -620 {lab=CZ1}
 C {devices/lab_pin.sym} 120 -620 1 0 {name=l26 sig_type=std_logic lab=CZ1}
 N 100 -670 80 -670 {lab=VSS}
 C {devices/lab_pin.sym} 80 -670 2 0 {name=l27 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 280 -670 0 0 {name=CC1 model=cap_mim_m3_1 W=23.78 L=23.78 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 -670 0 0 {name=CC1 model=cap_mim_m3_1 W=24.21 L=24.21 MF=2 spiceprefix=X}
 N 280 -700 280 -720 {lab=CZ1}
 C {devices/lab_pin.sym} 280 -720 3 0 {name=l28 sig_type=std_logic lab=CZ1}
 N 280 -640 280 -620 {lab=VOM}
 C {devices/lab_pin.sym} 280 -620 1 0 {name=l29 sig_type=std_logic lab=VOM}
 C {sky130_fd_pr/res_high_po.sym} 440 -670 0 0 {name=XRZ2
 W=2.85
-L=7.76
+L=10.91
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -171,32 +171,146 @@ N 440 -640 440 -620 {lab=CZ2}
 C {devices/lab_pin.sym} 440 -620 1 0 {name=l31 sig_type=std_logic lab=CZ2}
 N 420 -670 400 -670 {lab=VSS}
 C {devices/lab_pin.sym} 400 -670 2 0 {name=l32 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -670 0 0 {name=CC2 model=cap_mim_m3_1 W=23.78 L=23.78 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -670 0 0 {name=CC2 model=cap_mim_m3_1 W=24.21 L=24.21 MF=2 spiceprefix=X}
 N 600 -700 600 -720 {lab=CZ2}
 C {devices/lab_pin.sym} 600 -720 3 0 {name=l33 sig_type=std_logic lab=CZ2}
 N 600 -640 600 -620 {lab=VOP}
 C {devices/lab_pin.sym} 600 -620 1 0 {name=l34 sig_type=std_logic lab=VOP}
+T {POWER-DOWN} 40 -580 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -510 0 0 {name=MENP
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 120 -540 120 -560 {lab=VDD}
+C {devices/lab_pin.sym} 120 -560 3 0 {name=l35 sig_type=std_logic lab=VDD}
+N 120 -480 120 -460 {lab=ENB}
+C {devices/lab_pin.sym} 120 -460 1 0 {name=l36 sig_type=std_logic lab=ENB}
+N 80 -510 60 -510 {lab=EN}
+C {devices/lab_pin.sym} 60 -510 0 0 {name=l37 sig_type=std_logic lab=EN}
+N 120 -510 140 -510 {lab=VDD}
+C {devices/lab_pin.sym} 140 -510 2 0 {name=l38 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 260 -510 0 0 {name=MENN
+L=0.15
+W=0.75
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 280 -540 280 -560 {lab=ENB}
+C {devices/lab_pin.sym} 280 -560 3 0 {name=l39 sig_type=std_logic lab=ENB}
+N 280 -480 280 -460 {lab=VSS}
+C {devices/lab_pin.sym} 280 -460 1 0 {name=l40 sig_type=std_logic lab=VSS}
+N 240 -510 220 -510 {lab=EN}
+C {devices/lab_pin.sym} 220 -510 0 0 {name=l41 sig_type=std_logic lab=EN}
+N 280 -510 300 -510 {lab=VSS}
+C {devices/lab_pin.sym} 300 -510 2 0 {name=l42 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 420 -510 0 0 {name=MDD
+L=0.15
+W=0.75
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 440 -540 440 -560 {lab=VMD}
+C {devices/lab_pin.sym} 440 -560 3 0 {name=l43 sig_type=std_logic lab=VMD}
+N 440 -480 440 -460 {lab=VSS}
+C {devices/lab_pin.sym} 440 -460 1 0 {name=l44 sig_type=std_logic lab=VSS}
+N 400 -510 380 -510 {lab=ENB}
+C {devices/lab_pin.sym} 380 -510 0 0 {name=l45 sig_type=std_logic lab=ENB}
+N 440 -510 460 -510 {lab=VSS}
+C {devices/lab_pin.sym} 460 -510 2 0 {name=l46 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 580 -510 0 0 {name=MDP
+L=0.15
+W=0.75
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 600 -540 600 -560 {lab=VOP}
+C {devices/lab_pin.sym} 600 -560 3 0 {name=l47 sig_type=std_logic lab=VOP}
+N 600 -480 600 -460 {lab=VSS}
+C {devices/lab_pin.sym} 600 -460 1 0 {name=l48 sig_type=std_logic lab=VSS}
+N 560 -510 540 -510 {lab=ENB}
+C {devices/lab_pin.sym} 540 -510 0 0 {name=l49 sig_type=std_logic lab=ENB}
+N 600 -510 620 -510 {lab=VSS}
+C {devices/lab_pin.sym} 620 -510 2 0 {name=l50 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 740 -510 0 0 {name=MDM
+L=0.15
+W=0.75
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 760 -540 760 -560 {lab=VOM}
+C {devices/lab_pin.sym} 760 -560 3 0 {name=l51 sig_type=std_logic lab=VOM}
+N 760 -480 760 -460 {lab=VSS}
+C {devices/lab_pin.sym} 760 -460 1 0 {name=l52 sig_type=std_logic lab=VSS}
+N 720 -510 700 -510 {lab=ENB}
+C {devices/lab_pin.sym} 700 -510 0 0 {name=l53 sig_type=std_logic lab=ENB}
+N 760 -510 780 -510 {lab=VSS}
+C {devices/lab_pin.sym} 780 -510 2 0 {name=l54 sig_type=std_logic lab=VSS}
 C {devices/ipin.sym} 1600 -1250 0 0 {name=p1 lab=VIP}
 N 1600 -1250 1640 -1250 {lab=VIP}
-C {devices/lab_pin.sym} 1640 -1250 2 0 {name=l35 sig_type=std_logic lab=VIP}
+C {devices/lab_pin.sym} 1640 -1250 2 0 {name=l55 sig_type=std_logic lab=VIP}
 C {devices/ipin.sym} 1600 -1210 0 0 {name=p2 lab=VIM}
 N 1600 -1210 1640 -1210 {lab=VIM}
-C {devices/lab_pin.sym} 1640 -1210 2 0 {name=l36 sig_type=std_logic lab=VIM}
+C {devices/lab_pin.sym} 1640 -1210 2 0 {name=l56 sig_type=std_logic lab=VIM}
 C {devices/opin.sym} 1600 -1170 0 0 {name=p3 lab=VOP}
 N 1600 -1170 1640 -1170 {lab=VOP}
-C {devices/lab_pin.sym} 1640 -1170 2 0 {name=l37 sig_type=std_logic lab=VOP}
+C {devices/lab_pin.sym} 1640 -1170 2 0 {name=l57 sig_type=std_logic lab=VOP}
 C {devices/opin.sym} 1600 -1130 0 0 {name=p4 lab=VOM}
 N 1600 -1130 1640 -1130 {lab=VOM}
-C {devices/lab_pin.sym} 1640 -1130 2 0 {name=l38 sig_type=std_logic lab=VOM}
+C {devices/lab_pin.sym} 1640 -1130 2 0 {name=l58 sig_type=std_logic lab=VOM}
 C {devices/ipin.sym} 1600 -1090 0 0 {name=p5 lab=VPG}
 N 1600 -1090 1640 -1090 {lab=VPG}
-C {devices/lab_pin.sym} 1640 -1090 2 0 {name=l39 sig_type=std_logic lab=VPG}
+C {devices/lab_pin.sym} 1640 -1090 2 0 {name=l59 sig_type=std_logic lab=VPG}
 C {devices/opin.sym} 1600 -1050 0 0 {name=p6 lab=VMD}
 N 1600 -1050 1640 -1050 {lab=VMD}
-C {devices/lab_pin.sym} 1640 -1050 2 0 {name=l40 sig_type=std_logic lab=VMD}
-C {devices/iopin.sym} 1600 -1010 0 0 {name=p7 lab=VDD}
-N 1600 -1010 1640 -1010 {lab=VDD}
-C {devices/lab_pin.sym} 1640 -1010 2 0 {name=l41 sig_type=std_logic lab=VDD}
-C {devices/iopin.sym} 1600 -970 0 0 {name=p8 lab=VSS}
-N 1600 -970 1640 -970 {lab=VSS}
-C {devices/lab_pin.sym} 1640 -970 2 0 {name=l42 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1640 -1050 2 0 {name=l60 sig_type=std_logic lab=VMD}
+C {devices/ipin.sym} 1600 -1010 0 0 {name=p7 lab=EN}
+N 1600 -1010 1640 -1010 {lab=EN}
+C {devices/lab_pin.sym} 1640 -1010 2 0 {name=l61 sig_type=std_logic lab=EN}
+C {devices/iopin.sym} 1600 -970 0 0 {name=p8 lab=VDD}
+N 1600 -970 1640 -970 {lab=VDD}
+C {devices/lab_pin.sym} 1640 -970 2 0 {name=l62 sig_type=std_logic lab=VDD}
+C {devices/iopin.sym} 1600 -930 0 0 {name=p9 lab=VSS}
+N 1600 -930 1640 -930 {lab=VSS}
+C {devices/lab_pin.sym} 1640 -930 2 0 {name=l63 sig_type=std_logic lab=VSS}

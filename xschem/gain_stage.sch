@@ -25,15 +25,15 @@ N 120 -1180 120 -1200 {lab=VDD}
 C {devices/lab_pin.sym} 120 -1200 3 0 {name=l1 sig_type=std_logic lab=VDD}
 N 120 -1120 120 -1100 {lab=VMG}
 C {devices/lab_pin.sym} 120 -1100 1 0 {name=l2 sig_type=std_logic lab=VMG}
-N 80 -1150 60 -1150 {lab=VPG}
-C {devices/lab_pin.sym} 60 -1150 0 0 {name=l3 sig_type=std_logic lab=VPG}
+N 80 -1150 60 -1150 {lab=VCF}
+C {devices/lab_pin.sym} 60 -1150 0 0 {name=l3 sig_type=std_logic lab=VCF}
 N 120 -1150 140 -1150 {lab=VDD}
 C {devices/lab_pin.sym} 140 -1150 2 0 {name=l4 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 260 -1150 0 0 {name=MCAP
 L=1
 W=10
 nf=1
-mult=16
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -363,36 +363,153 @@ N 400 -510 380 -510 {lab=VCM}
 C {devices/lab_pin.sym} 380 -510 0 0 {name=l63 sig_type=std_logic lab=VCM}
 N 440 -510 460 -510 {lab=VSS}
 C {devices/lab_pin.sym} 460 -510 2 0 {name=l64 sig_type=std_logic lab=VSS}
+T {POWER-DOWN} 40 -420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -350 0 0 {name=MENP
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 120 -380 120 -400 {lab=VDD}
+C {devices/lab_pin.sym} 120 -400 3 0 {name=l65 sig_type=std_logic lab=VDD}
+N 120 -320 120 -300 {lab=ENB}
+C {devices/lab_pin.sym} 120 -300 1 0 {name=l66 sig_type=std_logic lab=ENB}
+N 80 -350 60 -350 {lab=EN}
+C {devices/lab_pin.sym} 60 -350 0 0 {name=l67 sig_type=std_logic lab=EN}
+N 120 -350 140 -350 {lab=VDD}
+C {devices/lab_pin.sym} 140 -350 2 0 {name=l68 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 260 -350 0 0 {name=MENN
+L=0.15
+W=0.75
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 280 -380 280 -400 {lab=ENB}
+C {devices/lab_pin.sym} 280 -400 3 0 {name=l69 sig_type=std_logic lab=ENB}
+N 280 -320 280 -300 {lab=VSS}
+C {devices/lab_pin.sym} 280 -300 1 0 {name=l70 sig_type=std_logic lab=VSS}
+N 240 -350 220 -350 {lab=EN}
+C {devices/lab_pin.sym} 220 -350 0 0 {name=l71 sig_type=std_logic lab=EN}
+N 280 -350 300 -350 {lab=VSS}
+C {devices/lab_pin.sym} 300 -350 2 0 {name=l72 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 420 -350 0 0 {name=MDG
+L=0.15
+W=0.75
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 440 -380 440 -400 {lab=VMG}
+C {devices/lab_pin.sym} 440 -400 3 0 {name=l73 sig_type=std_logic lab=VMG}
+N 440 -320 440 -300 {lab=VSS}
+C {devices/lab_pin.sym} 440 -300 1 0 {name=l74 sig_type=std_logic lab=VSS}
+N 400 -350 380 -350 {lab=ENB}
+C {devices/lab_pin.sym} 380 -350 0 0 {name=l75 sig_type=std_logic lab=ENB}
+N 440 -350 460 -350 {lab=VSS}
+C {devices/lab_pin.sym} 460 -350 2 0 {name=l76 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 580 -350 0 0 {name=MDP
+L=0.15
+W=0.75
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 600 -380 600 -400 {lab=VOP}
+C {devices/lab_pin.sym} 600 -400 3 0 {name=l77 sig_type=std_logic lab=VOP}
+N 600 -320 600 -300 {lab=VSS}
+C {devices/lab_pin.sym} 600 -300 1 0 {name=l78 sig_type=std_logic lab=VSS}
+N 560 -350 540 -350 {lab=ENB}
+C {devices/lab_pin.sym} 540 -350 0 0 {name=l79 sig_type=std_logic lab=ENB}
+N 600 -350 620 -350 {lab=VSS}
+C {devices/lab_pin.sym} 620 -350 2 0 {name=l80 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 740 -350 0 0 {name=MDM
+L=0.15
+W=0.75
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 760 -380 760 -400 {lab=VOM}
+C {devices/lab_pin.sym} 760 -400 3 0 {name=l81 sig_type=std_logic lab=VOM}
+N 760 -320 760 -300 {lab=VSS}
+C {devices/lab_pin.sym} 760 -300 1 0 {name=l82 sig_type=std_logic lab=VSS}
+N 720 -350 700 -350 {lab=ENB}
+C {devices/lab_pin.sym} 700 -350 0 0 {name=l83 sig_type=std_logic lab=ENB}
+N 760 -350 780 -350 {lab=VSS}
+C {devices/lab_pin.sym} 780 -350 2 0 {name=l84 sig_type=std_logic lab=VSS}
 C {devices/ipin.sym} 1600 -1250 0 0 {name=p1 lab=VIP}
 N 1600 -1250 1640 -1250 {lab=VIP}
-C {devices/lab_pin.sym} 1640 -1250 2 0 {name=l65 sig_type=std_logic lab=VIP}
+C {devices/lab_pin.sym} 1640 -1250 2 0 {name=l85 sig_type=std_logic lab=VIP}
 C {devices/ipin.sym} 1600 -1210 0 0 {name=p2 lab=VIM}
 N 1600 -1210 1640 -1210 {lab=VIM}
-C {devices/lab_pin.sym} 1640 -1210 2 0 {name=l66 sig_type=std_logic lab=VIM}
+C {devices/lab_pin.sym} 1640 -1210 2 0 {name=l86 sig_type=std_logic lab=VIM}
 C {devices/opin.sym} 1600 -1170 0 0 {name=p3 lab=VOP}
 N 1600 -1170 1640 -1170 {lab=VOP}
-C {devices/lab_pin.sym} 1640 -1170 2 0 {name=l67 sig_type=std_logic lab=VOP}
+C {devices/lab_pin.sym} 1640 -1170 2 0 {name=l87 sig_type=std_logic lab=VOP}
 C {devices/opin.sym} 1600 -1130 0 0 {name=p4 lab=VOM}
 N 1600 -1130 1640 -1130 {lab=VOM}
-C {devices/lab_pin.sym} 1640 -1130 2 0 {name=l68 sig_type=std_logic lab=VOM}
+C {devices/lab_pin.sym} 1640 -1130 2 0 {name=l88 sig_type=std_logic lab=VOM}
 C {devices/ipin.sym} 1600 -1090 0 0 {name=p5 lab=VCM}
 N 1600 -1090 1640 -1090 {lab=VCM}
-C {devices/lab_pin.sym} 1640 -1090 2 0 {name=l69 sig_type=std_logic lab=VCM}
+C {devices/lab_pin.sym} 1640 -1090 2 0 {name=l89 sig_type=std_logic lab=VCM}
 C {devices/ipin.sym} 1600 -1050 0 0 {name=p6 lab=VPG}
 N 1600 -1050 1640 -1050 {lab=VPG}
-C {devices/lab_pin.sym} 1640 -1050 2 0 {name=l70 sig_type=std_logic lab=VPG}
-C {devices/opin.sym} 1600 -1010 0 0 {name=p7 lab=VMG}
-N 1600 -1010 1640 -1010 {lab=VMG}
-C {devices/lab_pin.sym} 1640 -1010 2 0 {name=l71 sig_type=std_logic lab=VMG}
-C {devices/opin.sym} 1600 -970 0 0 {name=p8 lab=NBIAS}
-N 1600 -970 1640 -970 {lab=NBIAS}
-C {devices/lab_pin.sym} 1640 -970 2 0 {name=l72 sig_type=std_logic lab=NBIAS}
-C {devices/opin.sym} 1600 -930 0 0 {name=p9 lab=PBIAS}
-N 1600 -930 1640 -930 {lab=PBIAS}
-C {devices/lab_pin.sym} 1640 -930 2 0 {name=l73 sig_type=std_logic lab=PBIAS}
-C {devices/iopin.sym} 1600 -890 0 0 {name=p10 lab=VDD}
-N 1600 -890 1640 -890 {lab=VDD}
-C {devices/lab_pin.sym} 1640 -890 2 0 {name=l74 sig_type=std_logic lab=VDD}
-C {devices/iopin.sym} 1600 -850 0 0 {name=p11 lab=VSS}
-N 1600 -850 1640 -850 {lab=VSS}
-C {devices/lab_pin.sym} 1640 -850 2 0 {name=l75 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1640 -1050 2 0 {name=l90 sig_type=std_logic lab=VPG}
+C {devices/ipin.sym} 1600 -1010 0 0 {name=p7 lab=VCF}
+N 1600 -1010 1640 -1010 {lab=VCF}
+C {devices/lab_pin.sym} 1640 -1010 2 0 {name=l91 sig_type=std_logic lab=VCF}
+C {devices/opin.sym} 1600 -970 0 0 {name=p8 lab=VMG}
+N 1600 -970 1640 -970 {lab=VMG}
+C {devices/lab_pin.sym} 1640 -970 2 0 {name=l92 sig_type=std_logic lab=VMG}
+C {devices/opin.sym} 1600 -930 0 0 {name=p9 lab=NBIAS}
+N 1600 -930 1640 -930 {lab=NBIAS}
+C {devices/lab_pin.sym} 1640 -930 2 0 {name=l93 sig_type=std_logic lab=NBIAS}
+C {devices/opin.sym} 1600 -890 0 0 {name=p10 lab=PBIAS}
+N 1600 -890 1640 -890 {lab=PBIAS}
+C {devices/lab_pin.sym} 1640 -890 2 0 {name=l94 sig_type=std_logic lab=PBIAS}
+C {devices/ipin.sym} 1600 -850 0 0 {name=p11 lab=EN}
+N 1600 -850 1640 -850 {lab=EN}
+C {devices/lab_pin.sym} 1640 -850 2 0 {name=l95 sig_type=std_logic lab=EN}
+C {devices/iopin.sym} 1600 -810 0 0 {name=p12 lab=VDD}
+N 1600 -810 1640 -810 {lab=VDD}
+C {devices/lab_pin.sym} 1640 -810 2 0 {name=l96 sig_type=std_logic lab=VDD}
+C {devices/iopin.sym} 1600 -770 0 0 {name=p13 lab=VSS}
+N 1600 -770 1640 -770 {lab=VSS}
+C {devices/lab_pin.sym} 1640 -770 2 0 {name=l97 sig_type=std_logic lab=VSS}

@@ -4,7 +4,7 @@ CESIA is a Python tool that sizes pseudo-differential inverter OTAs and the cons
 
 The block that the tool is to be proven on is a fully differential two-stage inverter OTA with constant-gm bias, start-up and enable, driving 1 pF per side. It uses `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8`, `sky130_fd_pr__res_high_po`, and MIM capacitors for Miller compensation only, and it must meet its specification (`signoff/ota.limits.toml`) over corners and mismatch after extraction. That block does not exist yet, so nothing here is proven on it.
 
-What exists is the device tables and their look-up, a res_high_po table, mismatch coefficients from a Monte Carlo of the kit's devices, the inverter solver with its proof against ngspice, and five cells of the block. `inv_pair`, the pair of input inverters of the common-mode rejection stage, is drawn in xschem, laid out by the tool's own primitives and taken through DRC, LVS, extraction and its own bench. `cgm_bias`, the constant-gm bias, is sized by the tool (`python -m cesia size bias`) and drawn in xschem, and the specification's gm bench and the bias's own operating-point, wake, rewake, ramp and off benches run on its schematic with the extracted `inv_pair` on its rail. It has no layout yet. `cmrs`, the common-mode rejection stage around `inv_pair` (its loads, sense resistors, common-mode amplifier and steering devices), the gain stage and the driver with their Miller compensation are sized by the tool (`python -m cesia size ota`) and drawn in xschem, and the project's tests hold them against ngspice. The CMRS's own bench runs its rows on the schematic. Everything not built yet is listed in `signoff/pending`, which CI prints.
+What exists is the device tables and their look-up, a res_high_po table, mismatch coefficients from a Monte Carlo of the kit's devices, the inverter solver with its proof against ngspice, and six cells of the block. `inv_pair`, the pair of input inverters of the common-mode rejection stage, is drawn in xschem, laid out by the tool's own primitives and taken through DRC, LVS, extraction and its own bench. `cgm_bias`, the constant-gm bias, is sized by the tool (`python -m cesia size bias`) and drawn in xschem, and the specification's gm bench and the bias's own operating-point, wake, rewake, ramp and off benches run on its schematic with the extracted `inv_pair` on its rail. It has no layout yet. `cmrs`, the common-mode rejection stage around `inv_pair` (its loads, sense resistors, common-mode amplifier and steering devices), the gain stage and the driver with their Miller compensation, and `cmfb`, the output common-mode feedback on the gain stage's pass gate, are sized by the tool (`python -m cesia size ota`) and drawn in xschem with their power-down, and the project's tests hold them against ngspice. The CMRS's and the CMFB's own benches run their rows on the schematics. Everything not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Use
 
@@ -15,7 +15,7 @@ make         # venv, device tables, schematics and netlists, layouts, signoff ru
 make test    # everything from source, unit tests, then signoff run signoff/ota.toml whole
 ```
 
-`make tables` builds the device, resistor and MIM capacitor tables alone (about two minutes on two cores), `make proof` holds the inverter solver against ngspice (`make proof PROOF_CASES=FILE` runs only the cases named in FILE, as the proof's faults do), and `make plots` redraws the plots in `doc/`, the bias waking at two corners and its loop broken at VPG at three among them. `python -m cesia inverter --help` shows how to solve one inverter from the tables, and `python -m cesia size bias` sizes the bias, rewrites `design/cgm_bias.toml` and prints its budget at the specification's corners. `python -m cesia size ota` does the same for the CMRS, the gain stage, the driver and their Miller compensation in `design/ota.toml`, and ends with exit code 1 while the gain stage misses its balance limit at four corners. On this machine (8 cores, `taskset` to one) `size ota` took 13.9 s and 15.6 s wall (13.0 s and 15.2 s of CPU, 442 MB at most) in two runs at commit 5c0a3ba, against 147.6 s and 675 MB before f56cd3c, and wrote the same record byte for byte. `size bias` took 36.8 s in one run there while other jobs shared the machine. `python -m cesia equilibria --corner tt` breaks the bias loop at VPG and prints its equilibria with and without the start-up, and where the start-up lets go.
+`make tables` builds the device, resistor and MIM capacitor tables alone (about two minutes on two cores), `make proof` holds the inverter solver against ngspice (`make proof PROOF_CASES=FILE` runs only the cases named in FILE, as the proof's faults do), and `make plots` redraws the plots in `doc/`, the bias waking at two corners and its loop broken at VPG at three among them. `python -m cesia inverter --help` shows how to solve one inverter from the tables, and `python -m cesia size bias` sizes the bias, rewrites `design/cgm_bias.toml` and prints its budget at the specification's corners. `python -m cesia size ota` does the same for the CMRS, the gain stage, the driver, their Miller compensation and the output CMFB in `design/ota.toml`, and ends with exit code 1 while the four listed misses of the OTA sizing note and the output CMFB note stand (two headroom lines, the CMFB's error and range at ss, -40 C). With the CMFB's search and the Rz search it took 115 s wall on one core of this machine, with other jobs sharing it, in a run before the commit of the output CMFB. `size bias` took 36.8 s in one run there while other jobs shared the machine. `python -m cesia equilibria --corner tt` breaks the bias loop at VPG and prints its equilibria with and without the start-up, and where the start-up lets go.
 
 `make test` is the test command, and `.ci/run` calls it. Both create a venv under `build/venv` with numpy, scipy, spicelib, klayout, pytest and matplotlib (for the plots) from PyPI. Every generated file goes under `build/`. `make test` ends with one line per group, `GROUP took N s`, and the section below gives the figures.
 

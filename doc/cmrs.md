@@ -47,17 +47,17 @@ The tool solves the operating point with the common-mode loop closed, then build
 
 ## Per corner
 
-Printed by `python -m cesia size ota` when it wrote the committed record.
+Printed by `python -m cesia size ota` when it wrote the committed record. The poles moved by 1 MHz at five corners when the gain stage, the CMRS's load, came to be held at the pass gate where the output CMFB balances it.
 
 | corner | VMC (V) | VST (V) | output CM less VCM (mV) | gain (dB) | pole (MHz) | CM gain (dB) | CM crossing (MHz) | CM margin (deg) | current (uA) | noise (nV/rtHz) | least VDS |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 1.214 | 0.636 | +0.36 | 9.0 | 239 | -1.9 | 14.5 | 83.1 | 25.3 | 9.55 | pair 575 mV |
 | ss_hot | 1.006 | 0.607 | +0.56 | 9.6 | 181 | -3.5 | 14.3 | 76.9 | 25.8 | 11.47 | pair 383 mV |
-| ss_cold | 1.514 | 0.696 | +0.67 | 9.8 | 227 | -4.8 | 18.1 | 74.3 | 20.9 | 8.56 | load pass 106 mV |
-| ff_cold | 1.313 | 0.651 | -0.31 | 8.2 | 317 | 0.9 | 14.4 | 95.2 | 25.4 | 8.11 | load NMOS 597 mV |
-| ff_hot | 0.806 | 0.542 | -2.71 | 7.9 | 257 | 2.6 | 5.8 | 130.5 | 30.3 | 10.72 | pair 250 mV |
-| sf_cold | 1.451 | 0.642 | +0.47 | 9.1 | 251 | -2.3 | 15.3 | 80.7 | 20.9 | 8.51 | tail 169 mV |
-| fs_cold | 1.390 | 0.712 | +0.94 | 8.8 | 248 | -3.7 | 20.1 | 70.5 | 22.8 | 8.51 | tail 220 mV |
+| ss_cold | 1.514 | 0.696 | +0.67 | 9.8 | 226 | -4.8 | 18.1 | 74.3 | 20.9 | 8.56 | load pass 106 mV |
+| ff_cold | 1.313 | 0.651 | -0.31 | 8.2 | 318 | 0.9 | 14.4 | 95.2 | 25.4 | 8.11 | load NMOS 597 mV |
+| ff_hot | 0.806 | 0.542 | -2.71 | 7.9 | 258 | 2.6 | 5.8 | 130.5 | 30.3 | 10.72 | pair 250 mV |
+| sf_cold | 1.451 | 0.642 | +0.47 | 9.1 | 250 | -2.3 | 15.3 | 80.7 | 20.9 | 8.51 | tail 169 mV |
+| fs_cold | 1.390 | 0.712 | +0.94 | 8.8 | 249 | -3.7 | 20.1 | 70.5 | 22.8 | 8.51 | tail 220 mV |
 
 The current is the load pass device's and the tail's, without the input pair, which the bias's own pass device feeds. The common-mode gain is from the inputs' common mode to the outputs' at 10 Hz, where both rails follow their pass devices.
 

@@ -255,7 +255,7 @@ SENSE_SPAN = 0.1               # the sense node is searched this far either side
 SECANT_STEPS = 8
 GATE_TOLERANCE = 1e-6          # V, on VCF
 ERROR_LIMIT = 1.0              # output common mode less VCM, % of VCM
-MARGIN_TARGET = 58.0           # CM loop, deg; the Miller loop's model reads a few degrees high
+MARGIN_TARGET = 58.0           # CM loop, deg, as for the Miller loop: the specification's 55 and room for the model
 
 
 @dataclass

@@ -21,27 +21,28 @@ make test    # everything from source, unit tests, then signoff run signoff/ota.
 
 ## CI time
 
-`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of commit 7de3c77 (the CMRS), with the locked files beside it, ran every group on this machine held to two cores, with our own tests and benches on other cores beside it. Its verdict was SIGNOFF FAIL for the lock check alone, because two new pending rows were not under keys of the locked list, and the next commit moved them under such keys. The groups add up to about 1450 s (24 minutes). The right column is the run of a2f03db (1592 s in `make test`, SIGNOFF OPEN).
+`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of commit 33da439 (the output CMFB), with the locked files beside it, ran every group on this machine held to two cores. Its verdict was SIGNOFF FAIL, because the two common-mode rows of the CMFB miss on the schematic and their ROW/schematic items had no pending rows of their own; the next commit adds them. The groups add up to about 2345 s (39 minutes). The right column is the run of 7de3c77 (the CMRS, about 1450 s), with our own tests and benches on other cores beside it.
 
-| group | 7de3c77 (s) | a2f03db (s) |
+| group | 33da439 (s) | 7de3c77 (s) |
 |---|---|---|
-| tables | 119 | 130 |
-| unit tests | 229 | 240 |
-| proof | 50 | 67 |
-| signoff drc, lvs, pex | 4, 1, 2 | 4, 1, 3 |
-| signoff spec | 875 | 961 |
-| signoff faults | 161 | 175 |
-| fault width_axis_dropped | 72 | 66 |
-| fault width_axis_dropped_proof | 72 | 70 |
-| fault gmp_dropped | 8 | 8 |
-| fault pfet_corner_mirrored | 17 | 21 |
-| fault cmrs_load_pmos_dropped | 7 | |
-| fault input_nmos_halved_gm | 12 | 19 |
-| fault gdsp_dropped | 12 | 15 |
-| fault startup_removed_wake | 3 | 7 |
+| tables | 118 | 119 |
+| unit tests | 384 | 229 |
+| proof | 63 | 50 |
+| signoff drc, lvs, pex | 5, 1, 3 | 4, 1, 2 |
+| signoff spec | 1551 | 875 |
+| signoff faults | 220 | 161 |
+| fault width_axis_dropped | 93 | 72 |
+| fault width_axis_dropped_proof | 83 | 72 |
+| fault gmp_dropped | 11 | 8 |
+| fault pfet_corner_mirrored | 23 | 17 |
+| fault cmrs_load_pmos_dropped | 11 | 7 |
+| fault cmfb_level_on_vcm | 3 | |
+| fault input_nmos_halved_gm | 14 | 12 |
+| fault gdsp_dropped | 18 | 12 |
+| fault startup_removed_wake | 4 | 3 |
 | fault startup_removed | 3 | 3 |
 
-Faults run side by side on both cores, so their lines add up to more than the faults group. Each is timed from its own run folder and leaves out signoff's clean runs, which run each fault's command once on an unpatched copy. The CMRS added its bench at seven corners to signoff spec and one fault of 7 s. The unit tests grew from 969 to 1066 (1061 passed, 5 listed misses), among them 40 tests of the CMRS's model and 23 against ngspice, which took 6.5 s on one core in a run outside CI. The run of f59f41d, before the proof's faults ran a subset of cases, spent 630 s in its faults group.
+Faults run side by side on both cores, so their lines add up to more than the faults group. Each is timed from its own run folder and leaves out signoff's clean runs, which run each fault's command once on an unpatched copy. The output CMFB added its bench at seven corners and over 40 samples at tt, its off bench at ff_hot and one fault of 3 s, and signoff spec grew by 676 s; we have not split that growth by bench. The unit tests grew from 1066 to 1145 (1134 passed, 11 listed misses), and `test_record_is_current`, which runs the whole OTA sizing with the CMFB's and Rz's searches, took about 130 s of them in a run on shared cores outside CI. The run of f59f41d, before the proof's faults ran a subset of cases, spent 630 s in its faults group.
 
 Earlier runs on two cores: 4504397 took 2603 s and b9eb105 2846 s with nothing else on the machine (tables 159 s, unit tests 356 s, proof 91 s, signoff spec 1402 s and faults 814 s), and ab617c5 took 2142 s. Both runs above were faster at every group than the run of b9eb105 (signoff spec 961 s and 941 s against 1402 s) on nearly the same benches, and we have not traced why. `startup_removed`, which took 887 s on eight cores at 7fa6ddc, runs one bench at one corner.
 

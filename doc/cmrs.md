@@ -100,4 +100,4 @@ The crossover of CMRS, gain stage and driver with the committed Cc and Rz, with 
 
 ## What the real gain does to GBW
 
-With the CMRS's own gain and pole per corner in place of 9.5 dB and 225 MHz, the gain runs from 7.9 dB at ff_hot to 9.8 dB at ss_cold. The least crossover stays at ff_hot, where the CMRS gives 1.6 dB less than the old assumption, and the gain stage's corrected gm is 10% lower there. Cc falls from two 26.1 um squares to two 23.78 um squares to keep the model's least crossover at 46 MHz (OTA sizing note, section "Budget"). The ss_cold margin of the three stages is 55.7 degrees in ngspice against 59.6 in the tool, close to the specification's 55 degrees before the output CMFB is in.
+With the CMRS's own gain and pole per corner in place of 9.5 dB and 225 MHz, the gain runs from 7.9 dB at ff_hot to 9.8 dB at ss_cold. The least crossover stays at ff_hot, where the CMRS gives 1.6 dB less than the old assumption, and the gain stage's corrected gm is 10% lower there. Cc falls from two 26.1 um squares to two 23.78 um squares to keep the model's least crossover at 46 MHz (OTA sizing note, section "Budget"). The ss_cold margin of the three stages is 55.7 degrees in ngspice against 59.6 in the tool, close to the specification's 55 degrees before the output CMFB is in. The output CMFB's work then set Cc to two 24.21 um squares for 48 MHz in the tool and searched Rz to 10.91 um for the least margin (OTA sizing note), and the three stages' margin at ss_cold became 61.4 degrees in the tool and 56.8 degrees in ngspice.

@@ -30,7 +30,7 @@ Both tails are PMOS devices on VPG with the pass devices' finger, so the amplifi
 | MN4, MP1, MP2 | 4 x 4/0.5 | copy of N2 into the PMOS mirror P, which sources into VCF |
 | MOFF | 2/0.15 | VCF to VDD with EN low |
 
-The sense is resistive. A capacitive sense would need its own DC restore, and MIM capacitors are kept for the Miller capacitors. Each sense resistor conducts a tenth of the driver's output conductance at tt, which costs the driver about 0.8 dB of gain and keeps the sense node's pole well above the loop's crossover.
+The sense is resistive. A capacitive sense would need its own DC restore, and MIM capacitors are kept for the Miller capacitors. Each sense resistor conducts a tenth of the driver's output conductance at tt, which costs the driver about 0.8 dB of gain. The sense node's pole (half a resistor against the sense pair's gate and the resistors' own capacitance, 75 fF at tt) is then at 68 MHz, against the loop's crossover of 14.6 MHz.
 
 The sense pair is wide for its offset and 0.15 um long, because at ss, -40 C its tail has only about 80 mV left with VCM at 0.67 V on 1.62 V. The diodes are wide so that the pairs' drains sit low enough for the sense pair's |VDS| at ff, 125 C, where VCM is 0.48 V.
 
@@ -89,12 +89,14 @@ Printed by `python -m cesia size ota` when it wrote the committed record. The la
 
 The project's rows on the `cmfb` bench (`benches/cmfb.sp`): the gain stage with its inputs at VCM, the driver with 1 pF per output, the OTA's own input stage and CMRS on the outputs as the feedback's load, the CMFB, and a Tian probe between the CMFB's VCF and the gain stage's pass gate. A DC-only feedback of the outputs' difference to the gain stage's inputs (a 1e9 s time constant) keeps a mismatch sample from driving the open-loop outputs apart; the ac runs from 1 kHz do not see it.
 
-| row | limit | on the schematics of this tree |
+| row | limit | CI run of 33da439 |
 |---|---|---|
 | cmfb_cm_error | within 1% of VCM, seven corners | -0.93% (ff_hot) to +1.48% (ss_cold), missed at ss_cold |
-| cmfb_cm_error_mc | within 1% of VCM, 40 samples at tt | -3.18% to +2.71%, 17 outside |
-| cmfb_margin | 55 deg or more | 62.1 deg (ff_cold) to 80.4 deg (ss_cold) |
+| cmfb_cm_error_mc | within 1% of VCM, 40 samples at tt | -3.65% to +3.18%, 21 outside |
+| cmfb_margin | 55 deg or more | 61.7 deg (ff_cold) to 80.3 deg |
 | cmfb_off_current | 25 nA, stretch, ff_hot | 12.3 nA |
+
+The CI run takes the extracted `inv_pair`, part of the bench's load. `signoff sim --schematic` on the same tree gave 62.1 deg to 80.4 deg and, over the 40 samples, -3.18% to +2.71% with 17 outside; we have not traced which part of the netlist moves the samples.
 
 Both common-mode rows miss and stay in the pending list. At ss, -40 C the stage's imbalance at rest is -13%, and with a gain of 1.7 the CMFB leaves +1.5% of VCM. A larger gain cuts the margin at ff_cold under 58 degrees in the tool. Over mismatch, the error's spread comes mostly from the amplifier itself: the sense pair's offset enters one to one, and the level pair's and the two mirrors' offsets enter divided by the gain. The tool does not predict that spread yet.
 

@@ -36,7 +36,7 @@ The sense pair is wide for its offset and 0.15 um long, because at ss, -40 C its
 
 ## Power-down
 
-EN low pulls VCF to VDD through MOFF, and the bias pulls VPG to VDD, which cuts both tails. The gain stage and the driver each have their own EN inverter, and their rails (VMG, VMD) and outputs go to VSS through 0.75/0.15 NMOS switches. The `cmfb_off` bench (the `cmfb` bench's circuit with EN at 0 V) gave at ff_hot, on the schematics of this tree:
+EN low pulls VCF to VDD through MOFF, and the bias pulls VPG to VDD, which cuts both tails. The gain stage and the driver each have their own EN inverter, and their rails (VMG, VMD) and outputs go to VSS through 0.75/0.15 NMOS switches. The `cmfb_off` bench (the `cmfb` bench's circuit without its probe, its VCM load and its DC feedback, with EN at 0 V) gave at ff_hot, in `signoff sim --schematic` on the tree of 33da439:
 
 | node | V |
 |---|---|
@@ -44,7 +44,7 @@ EN low pulls VCF to VDD through MOFF, and the bias pulls VPG to VDD, which cuts 
 | VPG, VCF | 1.98, 1.98 |
 | driver outputs, gain stage outputs | 2.7e-9, 2.5e-10 |
 
-The supply current was 12.3 nA (bias, input stage, CMRS, gain stage, driver and CMFB), against a stretch row of 25 nA. Finding 15 of the third review measured 1.06 mA with the pass gate left to the amplifier.
+The supply current was 12.3 nA (bias, input stage, CMRS, gain stage, driver and CMFB), against a stretch row of 25 nA, and the CI run of 33da439 printed the same 12.30 nA. Finding 15 of the third review measured 1.06 mA with the pass gate left to the amplifier.
 
 ## Sizing
 

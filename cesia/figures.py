@@ -180,6 +180,32 @@ def bias_wake(log_text, folder, point, record=BIAS_RECORD, input_stage=INPUT_STA
     return figures | {"tool_wake_us": tool, "bias_wake_err_pct": (tool / measured - 1) * 100}
 
 
+# JOINED CELLS: the differential output within 2 mV of its healthy value and the output common
+# mode within 1% of VCM, both from an operating point with EN high
+BLOCK_SETTLE_BUDGETS = {"ota_ramp_slow": 5e-6}
+BLOCK_SETTLE_FIGURES = ("healthy_vd_v", "healthy_vcm_v", "event_s")
+DIFFERENTIAL_BAND = 2e-3       # V, 1% of the 200 mV step
+
+
+def block_settle(bench, log_text, folder):
+    """Time from the bench's event until the block's outputs hold the wake bench's settled state."""
+    from cesia import settle
+
+    values = read_figures(log_text, BLOCK_SETTLE_FIGURES, bench)
+    vcm = values["healthy_vcm_v"]
+    if not vcm > 0:
+        raise FigureError(f"the healthy VCM must be positive, not {vcm}")
+    try:
+        time, waves = settle.read_waves(Path(folder) / "waves.txt", ("vop", "vom"))
+        outputs = {"vd": waves["vop"] - waves["vom"], "cm": (waves["vop"] + waves["vom"]) / 2}
+        elapsed, _ = settle.settled(time, outputs, {"vd": values["healthy_vd_v"], "cm": vcm},
+                                    {"vd": DIFFERENTIAL_BAND, "cm": 0.01 * vcm}, values["event_s"],
+                                    BLOCK_SETTLE_BUDGETS[bench])
+    except settle.SettleError as error:
+        raise FigureError(str(error)) from None
+    return {"settled_us": elapsed * 1e6}
+
+
 # The figures of these benches are read by signoff from the deck's own lines. The posts only hold
 # each log to one number per line, which signoff does not, so a margin left as the word "positive
 # feedback" fails the run.
@@ -204,6 +230,7 @@ def cmfb_off(log_text):
 BENCHES = {"inv_pair": inv_pair, "bias_op": bias_op, "gm": gm, "bias_off": bias_off, "cmrs": cmrs,
            "cmfb": cmfb, "cmfb_off": cmfb_off}
 BENCHES |= {name: None for name in SETTLE_BUDGETS}
+BENCHES |= {name: None for name in BLOCK_SETTLE_BUDGETS}
 POINTED = ("bias_op", "gm", "cmrs")
 
 
@@ -226,6 +253,8 @@ def main(argv=None):
             figures = bias_wake(text, log.parent, run_point(os.environ))
         elif argv[0] in SETTLE_BUDGETS:
             figures = bias_settle(argv[0], text, log.parent)
+        elif argv[0] in BLOCK_SETTLE_BUDGETS:
+            figures = block_settle(argv[0], text, log.parent)
         elif argv[0] in POINTED:
             figures = BENCHES[argv[0]](text, run_point(os.environ))
         else:

@@ -15,6 +15,7 @@ HEADROOM = 4                   # least tail and pass |VDS|, in UT
 TABLE_FLOOR = 0.045            # least |VDS| of the tables
 VPG_FLOOR = 0.3                # lowest VPG that the error amplifier is asked to reach
 MIN_GAIN_DB = 60.0
+RAIL_BISECTIONS = 14           # of the rail at which the start-up lets go, 0.1 mV at the top of its range
 
 # Threshold shifts that the mismatch prediction perturbs, V
 SHIFTS = ("p_nmos", "p_pmos", "q_nmos", "q_pmos", "input_nmos", "input_pmos", "dv_source",
@@ -64,17 +65,21 @@ class Design:
     reference_switch: Mos          # nfet, gate EN, in series with the reference resistor
     reference_mirror: Mos          # pfet from PREF into NREF
     reference_nmos: Mos            # nfet diode NREF
-    startup_mirror: Mos            # pfet copy of the bias pass device
-    startup_threshold: Mos         # nfet sink from NREF
+    startup_sense: Mos             # nfet copy of replica P's NMOS, gate VCM
+    startup_sense_cascode: Mos     # nfet from SD onto the sense, gate VMB
+    startup_mirror_diode: Mos      # pfet diode SD from VDD
+    startup_mirror: Mos            # pfet from VDD to X, gate SD
+    startup_threshold: Mos         # nfet sink from X, gate NREF
+    startup_hysteresis: Mos        # nfet sink from X, gate NREF, while the start-up is on
+    startup_hysteresis_switch: Mos # nfet in series with it, gate XB
     startup_vqo: Mos               # pfet from VDD towards VQO, gate X
     startup_vx: Mos                # pfet from VDD towards the first stage's output, gate X
     startup_tail: Mos              # pfet from VDD towards the first stage's tail, gate X
     startup_vqo_switch: Mos        # pfet in series with each source, gate ENB
     startup_vx_switch: Mos
     startup_tail_switch: Mos
-    latch_p: Mos                   # inverter from X to XB
-    latch_n: Mos
-    latch_hold: Mos                # pfet from VDD to X, gate XB: holds the start-up released
+    startup_inverter_p: Mos        # inverter from X to XB
+    startup_inverter_n: Mos
     enable_inverter_n: Mos         # EN to ENB
     enable_inverter_p: Mos
     vpg_off: Mos                   # pfet, VPG to VDD while EN is low
@@ -141,6 +146,24 @@ def _loop_error(nmos, pmos, design, temp, vmb, resistance, shifts):
     return design.replica_units * (down - up) - source, vcm, vqi, source, design.replica_units * up
 
 
+def open_loop(nmos, pmos, design, temp, vmb, resistance, vcm_load=VCM_LOAD):
+    """VCM, VQO and the bias current at a VMB, with Q's output left to find its own level."""
+    shifts = dict.fromkeys(SHIFTS, 0.0) | {"vcm_load": vcm_load}
+    vcm = trip(nmos, pmos, design, temp, vmb, shifts)
+
+    def balance(vqo):
+        source = look(pmos, "id", design.dv_source, temp, vmb - vcm, vmb - vqo)
+        for _ in range(3):
+            source = look(pmos, "id", design.dv_source, temp, vmb - vcm, vmb - vqo - source * resistance)
+        down, up = inverter_currents(nmos, pmos, design.unit, temp, vqo + source * resistance, vqo, vmb)
+        return design.replica_units * (down - up) - source, source, design.replica_units * up
+
+    vqo = bisect(lambda value: balance(value)[0], TABLE_FLOOR, vmb - TABLE_FLOOR, np.size(vmb))
+    _, source, q_pmos = balance(vqo)
+    _, unit = inverter_currents(nmos, pmos, design.unit, temp, vcm, vcm, vmb)
+    return vcm, vqo, design.replica_units * unit + q_pmos + source
+
+
 @dataclass
 class Loop:
     """The bias at a set of conditions of one process corner and temperature, an entry each."""
@@ -162,6 +185,7 @@ class Loop:
     pass_vds: np.ndarray
     pass_vdsat: np.ndarray         # 2 ID / gm of the bias pass device
     target_gm: float
+    vcm_load: float                # sunk from the VCM pin, A
     reasons: list                  # why a condition is out of range, '' where it is in
 
     @property
@@ -253,7 +277,8 @@ def solve(design, process, temp, vdd, res="nominal", vcm_load=VCM_LOAD, **shift)
     return Loop(process=process, temp=temp, vdd=vdd, res=res, resistance=resistance, vmb=vmb, vcm=vcm,
                 vqi=vqi, unit_current=unit_current, source_current=source, bias_current=bias_current,
                 vpg=vpg, vmi=vmi, input_current=input_load(vmi), gm=gm, pass_vds=vds,
-                pass_vdsat=2 * bias_current / gm_pass, target_gm=design.target_gm, reasons=reasons)
+                pass_vdsat=2 * bias_current / gm_pass, target_gm=design.target_gm, vcm_load=vcm_load,
+                reasons=reasons)
 
 
 # ERROR AMPLIFIER, REFERENCE AND START-UP
@@ -270,7 +295,13 @@ class Support:
     systematic_offset: np.ndarray  # input referred, VQO less VCM, V
     second_current: np.ndarray
     threshold_current: np.ndarray  # start-up sink
+    hysteresis_current: np.ndarray # second sink, while the start-up is on
+    sense_current: np.ndarray      # copy of replica P's NMOS, through its cascode from SD
+    sense_drain: np.ndarray        # SM, between the sense and its cascode
+    mirror_vsg: np.ndarray         # of the PMOS diode SD, which the mirror into X shares
+    reference_gate: np.ndarray     # NREF, which the sinks share
     release_current: np.ndarray    # bias pass current at which the start-up lets go
+    retake_current: np.ndarray     # bias pass current under which it takes hold again
     idle_margin: np.ndarray        # bias pass current over the release current
     supply_current: np.ndarray     # reference, amplifier and start-up from VDD
     gm_ratio: np.ndarray           # gm of the mirror over gm of the pair
@@ -294,7 +325,64 @@ def reference_branch(design, nmos, pmos, temp, vdd, res):
     return vref, reference, nref
 
 
-def support(design, loop):
+def sense(design, nmos, pmos, temp, vmb, vcm, top):
+    """Current of the start-up's copy of replica P's NMOS, gate at VCM, under its cascode with the
+    gate on VMB and the drain at top, and the node SM between them. The cascode holds the sense off
+    while VMB is too low for P to carry current."""
+    cascode = design.startup_sense_cascode
+
+    def through_cascode(drain):
+        vgs, vds = _clip(vmb - drain, top - drain)
+        return cascode.fingers * nmos.lookup("id", cascode.width, cascode.length, temp, vgs, vds,
+                                             np.clip(drain, 0.0, SENSE_VSB))
+
+    drain = bisect(lambda value: look(nmos, "id", design.startup_sense, temp, vcm, value) - through_cascode(value),
+                   0.0, np.maximum(np.minimum(vmb, top), TABLE_FLOOR), np.size(vmb))
+    return look(nmos, "id", design.startup_sense, temp, vcm, drain), drain
+
+
+def sensed(design, nmos, pmos, temp, vdd, vmb, vcm):
+    """The sense's current, SM, and the VSG of the PMOS diode SD that it feeds, which the mirror
+    into X shares. SD, the cascode's drain, sits a diode's VSG under VDD, which at the slow corners
+    leaves the stack little room, so the two are solved in turn."""
+    top = vdd / 2
+    for _ in range(SENSE_PASSES):
+        current, drain = sense(design, nmos, pmos, temp, vmb, vcm, top)
+        vsg = bisect(lambda value: look(pmos, "id", design.startup_mirror_diode, temp, value, value) - current,
+                     0.0, vdd, np.size(vdd))
+        top = vdd - vsg
+    return current, drain, vsg
+
+
+def _startup_currents(design, nmos, pmos, loop, *sinks):
+    """The bias current at which the mirrored sense meets each of the sinks (infinite where it never
+    does below the operating point). The pin's load is a fixed share of P's current, large near the
+    release, so each is found on the rail the loop climbs rather than scaled from rest."""
+    count = loop.vdd.size
+    vdd, vmb, resistance = (np.tile(value, len(sinks)) for value in (loop.vdd, loop.vmb, loop.resistance))
+    wanted = np.concatenate(sinks)
+    shifts = dict.fromkeys(SHIFTS, 0.0) | {"vcm_load": loop.vcm_load}
+
+    # the sense current that meets a sink, with SD where the mirror then sits
+    vsg = bisect(lambda value: look(pmos, "id", design.startup_mirror, loop.temp, value, vdd / 2) - wanted,
+                 0.0, vdd, vdd.size)
+    needed = look(pmos, "id", design.startup_mirror_diode, loop.temp, vsg, vsg)
+
+    def surplus(rail):
+        vcm = trip(nmos, pmos, design, loop.temp, rail, shifts)
+        return sense(design, nmos, pmos, loop.temp, rail, vcm, vdd - vsg)[0] - needed
+
+    # Where the sense beats a sink even on the tables' least rail, it does so with no loop current.
+    floor = np.full(vdd.size, 2 * TABLE_FLOOR)
+    rail = bisect(surplus, floor, vmb, vdd.size, RAIL_BISECTIONS)
+    current = open_loop(nmos, pmos, design, loop.temp, rail, resistance, loop.vcm_load)[2]
+    current = np.where(surplus(vmb) > 0, np.where(surplus(floor) > 0, 0.0, current), np.inf)
+    return tuple(current[index * count:(index + 1) * count] for index in range(len(sinks)))
+
+
+def support(design, loop, startup=True):
+    """The reference, the error amplifier and the start-up's detector at the loop's conditions; the
+    start-up's release and re-take currents are left NaN unless startup is set."""
     nmos, pmos = device_tables(loop.process)
     temp, vdd = loop.temp, loop.vdd
     count = vdd.size
@@ -328,20 +416,25 @@ def support(design, loop):
                   + look(pmos, "gds", design.second_load, temp, vref, vdd - loop.vpg))
     gain = first * gm_second / gds_second
 
-    # start-up: pass mirror against the threshold sink from NREF
-    def mirrored(vgs):
-        return look(pmos, "id", design.reference_mirror, temp, vref, vdd - vgs)
-
+    # start-up: replica P's current through the sense diode, mirrored into X, against the sinks
+    # from NREF, with X at half the supply
     threshold = look(nmos, "id", design.startup_threshold, temp, nref, vdd / 2)
-    pass_vsg = vdd - loop.vpg
-    per_mirror = (look(pmos, "id", design.bias_pass, temp, pass_vsg, loop.pass_vds)
-                  / look(pmos, "id", design.startup_mirror, temp, pass_vsg, vdd / 2))
-    release = threshold * per_mirror
-    supply = reference + tail + second + mirrored(nref) + threshold
+    hysteresis = look(nmos, "id", design.startup_hysteresis, temp, nref, vdd / 2)
+    sensing, sense_drain, mirror_vsg = sensed(design, nmos, pmos, temp, vdd, loop.vmb, loop.vcm)
+
+    if startup:
+        release, retake = _startup_currents(design, nmos, pmos, loop, threshold + hysteresis, threshold)
+    else:
+        release = retake = np.full(count, np.nan)
+    mirrored = look(pmos, "id", design.reference_mirror, temp, vref, vdd - nref)
+    supply = reference + tail + second + mirrored + sensing + threshold
     return Support(reference_current=reference, tail_current=tail, tail_vds=tail_vds,
                    least_vds=np.full(count, HEADROOM * thermal_voltage(temp)), pair_vsg=vsg,
                    gain_db=20 * np.log10(gain), systematic_offset=(vgs - diode) / first,
-                   second_current=second, threshold_current=threshold, release_current=release,
+                   second_current=second, threshold_current=threshold, hysteresis_current=hysteresis,
+                   sense_current=sensing, sense_drain=sense_drain, mirror_vsg=mirror_vsg, reference_gate=nref,
+                   release_current=release,
+                   retake_current=retake,
                    idle_margin=loop.bias_current / release, supply_current=supply,
                    gm_ratio=gm_load / gm_pair, second_gm=gm_second, pair_gm=gm_pair,
                    mirror_vgs=diode, second_vgs=vgs, reference_vsg=vref)
@@ -376,7 +469,7 @@ def solve_points(design, points, **shift):
         vdd = [points[index].vdd for index in indices]
         res = [points[index].res for index in indices]
         loop = solve(design, process, temp, vdd, res, **shift)
-        parts = support(design, loop)
+        parts = support(design, loop, startup="offset" in shift)
         if "offset" not in shift:
             # the error amplifier's own systematic offset, from a first pass
             loop = solve(design, process, temp, vdd, res, **(shift | {"offset": parts.systematic_offset}))
@@ -423,7 +516,7 @@ def shift_sigmas(design):
 def offset_sigma(design, process="tt", temp=27, vdd=1.8):
     """Input-referred offset sigma of the error amplifier from its pair and its mirror."""
     loop = solve(design, process, temp, vdd)
-    parts = support(design, loop)
+    parts = support(design, loop, startup=False)
     pair = _finger_sigma("pfet_01v8", design.pair) / math.sqrt(design.pair.fingers)
     load = _finger_sigma("nfet_01v8", design.load) / math.sqrt(design.load.fingers)
     return math.sqrt(2) * math.hypot(pair, load * parts.gm_ratio.item())
@@ -452,10 +545,20 @@ TARGET_GM_PER_UNIT = 100e-6    # the unit's gm at ss, -40 C on a 1.50 V rail
 OFFSET_PAIR = 0.35e-3          # shares of the error amplifier's offset sigma, 0.46 mV against 0.5 mV, V
 OFFSET_LOAD = 0.3e-3
 VPG_MARGIN = 0.1               # above VPG_FLOOR at every condition, V
-RELEASE_FRACTION = 0.1         # of the bias pass current at ss, -40 C, 1.62 V
+# The sense lets go only once P carries current, late in VPG's slew, so the release is placed low
+# to keep the loop's overshoot at ff, 125 C short.
+RELEASE_FRACTION = 0.05        # of the bias pass current at ss, -40 C, 1.62 V
+SENSE_FINGERS = 2              # of replica P's NMOS finger, copied by the start-up's sense
+SENSE_VSB = 0.9                # the tables' largest VSB, for the sense's cascode
+SENSE_PASSES = 3               # of the sense's stack and its diode in turn
+HYSTERESIS_FINGERS = 2         # against the threshold's one, so the start-up takes hold again at a third
+DETECTOR = (2.0, 0.5)          # PMOS diode and mirror into X
+SINK = (0.75, 1.0)             # threshold and hysteresis sinks from NREF
+RELEASE_TOLERANCE = 0.1        # of the release current, relative
 LEAST_PASS_FINGERS = 8         # so that the input pass device's ratio rounds within a few percent
 DESIGN_POINT = ("tt", 27, 1.8, "nominal")
 STARTUP_POINT = ("ss", -40, 1.62, "nominal")
+STARTUP_LOAD = 0.0             # sunk from VCM where the release is placed; in the block VCM drives gates alone
 PASS = (4.0, 0.5)
 PAIR = (10.0, 0.18)
 LOAD = (10.0, 1.0)
@@ -467,8 +570,10 @@ STARTUP_SWITCH = Mos(1, 2.0, 0.5)   # 0.15 um leaks too much at ff, 125 C with E
 FIXED = {"bias_cap": Mos(16, *CAP), "input_cap": Mos(16, *CAP), "reference_switch": Mos(1, 2.0, 0.15),
          "startup_vqo": Mos(1, 2.0, 1.0), "startup_vx": Mos(1, 0.75, 1.0), "startup_tail": Mos(1, 0.75, 1.0),
          "startup_vqo_switch": STARTUP_SWITCH, "startup_vx_switch": STARTUP_SWITCH,
-         "startup_tail_switch": STARTUP_SWITCH, "latch_p": Mos(1, 2.0, 0.15), "latch_n": Mos(1, 0.75, 1.0),
-         "latch_hold": Mos(1, 0.75, 1.0),
+         "startup_tail_switch": STARTUP_SWITCH, "startup_threshold": Mos(1, *SINK),
+         "startup_hysteresis": Mos(HYSTERESIS_FINGERS, *SINK), "startup_hysteresis_switch": SWITCH_N,
+         "startup_mirror_diode": Mos(SENSE_FINGERS, *DETECTOR),
+         "startup_inverter_p": Mos(1, 2.0, 0.15), "startup_inverter_n": Mos(1, 0.75, 1.0),
          "enable_inverter_n": SWITCH_N, "enable_inverter_p": SWITCH_P, "vpg_off": SWITCH_P,
          "pref_off": SWITCH_P, "vmb_off": Mos(1, 2.0, 0.15), "vmi_off": Mos(1, 2.0, 0.15),
          "vcm_off": SWITCH_N, "vx_off": SWITCH_N, "x_off": SWITCH_N}
@@ -505,7 +610,9 @@ def size(input_unit, input_units, spread_points, corner_points, log=print):
         second=Mos(4, *LOAD), second_load=Mos(2 * SECOND_RATIO, *CURRENT_SOURCE),
         reference=Mos(2, *CURRENT_SOURCE),
         reference_mirror=Mos(2, *CURRENT_SOURCE), reference_nmos=Mos(2, *CURRENT_SOURCE),
-        startup_mirror=Mos(1, *PASS), startup_threshold=Mos(1, *CURRENT_SOURCE), **FIXED)
+        startup_sense=Mos(SENSE_FINGERS, source.nmos_width, source.length),
+        startup_sense_cascode=Mos(SENSE_FINGERS, source.nmos_width, source.length), startup_mirror=Mos(1, *DETECTOR),
+        **FIXED)
 
     for _ in range(2):
         design = _calibrate(design, spread_points, log)
@@ -515,7 +622,7 @@ def size(input_unit, input_units, spread_points, corner_points, log=print):
     # reference resistor for the design point's current
     reference_length = design.reference_length
     for _ in range(12):
-        parts = support(design, _at(design, DESIGN_POINT))
+        parts = support(design, _at(design, DESIGN_POINT), startup=False)
         reference_length *= parts.reference_current.item() / REFERENCE_CURRENT
         design = replace(design, reference_length=reference_length)
 
@@ -524,7 +631,7 @@ def size(input_unit, input_units, spread_points, corner_points, log=print):
     pair = math.ceil((math.sqrt(2) * _finger_sigma("pfet_01v8", Mos(1, *PAIR)) / OFFSET_PAIR) ** 2)
     design = replace(design, pair=Mos(pair, *PAIR))
     for _ in range(MIRROR_PASSES):
-        ratio = support(design, _at(design, DESIGN_POINT)).gm_ratio.item()
+        ratio = support(design, _at(design, DESIGN_POINT), startup=False).gm_ratio.item()
         load = math.ceil((math.sqrt(2) * _finger_sigma("nfet_01v8", Mos(1, *LOAD)) * ratio
                           / OFFSET_LOAD) ** 2)
         if load == design.load.fingers:
@@ -538,7 +645,7 @@ def size(input_unit, input_units, spread_points, corner_points, log=print):
         f" offset sigma {offset_sigma(design) * 1000:.3f} mV")
 
     # nulling resistor from the second stage's gm at the design point
-    gm_second = support(design, _at(design, DESIGN_POINT)).second_gm.item()
+    gm_second = support(design, _at(design, DESIGN_POINT), startup=False).second_gm.item()
     process, temp, vdd, res = DESIGN_POINT
     design = replace(design, nulling_length=float(resistor.length_for(NULLING_FACTOR / gm_second,
                                                                       NULLING_WIDTH, temp, res)))
@@ -612,19 +719,23 @@ def _spread(design, points):
 
 
 def _threshold(design):
-    """NREF and the threshold sink share one geometry, so the release follows the reference."""
-    loop = _at(design, STARTUP_POINT)
+    """The fewest mirror fingers, with the NREF diode that places the release nearest the start-up
+    point's fraction, that come within the tolerance. Few fingers keep the sense diode's node small,
+    and that node has to fall from VDD before the start-up can let go."""
+    loop = _at(design, STARTUP_POINT, vcm_load=STARTUP_LOAD)
     wanted = RELEASE_FRACTION * loop.bias_current.item()
-    best = None
-    for diode in range(1, 17):
-        for sink in range(1, 5):
+    for mirror in range(1, 25):
+        best = None
+        for diode in range(1, 17):
             trial = replace(design, reference_nmos=Mos(diode, *CURRENT_SOURCE),
-                            startup_threshold=Mos(sink, *CURRENT_SOURCE))
-            release = support(trial, loop).release_current.item()
-            error = abs(math.log(release / wanted))
+                            startup_mirror=Mos(mirror, *DETECTOR))
+            error = abs(math.log(support(trial, loop).release_current.item() / wanted))
             if best is None or error < best[0] - 1e-9:
                 best = (error, trial)
-    return best[1]
+        if best[0] <= math.log(1 + RELEASE_TOLERANCE):
+            return best[1]
+    raise SizeError(f"no start-up mirror of up to 24 fingers releases within {RELEASE_TOLERANCE:.0%} of"
+                    f" {wanted * 1e6:.2f} uA at {STARTUP_POINT}")
 
 
 # REPORT
@@ -640,16 +751,16 @@ def check(design, points):
 def budget(design, points):
     rows = solve_points(design, points)
     lines = ["corner   VDD   VMB    VCM    dV    VPG    VMI    gm dev  Ibias  pass VDS/VDSAT  tail VDS"
-             "  gain   release  margin",
+             "  gain   release  retake  margin",
              "         V     V      V      mV    V      V      %       uA     V               V"
-             "         dB     uA"]
+             "         dB     uA       uA"]
     for row in rows:
         point = row["point"]
         lines.append(
             f"{point.corner:8s} {point.vdd:<5g} {row['vmb']:.3f}  {row['vcm']:.3f}  {row['dv'] * 1e3:4.1f}"
             f"  {row['vpg']:.3f}  {row['vmi']:.3f}  {row['gm_dev_pct']:+6.2f}  {row['bias_current'] * 1e6:5.1f}"
             f"  {row['pass_vds']:.3f}/{row['pass_vdsat']:.3f}     {row['tail_vds']:.3f}    {row['gain_db']:4.1f}"
-            f"   {row['release_current'] * 1e6:5.1f}    {row['idle_margin']:4.1f}")
+            f"   {row['release_current'] * 1e6:5.1f}    {row['retake_current'] * 1e6:5.1f}   {row['idle_margin']:4.1f}")
     sigma, terms, _ = gm_sigma(design)
     share = ", ".join(f"{name} {value:+.2f}%" for name, value in sorted(terms.items(), key=lambda item: -abs(item[1])))
     lines.append(f"sigma(gm) at tt, 27 C, 1.8 V: {sigma:.2f}% ({share})")

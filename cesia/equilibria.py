@@ -4,7 +4,7 @@ import numpy as np
 
 from cesia import resistor
 from cesia.bias import (SHIFTS, TABLE_FLOOR, VCM_LOAD, Mos, device_tables, inverter_currents, look,
-                        reference_branch, solve, trip)
+                        reference_branch, sensed, solve, trip)
 from cesia.numeric import bisect
 
 STEP = 0.005                   # of the forced VPG, V
@@ -18,8 +18,8 @@ class EquilibriumError(ValueError):
 
 @dataclass
 class Transfer:
-    """The loop broken at VPG: for each VPG forced on the pass devices and the detector's mirror,
-    from VDD down to 0 V, the VPG that the error amplifier drives."""
+    """The loop broken at VPG: for each VPG forced on the pass devices, from VDD down to 0 V, the
+    VPG that the error amplifier drives."""
     forced: np.ndarray
     returned: np.ndarray
     current: np.ndarray            # bias current, through the bias pass device
@@ -48,16 +48,37 @@ def _id(table, mos, temp, vgs, vds):
 
 # START-UP
 
-def _startup(design, nmos, pmos, temp, vdd, forced, nref):
-    """Whether the detector has let go, and the gate X of the sources while it has not. The latch
-    holds X at VDD once the mirror wins, and the sweep runs from VDD down, the way the loop wakes,
-    so the detector's own comparison decides."""
-    count = forced.size
-    vsg = vdd - forced
-    mirror = look(pmos, "id", design.startup_mirror, temp, vsg, vdd / 2)
-    sink = look(nmos, "id", design.startup_threshold, temp, nref, vdd / 2)
-    released = mirror > sink
+def let_go(pull_up, threshold, hysteresis):
+    """Whether the detector has let go at each point of a sweep from VDD down. It is on at the first
+    point, as EN leaves X low, lets go where the pull-up beats the threshold and hysteresis sinks
+    together, takes hold again where the pull-up falls under the threshold sink alone, and keeps
+    the state of the point before anywhere else."""
+    pull_up, threshold, hysteresis = np.broadcast_arrays(*(np.asarray(value, dtype=float)
+                                                           for value in (pull_up, threshold, hysteresis)))
+    released = np.zeros(pull_up.shape, dtype=bool)
+    state = False
+    for index in range(pull_up.size):
+        if state:
+            state = bool(pull_up[index] >= threshold[index])
+        else:
+            state = bool(pull_up[index] > threshold[index] + hysteresis[index])
+        released[index] = state
+    return released
+
+
+def _startup(design, nmos, pmos, temp, vdd, vmb, vcm, nref):
+    """Whether the detector has let go, and the gate X of the sources while it has not. The sense
+    copies replica P's NMOS at VCM, under a cascode on VMB, into the diode SD, whose mirror pulls X
+    up against the sinks from NREF. They are compared with X at mid-rail, as the sizing compares them, and the
+    hysteresis sink's switch is taken as closed while X is low."""
+    count = vcm.size
+    vsg = sensed(design, nmos, pmos, temp, np.full(count, float(vdd)), vmb, vcm)[2]
+    pull_up = look(pmos, "id", design.startup_mirror, temp, vsg, vdd / 2)
+    threshold = look(nmos, "id", design.startup_threshold, temp, nref, vdd / 2)
+    hysteresis = look(nmos, "id", design.startup_hysteresis, temp, nref, vdd / 2)
+    released = let_go(pull_up, threshold, hysteresis)
     low = bisect(lambda x: look(nmos, "id", design.startup_threshold, temp, nref, x)
+                  + look(nmos, "id", design.startup_hysteresis, temp, nref, x)
                   - look(pmos, "id", design.startup_mirror, temp, vsg, vdd - x), 0.0, vdd, count)
     return released, np.where(released, vdd, low)
 
@@ -132,19 +153,10 @@ def _amplifier(design, nmos, pmos, temp, vdd, vref, vqo, vcm, gate):
 
 # LOOP BROKEN AT VPG
 
-def transfer(design, process, temp, vdd, res="nominal", vcm_load=VCM_LOAD, startup=True, step=STEP):
-    """The returned VPG for every forced VPG from VDD down to 0 V, at one process corner,
-    temperature, supply and resistor corner; vcm_load is sunk from VCM (negative sources it)."""
-    nmos, pmos = device_tables(process)
-    forced = np.round(np.arange(vdd, -step / 2, -step), 9)
+def _bias(design, nmos, pmos, temp, vdd, forced, resistance, vcm_load, released, gate):
+    """VMB, VCM, VQO and the bias current at every forced VPG, with the start-up's sources, gate at
+    gate, on wherever the detector has not let go."""
     count = forced.size
-    supply = np.full(count, float(vdd))
-    resistance = float(resistor.resistance(design.resistor_width, design.resistor_length, temp, res))
-    vref, _, nref = reference_branch(design, nmos, pmos, temp, supply, [res] * count)
-    if startup:
-        released, gate = _startup(design, nmos, pmos, temp, vdd, forced, nref)
-    else:
-        released, gate = np.ones(count, dtype=bool), supply
 
     def rail_error(vmb):
         drawn = _replicas(design, nmos, pmos, temp, vmb, resistance, vcm_load, vdd, gate)[2]
@@ -170,6 +182,27 @@ def transfer(design, process, temp, vdd, res="nominal", vcm_load=VCM_LOAD, start
         vqo = np.where(dead, rest, vqo)
         vmb = np.where(dead, 0.0, vmb)
         current = np.where(dead, look(pmos, "id", design.bias_pass, temp, vdd - forced, vdd), current)
+    return vmb, vcm, vqo, current
+
+
+def transfer(design, process, temp, vdd, res="nominal", vcm_load=VCM_LOAD, startup=True, step=STEP):
+    """The returned VPG for every forced VPG from VDD down to 0 V, at one process corner,
+    temperature, supply and resistor corner; vcm_load is sunk from VCM (negative sources it)."""
+    nmos, pmos = device_tables(process)
+    forced = np.round(np.arange(vdd, -step / 2, -step), 9)
+    count = forced.size
+    supply = np.full(count, float(vdd))
+    resistance = float(resistor.resistance(design.resistor_width, design.resistor_length, temp, res))
+    vref, _, nref = reference_branch(design, nmos, pmos, temp, supply, [res] * count)
+    released, gate = np.ones(count, dtype=bool), supply
+    bias = _bias(design, nmos, pmos, temp, vdd, forced, resistance, vcm_load, released, gate)
+
+    # The detector decides on the bias without the sources' push. Where it lets go, X has risen
+    # towards mid-rail and the push lifts VCM by a few millivolts at most; a second pass puts it in.
+    if startup:
+        released, gate = _startup(design, nmos, pmos, temp, vdd, bias[0], bias[1], nref)
+        bias = _bias(design, nmos, pmos, temp, vdd, forced, resistance, vcm_load, released, gate)
+    vmb, vcm, vqo, current = bias
     returned = _amplifier(design, nmos, pmos, temp, vdd, vref, vqo, vcm, gate)
     return Transfer(forced=forced, returned=returned, current=current, vmb=vmb, vcm=vcm, vqo=vqo,
                     released=released, vdd=float(vdd))
@@ -217,7 +250,8 @@ def equilibria(design, process, temp, vdd, res="nominal", vcm_load=VCM_LOAD, sta
 
 
 def release(loop):
-    """The bias current at which the start-up lets go, or None where it never takes hold."""
+    """The bias current at the first point where the start-up lets go, None where it never takes
+    hold, and NaN where it never lets go."""
     if loop.released[0]:
         return None
     first = np.flatnonzero(loop.released)
@@ -244,7 +278,7 @@ def report(design, corner, vdd=None, vcm_load=VCM_LOAD):
         if startup:
             left = next((item for item in found if item.stable
                          and loop.released[np.argmin(np.abs(loop.forced - item.vpg))]), None)
-            let_go = release(loop)
+            letting_go = release(loop)
         for item in found:
             where = {"top": "VPG at VDD, no current", "bottom": "VPG at 0 V", "": ""}[item.rail]
             if startup and item is left:
@@ -253,8 +287,8 @@ def report(design, corner, vdd=None, vcm_load=VCM_LOAD):
                          f"  {'yes' if item.stable else 'no':6s}  {where}".rstrip())
         if not found:
             lines.append(f"{'sized' if startup else 'removed':9s} none")
-    if let_go is not None:
-        lines.append(f"the start-up lets go at {let_go * 1e6:.3g} uA of bias current")
+    if letting_go is not None:
+        lines.append(f"the start-up lets go at {letting_go * 1e6:.3g} uA of bias current")
     if left is None:
         lines.append("the start-up leaves the loop at no stable equilibrium")
     return "\n".join(lines)

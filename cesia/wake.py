@@ -5,8 +5,7 @@ import numpy as np
 from scipy import linalg
 
 from cesia import capacitor, resistor
-from cesia.bias import (SHIFTS, TABLE_FLOOR, VCM_CAPACITANCE, VCM_LOAD, Mos, device_tables, inverter_currents,
-                        look, solve, support, trip)
+from cesia.bias import TABLE_FLOOR, VCM_CAPACITANCE, Mos, device_tables, look, open_loop, solve, support
 from cesia.numeric import bisect
 
 BAND = 0.01                    # of VCM, on VCM and on the input pair's rail
@@ -34,26 +33,6 @@ def capacitances(table, mos, temp, vgs, vds):
 
 def _conductance(table, mos, temp, vgs, vds):
     return look(table, "gm", mos, temp, vgs, vds), look(table, "gds", mos, temp, vgs, vds)
-
-
-# OPEN LOOP
-
-def _open_loop(nmos, pmos, design, temp, vmb, resistance):
-    """VCM, VQO and the bias current at a VMB, with Q's output left to find its own level."""
-    shifts = dict.fromkeys(SHIFTS, 0.0) | {"vcm_load": VCM_LOAD}
-    vcm = trip(nmos, pmos, design, temp, vmb, shifts)
-
-    def balance(vqo):
-        source = look(pmos, "id", design.dv_source, temp, vmb - vcm, vmb - vqo)
-        for _ in range(3):
-            source = look(pmos, "id", design.dv_source, temp, vmb - vcm, vmb - vqo - source * resistance)
-        down, up = inverter_currents(nmos, pmos, design.unit, temp, vqo + source * resistance, vqo, vmb)
-        return design.replica_units * (down - up) - source, source, design.replica_units * up
-
-    vqo = bisect(lambda value: balance(value)[0], TABLE_FLOOR, vmb - TABLE_FLOOR, np.size(vmb))
-    _, source, q_pmos = balance(vqo)
-    _, unit = inverter_currents(nmos, pmos, design.unit, temp, vcm, vcm, vmb)
-    return vcm, vqo, design.replica_units * unit + q_pmos + source
 
 
 # SMALL SIGNAL
@@ -102,7 +81,7 @@ def network(design, loop, parts, index):
                                                                                      vmi - vcm, vmi - vcm)
 
     # the replicas' levels and the bias current against VMB, Q's output free
-    levels = [_open_loop(nmos, pmos, design, temp, np.array([vmb + sign * STEP]), loop.resistance[index:index + 1])
+    levels = [open_loop(nmos, pmos, design, temp, np.array([vmb + sign * STEP]), loop.resistance[index:index + 1])
               for sign in (1, -1)]
     common_slope = float((levels[0][0] - levels[1][0])[0] / (2 * STEP))
     output_slope = float((levels[0][1] - levels[1][1])[0] / (2 * STEP))
@@ -119,16 +98,17 @@ def network(design, loop, parts, index):
             + capacitances(nmos, design.load, temp, mirror, mirror)[1])
     c_vpg = (capacitances(pmos, design.bias_pass, temp, vsg, vdd - vmb)[0]
              + capacitances(pmos, design.input_pass, temp, vsg, vdd - vmi)[0]
-             + capacitances(pmos, design.startup_mirror, temp, vsg, 2 * TABLE_FLOOR)[0]
              + capacitances(nmos, design.second, temp, second_vgs, vpg)[1]
              + capacitances(pmos, design.second_load, temp, reference, vsg)[1])
     c_vmb = (capacitances(nmos, design.bias_cap, temp, vmb, TABLE_FLOOR)[0]
              + 2 * capacitances(pmos, replica_p, temp, up, up)[2]
              + capacitances(pmos, design.dv_source, temp, up, vmb - vqi)[2]
+             + capacitances(nmos, design.startup_sense_cascode, temp, vmb / 2, vdd / 2)[0]
              + capacitances(pmos, design.bias_pass, temp, vsg, vdd - vmb)[1])
     c_vcm = (VCM_CAPACITANCE + capacitances(pmos, design.pair, temp, pair_vsg, pair_vds)[0]
              + capacitances(pmos, design.dv_source, temp, up, vmb - vqi)[0]
-             + capacitances(nmos, replica_n, temp, vcm, vcm)[0] + capacitances(pmos, replica_p, temp, up, up)[0])
+             + capacitances(nmos, replica_n, temp, vcm, vcm)[0] + capacitances(pmos, replica_p, temp, up, up)[0]
+             + capacitances(nmos, design.startup_sense, temp, vcm, vcm)[0])
     c_vqo = (capacitances(pmos, design.pair, temp, pair_vsg, pair_vds)[0]
              + capacitances(nmos, replica_n, temp, vqi, vcm)[1] + capacitances(pmos, replica_p, temp, vmb - vqi, up)[1])
     c_vmi = (capacitances(nmos, design.input_cap, temp, vmi, TABLE_FLOOR)[0]
@@ -366,7 +346,7 @@ def predict_points(design, points):
     for (process, temp), indices in groups.items():
         loop = solve(design, process, temp, [points[index].vdd for index in indices],
                      [points[index].res for index in indices])
-        result = predict(design, loop, support(design, loop))
+        result = predict(design, loop, support(design, loop, startup=False))
         for position, index in enumerate(indices):
             found[index] = {name: value[position].item() for name, value in vars(result).items()}
     return found

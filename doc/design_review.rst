@@ -368,16 +368,19 @@ test or run that will hold each one.
        budget had no phase for NBIAS.
      - The start-up stays released until EN falls, or the tool models its
        return, and NBIAS's charge becomes a phase of the wake prediction.
-     - The bias part is covered. The start-up is latched once released
-       and reset by EN, and its sources take VDD through a switch each, so
-       that EN's edge no longer lifts the latch's input. The tool's wake
+     - The bias part is covered. The start-up senses replica P's current
+       and takes hold again only where that current falls under its
+       threshold sink alone, a third of the two sinks it beats to let go,
+       and in the bias's wake and rewake benches it lets go once at every
+       corner. Its sources take VDD through a switch each. The tool's wake
        prediction lets the reference and first-stage phases overlap and
        settles only what the slew leaves. ``bias_wake_prediction`` holds
-       on the schematic at the seven corners (-19.3% to +7.9% in the CI
-       run of 4504397), and
+       on the schematic at the seven corners (-23.4% to +17.0% in signoff
+       sim on the schematics, 2026-12-25), and
        ``test_wake_prediction_near_the_edge`` in
        ``tests/test_bias_spice.py`` holds it at ff, 125 C, 1.62 V with
-       high passives and the extracted ``inv_pair`` (+18.4%). The tests
+       high passives and the extracted ``inv_pair`` (+6.7% in a run on the
+       same day). The tests
        of ``cesia.wake``'s new parts are in ``tests/test_wake.py``.
        NBIAS's charge is a phase of the tool's OTA budget (0.195 us to
        0.326 us), and ``test_nbias_wake_against_tool`` holds it against a
@@ -409,13 +412,12 @@ crossing finder on drawn transfers and the broken loop against the tool's
 closed-loop solve, and ``tests/test_equilibria_spice.py`` holds the tool
 against ngspice at ss_cold, tt and ff_hot, with and without the start-up,
 with 1 uA sunk, none and 1 uA sourced, and at 1.2 V and 0.9 V. With the
-load sunk or absent the loop has only its operating point, so the
-zero-current state is not a rest state and ``startup_removed`` stays a listed
-miss. With 1 uA sourced the loop rests at zero current at every corner, and
-the latched start-up was seen to leave the bias there in transient runs, so
-the pin table of ``cgm_bias`` now allows a sunk load only. The bias cell's
-note gives the runs, the two listed misses of the comparison and the one of
-the study below the supply range.
+load sunk or absent the broken loop has only its operating point at DC, yet
+in the joined cells on a slow supply ramp the bias without its start-up stays
+near zero current, which ``startup_removed`` shows in ``ota_ramp_slow``.
+With 1 uA sourced the loop rests at zero current at every corner, and the pin
+table of ``cgm_bias`` allows a sunk load only. The bias cell's note gives the
+runs and the listed misses of the comparison.
 
 Repairs after the third review
 ------------------------------
@@ -613,3 +615,22 @@ says what was changed and which test or run holds it.
        two-core CI run of a2f03db the four faults took 66, 70, 8 and 21 s
        and were caught, and the faults group 175 s, against 630 s in the
        run of f59f41d (README, "CI time").
+
+Findings on the joined cells
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 44 36 16
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - With VCM unloaded and EN high, the joined cells stayed off after slow
+       supply ramps when cold, because the start-up latched before the
+       reference conducted.
+     - The start-up senses replica P's current, with hysteresis instead of a
+       latch.
+     - ``ota_ramp_slow``

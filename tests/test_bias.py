@@ -137,21 +137,43 @@ def test_gain(design, cold, monkeypatch, figure):
     only_problem(bias.check(design, [COLD]), f"the error amplifier's gain is {cold['gain_db']:.1f} dB, under")
 
 
+def sinks_times(design, factor):
+    """The start-up's threshold and hysteresis sinks, each with factor times its fingers."""
+    threshold, hysteresis = design.startup_threshold, design.startup_hysteresis
+    return replace(design, startup_threshold=with_fingers(threshold, factor * threshold.fingers),
+                   startup_hysteresis=with_fingers(hysteresis, factor * hysteresis.fingers))
+
+
 def test_startup_idle_margin(design, cold, figure):
-    # the threshold current, and with it the release, scales with the sink's fingers
-    fingers = math.floor(cold["idle_margin"] * design.startup_threshold.fingers)
-    weak = replace(design, startup_threshold=with_fingers(design.startup_threshold, fingers))
-    strong = replace(design, startup_threshold=with_fingers(design.startup_threshold, fingers + 1))
-    (weak_row,) = bias.solve_points(weak, [COLD])
-    (strong_row,) = bias.solve_points(strong, [COLD])
+    # The release rises with the sinks, but not in proportion, because the pin's load is a fixed share
+    # of P's current, so the sinks grow until the margin falls under 1.
+    factor, rows = 1, {}
+    while True:
+        (rows[factor],) = bias.solve_points(sinks_times(design, factor), [COLD])
+        if rows[factor]["idle_margin"] < 1:
+            break
+        assert factor < 60, "the idle margin does not fall under 1 with up to 60 times the sinks"
+        factor += 1
+    factor -= 1
+    weak, strong = sinks_times(design, factor), sinks_times(design, factor + 1)
+    weak_row, strong_row = rows[factor], rows[factor + 1]
     figure("bias start-up idle margin at ss, -40 C, 1.62 V",
-           f"{cold['idle_margin']:.2f} with {design.startup_threshold.fingers} sink fingers,"
-           f" {weak_row['idle_margin']:.3f} with {fingers}, {strong_row['idle_margin']:.3f} with {fingers + 1}")
+           f"{cold['idle_margin']:.2f} as sized, {weak_row['idle_margin']:.3f} with {factor} times the sinks,"
+           f" {strong_row['idle_margin']:.3f} with {factor + 1} times")
     assert weak_row["idle_margin"] > 1 > strong_row["idle_margin"]
     assert bias.check(weak, [COLD]) == []
 
     only_problem(bias.check(strong, [COLD]),
                  f"the start-up detector is not idle (margin {strong_row['idle_margin']:.2f})")
+
+
+def test_startup_takes_hold_again_at_the_threshold_alone(design, cold):
+    # without the hysteresis sink the start-up would let go where it now takes hold again
+    (alone,) = bias.solve_points(replace(design, startup_hysteresis=with_fingers(design.startup_hysteresis, 0)), [COLD])
+    assert cold["retake_current"] == pytest.approx(alone["release_current"], rel=1e-9)
+    assert cold["retake_current"] < cold["release_current"]
+    assert cold["hysteresis_current"] == pytest.approx(
+        cold["threshold_current"] * design.startup_hysteresis.fingers / design.startup_threshold.fingers, rel=1e-9)
 
 
 # LOOPS THAT CANNOT BALANCE

@@ -33,6 +33,12 @@ MIN_LOOP_GAIN_DB = 50.0
 MIN_PHASE_MARGIN = 45.0
 # limits of the tool against the bench's .op, V
 OP_LIMITS = {"vmb": 0.005, "vmi": 0.005, "vcm": 0.002, "vpg": 0.010}
+# limits of the tool's start-up detector against the bench's .op
+SENSE_CURRENT = 0.05               # relative
+DETECTOR_GATE = 0.010              # NREF and the PMOS diode's gate, V
+SENSE_DRAIN = 0.030                # SM, V
+SINK_CURRENT = 0.05                # relative, at the bench's X
+DETECTOR_CORNERS = ("tt", "ss_cold", "ff_hot")
 # limits of the tool's loop against the bench's
 LOOP_GAIN_TOLERANCE_DB = 3.0
 CROSSOVER_TOLERANCE = 0.30         # relative to the bench's
@@ -356,6 +362,44 @@ def test_bias_op_against_tool(tmp_path, figure):
            ", ".join(f"{name.upper()} {row[name]:.4f} V ({error * 1000:+.2f} mV)" for name, error in errors.items()))
     for name, limit in OP_LIMITS.items():
         assert abs(errors[name]) < limit, (name, errors)
+
+
+# The PMOS diode SD carries the copy of replica P's current and the threshold sink the copy of the
+# reference. With the start-up let go, X sits near VDD and the hysteresis sink is switched out, so
+# the tool's sink is taken at the bench's X. The tool takes the sense's cascode at half the supply,
+# so SM is held loosely.
+def detector_deck(process, temp, vdd):
+    probes = ["let sense_ua = abs(@m.xbias.xmsd.msky130_fd_pr__pfet_01v8[id]) * 1e6",
+              "let sink_ua = abs(@m.xbias.xmun.msky130_fd_pr__nfet_01v8[id]) * 1e6",
+              "print sense_ua sink_ua", 'echo "sd_v = $&v(xbias.sd)"', 'echo "sm_v = $&v(xbias.sm)"',
+              'echo "nref_v = $&v(xbias.nref)"',
+              'echo "x_v = $&v(xbias.x)"']
+    return bias_op_deck(process, temp, vdd).replace("\n.endc\n", "\n" + "\n".join(probes) + "\n.endc\n", 1)
+
+
+@pytest.mark.parametrize("name", DETECTOR_CORNERS)
+def test_detector_against_tool(name, design, tmp_path, figure):
+    corner = spec.corners(LIMITS)[name]
+    point = spec.Point(corner.name, corner.process, corner.temp, corner.vdd, corner.res, corner.cap)
+    copy_netlists(tmp_path)
+    text = ngspice(tmp_path, detector_deck(corner.process, corner.temp, corner.vdd))
+    bench = figures.read_figures(text, ("sense_ua", "sink_ua", "sd_v", "sm_v", "nref_v", "x_v"))
+    _, row = figures.predicted(point, RECORD, STAGE)
+    nmos, _ = bias.device_tables(corner.process)
+    sink = bias.look(nmos, "id", design.startup_threshold, corner.temp, row["reference_gate"], bench["x_v"]).item()
+    sense_error = row["sense_current"] * 1e6 / bench["sense_ua"] - 1
+    gate_errors = {"SD": corner.vdd - row["mirror_vsg"] - bench["sd_v"], "NREF": row["reference_gate"] - bench["nref_v"]}
+    drain_error = row["sense_drain"] - bench["sm_v"]
+    sink_error = sink * 1e6 / bench["sink_ua"] - 1
+    figure("bias start-up detector, tool against the schematic's .op",
+           f"{name}: sense {row['sense_current'] * 1e6:.3f} uA against {bench['sense_ua']:.3f} uA ({sense_error:+.1%}),"
+           + "".join(f" {node} {error * 1000:+.1f} mV," for node, error in (gate_errors | {"SM": drain_error}).items())
+           + f" sink at X {sink * 1e6:.4f} uA against {bench['sink_ua']:.4f} uA ({sink_error:+.1%})")
+    assert bench["x_v"] > corner.vdd - 0.1, "the start-up has not let go"
+    assert abs(sense_error) < SENSE_CURRENT
+    assert all(abs(error) < DETECTOR_GATE for error in gate_errors.values()), gate_errors
+    assert abs(drain_error) < SENSE_DRAIN
+    assert abs(sink_error) < SINK_CURRENT
 
 
 # LOOP STABILITY

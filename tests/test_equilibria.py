@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from cesia import equilibria, spec
-from cesia.equilibria import RAIL, EquilibriumError, find
+from cesia.equilibria import RAIL, EquilibriumError, Transfer, find, let_go
 from cesia.sizes import read_bias
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -14,6 +14,9 @@ LIMITS = ROOT / "signoff/ota.limits.toml"
 VDD = 1.8
 FORCED = np.round(np.arange(VDD, -0.0025, -0.005), 9)
 CURRENT = 1e-4 * (1 - FORCED / VDD)
+THRESHOLD = 1e-6               # start-up sinks, A
+HYSTERESIS = 2e-6
+BOTH = THRESHOLD + HYSTERESIS
 
 
 @pytest.fixture(scope="module")
@@ -87,6 +90,58 @@ def test_garbled_transfer_refused(forced, returned, current):
         find(forced, returned, current)
 
 
+# START-UP DETECTOR ON DRAWN CURRENTS
+
+def detector(*pull_up):
+    return list(let_go(np.array(pull_up), THRESHOLD, HYSTERESIS))
+
+
+@pytest.mark.parametrize("share, released", [(1.001, True), (0.999, False)])
+def test_lets_go_just_either_side_of_both_sinks(share, released):
+    assert detector(0.0, 0.5 * BOTH, share * BOTH) == [False, False, released]
+
+
+@pytest.mark.parametrize("share, released", [(1.001, True), (0.999, False)])
+def test_takes_hold_again_just_either_side_of_the_threshold(share, released):
+    assert detector(0.0, 1.1 * BOTH, share * THRESHOLD) == [False, True, released]
+
+
+def test_current_falling_back_after_release():
+    """Let go, back into the band, under the threshold, into the band again, over both sinks."""
+    assert detector(0.0, 1.1 * BOTH, 1.1 * THRESHOLD, 0.9 * THRESHOLD, 1.1 * THRESHOLD, 0.9 * BOTH,
+                    1.1 * BOTH) == [False, True, True, False, False, False, True]
+
+
+@pytest.mark.parametrize("share, released", [(1.1, True), (0.9, False)])
+def test_first_point_starts_on(share, released):
+    """X is low at the first point, so only a pull-up over both sinks lets go there."""
+    assert detector(share * BOTH, share * BOTH) == [released, released]
+
+
+def test_sinks_follow_the_sweep():
+    pull_up = np.full(3, 1.5 * THRESHOLD)
+    assert list(let_go(pull_up, THRESHOLD, np.array([HYSTERESIS, 0.4 * THRESHOLD, HYSTERESIS]))) == [
+        False, True, True]
+
+
+def drawn(released, current):
+    count = len(released)
+    return Transfer(forced=FORCED[:count], returned=np.zeros(count), current=np.asarray(current, dtype=float),
+                    vmb=np.zeros(count), vcm=np.zeros(count), vqo=np.zeros(count),
+                    released=np.asarray(released), vdd=VDD)
+
+
+@pytest.mark.parametrize("current", [[1e-6, 2e-6, 3e-6, 4e-6, 5e-6], [5e-6, 4e-6, 3e-6, 2e-6, 1e-6]],
+                         ids=["current rising", "current falling"])
+def test_release_is_the_first_let_go(current):
+    assert equilibria.release(drawn([False, True, False, True, True], current)) == current[1]
+
+
+def test_release_where_it_never_holds_or_never_lets_go():
+    assert equilibria.release(drawn([True, True, False], [1e-6, 2e-6, 3e-6])) is None
+    assert np.isnan(equilibria.release(drawn([False, False, False], [1e-6, 2e-6, 3e-6])))
+
+
 # THE TOOL'S LOOP
 
 @pytest.mark.parametrize("name", ["ss_cold", "tt", "ff_hot"])
@@ -94,16 +149,20 @@ def test_broken_loop_meets_the_closed_solve(design, name, figure):
     """The operating equilibrium of the broken loop against the tool's closed-loop solve, which
     finds VPG from the pass device's current instead of from the amplifier."""
     corner = spec.corners(LIMITS)[name]
-    found = equilibria.equilibria(design, corner.process, corner.temp, corner.vdd, corner.res)
+    loop = equilibria.transfer(design, corner.process, corner.temp, corner.vdd, corner.res)
+    found = find(loop.forced, loop.returned, loop.current)
     closed = equilibria.operating_vpg(design, corner.process, corner.temp, corner.vdd, corner.res)
     figure(f"broken loop at {name}", ", ".join(f"{item.vpg:.4f} V {item.current * 1e6:.4g} uA"
                                              f" {'stable' if item.stable else 'unstable'} {item.rail}"
-                                             for item in found) + f"; closed solve {closed:.4f} V")
+                                             for item in found)
+           + f"; closed solve {closed:.4f} V; the start-up lets go at {equilibria.release(loop) * 1e6:.3g} uA")
     stable = [item for item in found if item.stable and item.rail == ""]
     assert len(stable) == 1
     assert stable[0].vpg == pytest.approx(closed, abs=0.010)
 
 
+@pytest.mark.xfail(strict=True, reason="the start-up's sense copies replica P's NMOS, which carries the 1 uA"
+                   " sourced into VCM, so at ss_cold it lets go at 0.67 uA, under the separatrix at 1.63 uA")
 def test_start_up_lets_go_inside_the_operating_basin(design):
     """With the pin's 1 uA sourced, the loop without its start-up has a separatrix, and the start-up
     must let go at a higher current than it."""

@@ -23,7 +23,7 @@ TOLERANCE = 0.020              # of an equilibrium's VPG, tool against ngspice, 
 RAILS = ("top", "bottom", "")
 CORNERS = ("ss_cold", "tt", "ff_hot")
 LOADS = (1e-6, 0.0, -1e-6)     # sunk from VCM as the benches do, none, and sourced against the pin table
-GATED = ("XMB", "XMI", "XMUP")
+GATED = ("XMB", "XMI")
 STARTUP = ("XMUQ", "XMUX", "XMUT", "XMEQ", "XMEX", "XMET")
 
 # the sweep's vectors and the names the reader gives them
@@ -34,6 +34,7 @@ VECTORS = {"returned": "v(vpg)", "vmb": "v(xbias.vmb)", "vcm": "v(vcm)", "vqo": 
 STUDY_CORNERS = ("tt", "ss_cold")
 STUDY_SUPPLIES = (1.2, 0.9)
 STUDY_LOADS = (1e-6, 0.0, -1e-6)
+RELEASED = 0.9                 # of VDD, X once the start-up has let go
 
 
 # Listed misses. A sourced load lies outside the pin table of VCM, which allows a sunk one only;
@@ -44,6 +45,10 @@ MISSES = {
     ("ff_hot", False, -1e-6): "the tool puts the separatrix at 1.373 V against ngspice's 1.414 V (-40.6 mV),"
                               " where its zero-current model ends; ngspice's VMB is already 0.33 V there,"
                               " lifted by the sourced load through replica P",
+    ("ss_cold", True, -1e-6): "the start-up's sense copies replica P's NMOS, which carries the sourced 1 uA,"
+                              " so it lets go at 0.67 uA (ngspice 0.045 uA); both then find a stable state"
+                              " at about 0.2 uA (tool 0.733 V, ngspice 0.738 V), and ngspice another pair"
+                              " near 0.805 V that the tool does not find",
 }
 STUDY_MISSES = {
     ("tt", 0.9, 1e-6): "ngspice has a stable state at VPG 0.315 V carrying 15 nA and an unstable one at"
@@ -58,9 +63,8 @@ class SweepError(ValueError):
 # DECKS
 
 def break_at_vpg(folder, startup=True):
-    """Put the gates of the pass devices and of the detector's mirror on a new port VPGF, and
-    without the start-up leave out its sources and their switches. The error amplifier still
-    drives VPG."""
+    """Put the gates of the pass devices on a new port VPGF, and without the start-up leave out its
+    sources and their switches. The error amplifier still drives VPG."""
     path = folder / "cgm_bias.spice"
     text = path.read_text()
     text, ports = re.subn(r"^(\.subckt cgm_bias EN VCM VPG VMI VDD VSS)[ \t]*$", r"\1 VPGF", text, flags=re.M)
@@ -95,7 +99,7 @@ def sweep_deck(corner, load):
         "IVCM vcm vss {load}",
         "CVCM vcm vss 2p",
         "",
-        "* the latch as EN leaves it, so the first point is the one the bias wakes from",
+        "* X low as EN leaves it, so the first point is the one the bias wakes from",
         ".nodeset v(xbias.x)=0",
         "",
         "* OUTPUTS: held at VCM",
@@ -195,6 +199,22 @@ def equilibrium_disagreements(tool, bench, tolerance=TOLERANCE):
     return found
 
 
+def bench_release(x, current, vdd):
+    """The bias current at the first point where X has snapped up to the supply, the start-up let go,
+    None where it never takes hold and NaN where it never lets go. X climbs to mid-rail before it
+    snaps, as the pull-up nears both sinks."""
+    up = np.flatnonzero(np.asarray(x) > RELEASED * vdd)
+    if up.size and up[0] == 0:
+        return None
+    return float(current[up[0]]) if up.size else float("nan")
+
+
+def microamps(current):
+    if current is None:
+        return "never held"
+    return "never" if math.isnan(current) else f"{current * 1e6:.3g} uA"
+
+
 def top_rest(found):
     """Whether a stable equilibrium rests on the top rail, with no bias current."""
     return any(item.rail == "top" and item.stable for item in found)
@@ -273,6 +293,14 @@ def test_opposed():
     assert opposed(forced, tool, bench, shown=1) == "opposite drive at 1.000 V and 2 more"
 
 
+def test_bench_release():
+    current = np.array([1e-6, 2e-6, 3e-6, 4e-6, 5e-6])
+    assert bench_release([0.0, 0.9, 1.7, 0.9, 1.7], current, 1.8) == 3e-6
+    assert bench_release([0.0, 1.7, 0.9, 1.7, 0.0], current[::-1], 1.8) == 4e-6
+    assert bench_release([1.7, 1.7, 0.0, 0.0, 0.0], current, 1.8) is None
+    assert np.isnan(bench_release([0.0, 0.9, 1.6, 0.9, 0.0], current, 1.8))
+
+
 def test_top_rest():
     assert top_rest(THREE)
     assert not top_rest(THREE[1:])
@@ -329,7 +357,8 @@ def test_garbled_sweep(text, tmp_path):
 
 def gates(folder):
     text = (folder / "cgm_bias.spice").read_text()
-    return {name: re.search(rf"^{name} \S+ (\S+) ", text, flags=re.M).group(1) for name in (*GATED, "XM5", "XM6")}
+    return {name: re.search(rf"^{name} \S+ (\S+) ", text, flags=re.M).group(1)
+            for name in (*GATED, "XMUP", "XM5", "XM6")}
 
 
 @pytest.mark.parametrize("startup", [True, False], ids=["start-up", "no start-up"])
@@ -338,7 +367,7 @@ def test_break_at_vpg(startup, tmp_path):
     break_at_vpg(tmp_path, startup)
     text = (tmp_path / "cgm_bias.spice").read_text()
     assert re.search(r"^\.subckt cgm_bias EN VCM VPG VMI VDD VSS VPGF$", text, flags=re.M)
-    assert gates(tmp_path) == {"XMB": "VPGF", "XMI": "VPGF", "XMUP": "VPGF", "XM5": "VX", "XM6": "PREF"}
+    assert gates(tmp_path) == {"XMB": "VPGF", "XMI": "VPGF", "XMUP": "SD", "XM5": "VX", "XM6": "PREF"}
     assert re.search(r"^XM6 VPG ", text, flags=re.M) and re.search(r"^XM5 VPG ", text, flags=re.M)
     left = [name for name in STARTUP if re.search(rf"^{name} ", text, flags=re.M)]
     assert left == ([] if not startup else list(STARTUP))
@@ -408,7 +437,8 @@ def design():
 
 
 def compare(design, corner, load, startup, folder):
-    """Both sides' equilibria, and where their amplifiers drive VPG opposite ways."""
+    """Both sides' equilibria, where their amplifiers drive VPG opposite ways, and the bias current
+    at which each side's start-up lets go."""
     forced, vectors = run_sweep(folder, corner, load, startup)
     loop = equilibria.transfer(design, corner.process, corner.temp, corner.vdd, corner.res, vcm_load=load,
                                startup=startup)
@@ -417,7 +447,8 @@ def compare(design, corner, load, startup, folder):
                              f" ({forced.size} points)")
     bench = equilibria.find(forced, vectors["returned"], vectors["current"])
     tool = equilibria.find(loop.forced, loop.returned, loop.current)
-    return tool, bench, opposed(forced, loop.returned, vectors["returned"])
+    releases = equilibria.release(loop), bench_release(vectors["x"], vectors["current"], corner.vdd)
+    return tool, bench, opposed(forced, loop.returned, vectors["returned"]), releases
 
 
 def opposed(forced, tool, bench, shown=4):
@@ -442,11 +473,13 @@ def condition(corner, load, startup=None):
 @pytest.mark.parametrize("name", CORNERS)
 def test_equilibria_against_ngspice(name, startup, load, design, tmp_path, figure, request):
     if (name, startup, load) in MISSES:
-        request.applymarker(pytest.mark.xfail(reason=MISSES[name, startup, load]))
+        request.applymarker(pytest.mark.xfail(strict=True, reason=MISSES[name, startup, load]))
     corner = spec.corners(LIMITS)[name]
-    tool, bench, drive = compare(design, corner, load, startup, tmp_path)
+    tool, bench, drive, releases = compare(design, corner, load, startup, tmp_path)
+    lets_go = (f"; the start-up lets go at {microamps(releases[0])}, bench {microamps(releases[1])}"
+               if startup else "")
     figure(f"bias equilibria, tool against ngspice, {condition(corner, load, startup)}",
-           f"tool {describe(tool)}; bench {describe(bench)}; {drive}")
+           f"tool {describe(tool)}; bench {describe(bench)}; {drive}{lets_go}")
     assert equilibrium_disagreements(tool, bench) == []
 
 
@@ -457,12 +490,12 @@ def test_equilibria_against_ngspice(name, startup, load, design, tmp_path, figur
 @pytest.mark.parametrize("name", STUDY_CORNERS)
 def test_top_rest_below_supply_range(name, vdd, load, design, tmp_path, figure, request):
     corner = dataclasses.replace(spec.corners(LIMITS)[name], vdd=vdd)
-    tool, bench, drive = compare(design, corner, load, False, tmp_path)
+    tool, bench, drive, _ = compare(design, corner, load, False, tmp_path)
     figure("bias resting at zero current below the supply range, start-up off",
            f"{condition(corner, load)}: bench {'rests' if top_rest(bench) else 'does not rest'},"
            f" tool {'rests' if top_rest(tool) else 'does not rest'}; tool {describe(tool)};"
            f" bench {describe(bench)}; {drive}")
     assert top_rest(tool) == top_rest(bench)
     if (name, vdd, load) in STUDY_MISSES:
-        request.applymarker(pytest.mark.xfail(reason=STUDY_MISSES[name, vdd, load]))
+        request.applymarker(pytest.mark.xfail(strict=True, reason=STUDY_MISSES[name, vdd, load]))
     assert equilibrium_disagreements(tool, bench) == []

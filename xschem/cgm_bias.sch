@@ -462,7 +462,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 580 -510 0 0 {name=MRN
 L=1
 W=4
 nf=1
-mult=10
+mult=16
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -495,9 +495,9 @@ C {devices/lab_pin.sym} 700 -510 2 0 {name=l91 sig_type=std_logic lab=VSS}
 T {START-UP} 40 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -350 0 0 {name=MUP
 L=0.5
-W=4
+W=2
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -511,13 +511,13 @@ N 120 -380 120 -400 {lab=VDD}
 C {devices/lab_pin.sym} 120 -400 3 0 {name=l92 sig_type=std_logic lab=VDD}
 N 120 -320 120 -300 {lab=X}
 C {devices/lab_pin.sym} 120 -300 1 0 {name=l93 sig_type=std_logic lab=X}
-N 80 -350 60 -350 {lab=VPG}
-C {devices/lab_pin.sym} 60 -350 0 0 {name=l94 sig_type=std_logic lab=VPG}
+N 80 -350 60 -350 {lab=SD}
+C {devices/lab_pin.sym} 60 -350 0 0 {name=l94 sig_type=std_logic lab=SD}
 N 120 -350 140 -350 {lab=VDD}
 C {devices/lab_pin.sym} 140 -350 2 0 {name=l95 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 260 -350 0 0 {name=MUN
 L=1
-W=4
+W=0.75
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -713,11 +713,11 @@ N 1520 -350 1500 -350 {lab=X}
 C {devices/lab_pin.sym} 1500 -350 0 0 {name=l314 sig_type=std_logic lab=X}
 N 1560 -350 1580 -350 {lab=VSS}
 C {devices/lab_pin.sym} 1580 -350 2 0 {name=l315 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -350 0 0 {name=MUL
-L=1
-W=0.75
+C {sky130_fd_pr/pfet_01v8.sym} 1860 -350 0 0 {name=MSD
+L=0.5
+W=2
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -727,14 +727,102 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 1720 -380 1720 -400 {lab=VDD}
-C {devices/lab_pin.sym} 1720 -400 3 0 {name=l316 sig_type=std_logic lab=VDD}
-N 1720 -320 1720 -300 {lab=X}
-C {devices/lab_pin.sym} 1720 -300 1 0 {name=l317 sig_type=std_logic lab=X}
-N 1680 -350 1660 -350 {lab=XB}
-C {devices/lab_pin.sym} 1660 -350 0 0 {name=l318 sig_type=std_logic lab=XB}
-N 1720 -350 1740 -350 {lab=VDD}
-C {devices/lab_pin.sym} 1740 -350 2 0 {name=l319 sig_type=std_logic lab=VDD}
+N 1880 -380 1880 -400 {lab=VDD}
+C {devices/lab_pin.sym} 1880 -400 3 0 {name=l324 sig_type=std_logic lab=VDD}
+N 1880 -320 1880 -300 {lab=SD}
+C {devices/lab_pin.sym} 1880 -300 1 0 {name=l325 sig_type=std_logic lab=SD}
+N 1840 -350 1820 -350 {lab=SD}
+C {devices/lab_pin.sym} 1820 -350 0 0 {name=l326 sig_type=std_logic lab=SD}
+N 1880 -350 1900 -350 {lab=VDD}
+C {devices/lab_pin.sym} 1900 -350 2 0 {name=l327 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 -350 0 0 {name=MUH
+L=1
+W=0.75
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 2040 -380 2040 -400 {lab=X}
+C {devices/lab_pin.sym} 2040 -400 3 0 {name=l328 sig_type=std_logic lab=X}
+N 2040 -320 2040 -300 {lab=XH}
+C {devices/lab_pin.sym} 2040 -300 1 0 {name=l329 sig_type=std_logic lab=XH}
+N 2000 -350 1980 -350 {lab=NREF}
+C {devices/lab_pin.sym} 1980 -350 0 0 {name=l330 sig_type=std_logic lab=NREF}
+N 2040 -350 2060 -350 {lab=VSS}
+C {devices/lab_pin.sym} 2060 -350 2 0 {name=l331 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2180 -350 0 0 {name=MUS
+L=0.15
+W=0.75
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 2200 -380 2200 -400 {lab=XH}
+C {devices/lab_pin.sym} 2200 -400 3 0 {name=l332 sig_type=std_logic lab=XH}
+N 2200 -320 2200 -300 {lab=VSS}
+C {devices/lab_pin.sym} 2200 -300 1 0 {name=l333 sig_type=std_logic lab=VSS}
+N 2160 -350 2140 -350 {lab=XB}
+C {devices/lab_pin.sym} 2140 -350 0 0 {name=l334 sig_type=std_logic lab=XB}
+N 2200 -350 2220 -350 {lab=VSS}
+C {devices/lab_pin.sym} 2220 -350 2 0 {name=l335 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -350 0 0 {name=MSG
+L=0.15
+W=4
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1720 -380 1720 -400 {lab=SD}
+C {devices/lab_pin.sym} 1720 -400 3 0 {name=l336 sig_type=std_logic lab=SD}
+N 1720 -320 1720 -300 {lab=SM}
+C {devices/lab_pin.sym} 1720 -300 1 0 {name=l337 sig_type=std_logic lab=SM}
+N 1680 -350 1660 -350 {lab=VMB}
+C {devices/lab_pin.sym} 1660 -350 0 0 {name=l338 sig_type=std_logic lab=VMB}
+N 1720 -350 1740 -350 {lab=VSS}
+C {devices/lab_pin.sym} 1740 -350 2 0 {name=l339 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 -350 0 0 {name=MSN
+L=0.15
+W=4
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 2360 -380 2360 -400 {lab=SM}
+C {devices/lab_pin.sym} 2360 -400 3 0 {name=l340 sig_type=std_logic lab=SM}
+N 2360 -320 2360 -300 {lab=VSS}
+C {devices/lab_pin.sym} 2360 -300 1 0 {name=l341 sig_type=std_logic lab=VSS}
+N 2320 -350 2300 -350 {lab=VCM}
+C {devices/lab_pin.sym} 2300 -350 0 0 {name=l342 sig_type=std_logic lab=VCM}
+N 2360 -350 2380 -350 {lab=VSS}
+C {devices/lab_pin.sym} 2380 -350 2 0 {name=l343 sig_type=std_logic lab=VSS}
 T {POWER-DOWN} 40 -260 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -190 0 0 {name=MENP
 L=0.15

@@ -4,7 +4,7 @@ CESIA is a Python tool that sizes pseudo-differential inverter OTAs and the cons
 
 The block that the tool is to be proven on is a fully differential two-stage inverter OTA with constant-gm bias, start-up and enable, driving 1 pF per side. It uses `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8`, `sky130_fd_pr__res_high_po`, and MIM capacitors for Miller compensation only, and it must meet its specification (`signoff/ota.limits.toml`) over corners and mismatch after extraction. That block does not exist yet, so nothing here is proven on it.
 
-What exists is the device tables and their look-up, a res_high_po table, mismatch coefficients from a Monte Carlo of the kit's devices, the inverter solver with its proof against ngspice, and six cells of the block. `inv_pair`, the pair of input inverters of the common-mode rejection stage, is drawn in xschem, laid out by the tool's own primitives and taken through DRC, LVS, extraction and its own bench. `cgm_bias`, the constant-gm bias, is sized by the tool (`python -m cesia size bias`) and drawn in xschem, and the specification's gm bench and the bias's own operating-point, wake, rewake, ramp and off benches run on its schematic with the extracted `inv_pair` on its rail. It has no layout yet. `cmrs`, the common-mode rejection stage around `inv_pair` (its loads, sense resistors, common-mode amplifier and steering devices), the gain stage and the driver with their Miller compensation, and `cmfb`, the output common-mode feedback on the gain stage's pass gate, are sized by the tool (`python -m cesia size ota`) and drawn in xschem with their power-down, and the project's tests hold them against ngspice. The CMRS's and the CMFB's own benches run their rows on the schematics. Everything not built yet is listed in `signoff/pending`, which CI prints.
+What exists is the device tables and their look-up, a res_high_po table, mismatch coefficients from a Monte Carlo of the kit's devices, the inverter solver with its proof against ngspice, and six cells of the block. `inv_pair`, the pair of input inverters of the common-mode rejection stage, is drawn in xschem, laid out by the tool's own primitives and taken through DRC, LVS, extraction and its own bench. `cgm_bias`, the constant-gm bias, is sized by the tool (`python -m cesia size bias`) and drawn in xschem, and the specification's gm bench and the bias's own operating-point, wake, rewake, ramp and off benches run on its schematic with the extracted `inv_pair` on its rail. It has no layout yet. `cmrs`, the common-mode rejection stage around `inv_pair` (its loads, sense resistors, common-mode amplifier and steering devices), the gain stage and the driver with their Miller compensation, and `cmfb`, the output common-mode feedback on the gain stage's pass gate, are sized by the tool (`python -m cesia size ota`) and drawn in xschem with their power-down, and the project's tests hold them against ngspice. The CMRS's and the CMFB's own benches run their rows on the schematics, and the project row `ota_ramp_slow` runs the six cells joined in unity feedback through slow supply ramps with EN tied high. Everything not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Use
 

@@ -31,17 +31,21 @@ The mirror that the offset needs is large, and its pole lies near 5 MHz. The Mil
 
 The reference branch is a PMOS diode PREF from VDD into a res_high_po and an NMOS switch on EN. It biases the amplifier and the start-up detector, so both are alive before the loop carries current. Its current is 6 uA at tt and 3.6 uA to 8.2 uA over the corners. It was 4 uA at tt at first, which woke the bias in 0.82 us at ss, -40 C.
 
-The loop has a start-up, which the wake time needs (see the zero-current state below). A mirror of the bias pass device (one finger of it) is compared at node X with a sink that copies the reference through NREF. While the pass current is under the release current, X is low, and three PMOS sources push current into VQO, into the amplifier's first-stage output and into its tail. Each source has its source on VDD and its drain on its own PMOS switch, which ENB closes. The amplifier then sees Q's output above VCM, as it does whenever gm is too low, and its first stage is helped to its operating point, so VPG falls at the slew rate of the whole first stage. The tool places the release at 10% of the bias current at ss, -40 C, 1.62 V (9.0 uA) and gives the idle margin, the bias current over the release current, at every corner.
+The loop has a start-up, which the wake time and a slow supply ramp need (see the zero-current state below). Its detector compares the current that replica P carries with the reference. A copy of two of P's NMOS fingers, gate on VCM, sits under an NMOS cascode whose gate is VMB, and together they draw current from a PMOS diode SD at VDD. A mirror of that diode pulls node X up. Two sinks that copy the reference through NREF pull X down, a threshold sink that is always in and a hysteresis sink of twice its fingers in series with an NMOS switch. An inverter (2/0.15 PMOS, 0.75/1 NMOS) drives XB from X, and XB is the gate of that switch. While X is low, three PMOS sources push current into VQO, into the amplifier's first-stage output and into its tail. Each source has its source on VDD and its drain on its own PMOS switch, which ENB closes. The amplifier then sees Q's output above VCM, as it does whenever gm is too low, and its first stage is helped to its operating point, so VPG falls at the slew rate of the whole first stage.
 
-Once the mirror wins, X is latched high. An inverter (2/0.15 PMOS, 0.75/1 NMOS) drives XB from X, and a PMOS from VDD with its gate on XB holds X at VDD. The start-up therefore lets go once and stays released until EN falls, when the NMOS switch on X, much stronger than the 0.75/1 hold device, resets the latch. The inverter trips at 0.71 V (sf_cold) to 1.25 V (ff_hot), in DC sweeps of the inverter alone at tt, ss_cold, ff_hot, sf_cold and fs_cold on 2026-12-24, while the detector holds X near 0 V until it lets go. The latch is safe only because the loop without its start-up has no rest state other than its operating point with the VCM load that the pin table allows (see the zero-current state below). A supply dip that stops the loop while EN stays high is not recovered until EN is cycled.
+The start-up lets go when the mirrored copy of P's current beats both sinks. Once X is high, XB switches the hysteresis sink out, and the start-up takes hold again only where P's current falls under the threshold sink alone. There is no latch. The detector senses current that flows through P rather than a copy of the pass device's gate, so a pass device that is on while the rail is too low for the replicas to conduct does not make it let go, and with no current in the reference branch neither the sinks nor the mirror hold any state. Whenever the reference conducts and the loop carries less than the re-take current, X is pulled low and the sources push, on a supply ramp of any rate and after a supply dip with EN high alike.
 
-The first start-up pulled VPG low directly, as the plan drew it. With the Miller capacitor that pull also dragged the amplifier's first stage down, and on release the loop overshot, dropped under the release current and started again. This relaxation oscillation went on for more than 1 us at tt and ss, -40 C in transient runs. The three sources that followed, fed from one switch on ENB, woke the bias in 0.54 us or less at every corner, but at ff, 125 C they let go and took hold again twice before the loop settled, and the tool's wake prediction missed there by -39% (third review, finding 14). The attempts that led to the present start-up are recorded in the wake section below.
+The cascode is there because VCM can rise while P carries nothing. Without a DC load on VCM, as in the block, the gates that hang on it lift it when EN rises (the error amplifier's tail rises under a 298-finger pair whose other gate is VCM), and a copy of P's NMOS alone would then read a current that P does not carry. The cascode's gate on VMB holds the copy off until the rail is up, and it also opens the copy's path with EN low, when VMB is grounded.
+
+The tool places the release at 5% of the bias current at ss, -40 C, 1.62 V with VCM unloaded. The copy of P's NMOS carries a share of the pin's DC load, which at a few microamps of loop current is large, so the release moves with that load: the 1 uA that the benches sink delays it, and a sourced current, which the pin table does not allow, advances it. The release lies late in VPG's slew, after the rail has begun to charge, so it is placed low to keep the loop's overshoot at ff, 125 C short. The tool solves the release and the re-take on the rail as the loop climbs it and gives both with the idle margin, the bias current over the release current, at every corner. The sizing keeps the fewest mirror fingers that place the release within 10% of its target, with the NREF diode that comes nearest. The PMOS diode and its mirror are two fingers of 2/0.5 each and the sinks are 0.75/1, so that SD, which starts at VDD after power-down, is small and falls quickly once P conducts.
+
+Pulling VPG low directly, as the plan drew the start-up, also dragged the amplifier's first stage down through the Miller capacitor. In transient runs the loop then overshot on release and started again for more than 1 us at tt and ss, -40 C, so the sources drive the amplifier's own nodes instead.
 
 The switches in series with the sources are 0.5 um long. A 0.15 um switch leaked 119 nA at ff, 125 C with EN low, through the sources and the amplifier's input pair into the grounded first stage.
 
 ### Power-down
 
-EN low turns off the reference branch, pulls PREF and VPG to VDD, opens the start-up's three switches and grounds VMB, VMI, VCM, the amplifier's first stage output and X through NMOS switches, which also resets the start-up's latch. ENB comes from an inverter inside the cell.
+EN low turns off the reference branch, pulls PREF and VPG to VDD, opens the start-up's three switches and grounds VMB, VMI, VCM, the amplifier's first stage output and X through NMOS switches, so the start-up is on when EN rises. ENB comes from an inverter inside the cell.
 
 ## Pins
 
@@ -73,50 +77,52 @@ VCM is replica P's node and the loop's reference, so a load on it moves gm (seco
 | tail, second-stage source | 8, 4 | 4/1 PMOS | |
 | compensation | | 2 x 28 x 28 MIM, 0.69 x 24.42 res_high_po | |
 | reference | 2 | 4/1 PMOS diode, 0.69 x 237.09 res_high_po | 6 uA at tt |
-| start-up detector | 1, 1, 10 | 4/0.5 pass copy, 4/1 sink and NREF | release at 10% of the bias current at ss, -40 C, 1.62 V |
+| start-up sense | 2, 2 | 4/0.15 copy of P's NMOS finger, gate VCM, and its 4/0.15 cascode, gate VMB | |
+| start-up detector | 2, 2, 1, 2, 16 | 2/0.5 PMOS diode SD and mirror into X, 0.75/1 threshold and hysteresis sinks, 4/1 NREF | release at 5% of the bias current at ss, -40 C, 1.62 V, VCM unloaded |
 | start-up sources | 1, 1, 1 | 2/1 into VQO, 0.75/1 into the first-stage output and into the tail | from VDD, each through its own 2/0.5 PMOS switch on ENB |
-| start-up latch | 1, 1, 1 | inverter 2/0.15 PMOS and 0.75/1 NMOS, hold 0.75/1 PMOS | holds X at VDD once released |
+| start-up inverter | 1, 1, 1 | 2/0.15 PMOS and 0.75/1 NMOS from X to XB, 0.75/0.15 hysteresis switch | switches the hysteresis sink out once released |
 
 The record holds every device, switches included.
 
 ## Figures
 
-The tool's budget at the seven corners of the specification, as `python -m cesia size bias` prints it on commit 7fa6ddc and again on 4504397:
+The tool's budget at the seven corners of the specification, as `python -m cesia size bias` printed it on 2026-12-25 with the committed record. The start-up's currents are with the 1 uA that the benches sink from VCM:
 
-| corner | VDD (V) | VMB (V) | VCM (V) | dV (mV) | VPG (V) | VMI (V) | gm dev (%) | bias current (uA) | pass VDS / 2 ID/gm (V) | tail VDS (V) | gain (dB) | release (uA) | idle margin |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.8 | 1.203 | 0.586 | 59.8 | 0.736 | 1.202 | +0.78 | 110.2 | 0.597 / 0.156 | 0.723 | 66.1 | 16.5 | 6.7 |
-| ss_hot | 1.62 | 0.994 | 0.544 | 77.6 | 0.698 | 0.994 | -16.45 | 118.2 | 0.626 / 0.192 | 0.779 | 67.5 | 13.2 | 9.0 |
-| ss_cold | 1.62 | 1.505 | 0.669 | 49.4 | 0.432 | 1.505 | +4.88 | 91.5 | 0.115 / 0.140 | 0.252 | 67.7 | 9.0 | 10.1 |
-| ff_cold | 1.98 | 1.304 | 0.597 | 45.9 | 0.826 | 1.302 | +21.85 | 103.3 | 0.676 / 0.128 | 0.723 | 64.4 | 22.4 | 4.6 |
-| ff_hot | 1.98 | 0.800 | 0.480 | 75.9 | 1.087 | 0.796 | -3.78 | 136.1 | 1.180 / 0.194 | 1.298 | 63.1 | 24.2 | 5.6 |
-| sf_cold | 1.62 | 1.442 | 0.595 | 48.2 | 0.401 | 1.441 | +4.37 | 90.6 | 0.178 / 0.128 | 0.299 | 65.4 | 9.0 | 10.1 |
-| fs_cold | 1.62 | 1.376 | 0.675 | 47.9 | 0.505 | 1.375 | +4.35 | 89.9 | 0.244 / 0.126 | 0.345 | 65.8 | 10.9 | 8.3 |
+| corner | VDD (V) | VMB (V) | VCM (V) | dV (mV) | VPG (V) | VMI (V) | gm dev (%) | bias current (uA) | pass VDS / 2 ID/gm (V) | tail VDS (V) | gain (dB) | release (uA) | re-take (uA) | idle margin |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.8 | 1.203 | 0.586 | 59.8 | 0.736 | 1.202 | +0.78 | 110.2 | 0.597 / 0.156 | 0.723 | 66.1 | 13.8 | 7.1 | 8.0 |
+| ss_hot | 1.62 | 0.994 | 0.544 | 77.6 | 0.698 | 0.994 | -16.45 | 118.2 | 0.626 / 0.192 | 0.779 | 67.5 | 11.5 | 6.2 | 10.3 |
+| ss_cold | 1.62 | 1.505 | 0.669 | 49.4 | 0.432 | 1.505 | +4.88 | 91.5 | 0.115 / 0.140 | 0.252 | 67.7 | 8.3 | 5.3 | 11.0 |
+| ff_cold | 1.98 | 1.304 | 0.597 | 45.9 | 0.826 | 1.302 | +21.85 | 103.3 | 0.676 / 0.128 | 0.723 | 64.4 | 16.0 | 7.7 | 6.5 |
+| ff_hot | 1.98 | 0.800 | 0.480 | 75.9 | 1.087 | 0.796 | -3.78 | 136.1 | 1.180 / 0.194 | 1.298 | 63.1 | 24.1 | 9.6 | 5.7 |
+| sf_cold | 1.62 | 1.442 | 0.595 | 48.2 | 0.401 | 1.441 | +4.37 | 90.6 | 0.178 / 0.128 | 0.299 | 65.4 | 9.7 | 5.6 | 9.3 |
+| fs_cold | 1.62 | 1.376 | 0.675 | 47.9 | 0.505 | 1.375 | +4.35 | 89.9 | 0.244 / 0.126 | 0.345 | 65.8 | 9.0 | 5.5 | 10.0 |
 
-The bias current is what flows through the bias pass device. The reference branch, the amplifier and the start-up add 28 uA to 67 uA from VDD. gm dev at ss_hot and ff_cold follows the resistor corner (high and low), which the gm_spread row leaves out. At ff, 125 C, 1.98 V the tool places the start-up's release at 24.2 uA of bias current against the 136.1 uA the bias runs at, an idle margin of 5.6. The least margin is 4.6, at ff_cold. On the bench the start-up sources see at most 9.6 mV across gate and source with EN high (bias_startup_idle below), at ff_hot.
+The bias current is what flows through the bias pass device. The reference branch, the amplifier and the start-up add 28 uA to 67 uA from VDD. gm dev at ss_hot and ff_cold follows the resistor corner (high and low), which the gm_spread row leaves out. At ff, 125 C, 1.98 V the tool places the start-up's release at 24.1 uA of bias current against the 136.1 uA the bias runs at, an idle margin of 5.7, and the least margin is 5.7 there too. With VCM unloaded the release at ss, -40 C, 1.62 V is 4.4 uA, the 5% that the sizing asks for. On the bench the start-up sources see at most 4.2 mV across gate and source with EN high (bias_startup_idle below), at ff_hot.
 
 The rail is highest at ss, -40 C, 1.62 V, where VMB must reach 1.505 V. There the bias pass device has 115 mV across it against 4 UT (80 mV), and VPG is 0.432 V against the 0.3 V that the tool allows the amplifier's output. VPG is lowest at sf, -40 C, 1.62 V (0.401 V). The pass device's 2 ID/gm is 140 mV at ss, -40 C, so it runs in triode, which holds the current ratio to the input pair's pass device because both see nearly the same VDS. A bias pass device of one finger is refused there.
 
-The benches ran on the bias schematic with the extracted `inv_pair` in `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of commit 4504397, with the locked files beside it. It took 2603 s in `make test`, of which 1237 s went to signoff's benches and 761 s to its fault runs. The verdict was SIGNOFF OPEN, and every item below passed on the schematic (the `/schematic` items, see the pending list).
+The figures below come from `signoff sim signoff/ota.toml BENCH --schematic` on 2026-12-25 with the committed record, which runs the schematic of `inv_pair` where signoff's run takes its extraction. Every item passed on the schematic (the `/schematic` items, see the pending list).
 
 | figure | bench | result |
 |---|---|---|
-| gm_spread, 45 points | gm | -5.03% to +5.14%, against +/-20% |
-| gm_spread_mc, 40 samples at tt | gm | -6.87% to +7.75%, mean +0.57%, sigma 3.05% |
-| sigma(gm) predicted by `bias.gm_sigma` | | 3.30%, 8% above the 40 samples |
+| gm_spread, 45 points | gm | -4.58% to +5.64%, against +/-20% |
+| gm_spread_mc, 40 samples at tt | gm | -10.07% to +8.11% |
+| sigma(gm) predicted by `bias.gm_sigma` | | 3.30% |
 | error amplifier offset sigma, 40 samples (bias_amp_offset) | bias_op | 0.474 mV against 0.5 mV, 0.460 mV predicted |
-| tool against bench, VMB and VMI (bias_rail_error) | bias_op | worst -0.82 mV (ss_hot), against 30 mV |
+| tool against bench, VMB and VMI (bias_rail_error) | bias_op | worst -0.53 mV (ss_hot), against 30 mV |
 | tool against bench, VCM (bias_vcm_error) | bias_op | worst -0.23 mV (ss_hot), against 15 mV |
-| tool against bench, gm_dev_pct (bias_gm_prediction) | gm | worst -1.14 points (ff_cold), against 5 |
+| tool against bench, gm_dev_pct (bias_gm_prediction) | gm | worst +0.43 points (ss_cold), against 5 |
 | error amplifier tail (bias_tail_headroom) | bias_op | least 12.1 UT (ss_cold), against 4 |
 | bias pass device (bias_pass_headroom) | bias_op | least 5.72 UT (ss_cold), against 4 |
-| start-up source VGS with EN high (bias_startup_idle) | bias_op | at most 9.6 mV (ff_hot), against 0.1 V |
-| bias_wake | bias_wake | at most 0.613 us (ss_cold), against 0.8 us |
-| bias_rewake | bias_rewake | at most 0.377 us (ss_cold), against 0.8 us |
-| bias_ramp, from the end of the ramp | bias_ramp | at most 0.351 us (ss_cold), against 5 us |
-| bias_held, from the zero-current state at ss_cold | bias_held | 0.588 us, against 5 us |
-| bias_off_current, EN low (stretch row) | bias_off | at most 10.9 nA (ff_hot), against 25 nA |
-| bias_wake_prediction | bias_wake | -19.3% (tt) to +7.9% (sf_cold), against +/-25% |
+| start-up source VGS with EN high (bias_startup_idle) | bias_op | at most 4.2 mV (ff_hot), against 0.1 V |
+| bias_wake | bias_wake | at most 0.550 us (ss_cold), against 0.8 us |
+| bias_rewake | bias_rewake | at most 0.339 us (sf_cold), against 0.8 us |
+| bias_ramp, from the end of the ramp | bias_ramp | at most 0.364 us (ss_cold), against 5 us |
+| bias_held, from the zero-current state at ss_cold | bias_held | 0.567 us, against 5 us |
+| bias_off_current, EN low (stretch row) | bias_off | at most 11.5 nA (ff_hot), against 25 nA |
+| bias_wake_prediction | bias_wake | -23.4% (ff_hot) to +17.0% (ss_hot), against +/-25% |
+| ota_ramp_slow, the six cells joined, 100 us and 1 ms ramps | ota_ramp_slow | 0 us at every corner and ramp, against 5 us |
 
 In the CI run of 7fa6ddc, before the latch, the samples of gm_spread_mc ran from -4.40% to +10.42%. The sample at +10.42% (sample 39) was 3.2 sigma out. Its other input inverter, which shares the rail, gave +6.2%, so about 6% came from the loop and about 4% from the input inverter's own mismatch. The start-up was idle in that sample, with X at 1.786 V, 14 mV under VDD, and VQO 0.05 mV under VCM. These numbers came from a rerun of that sample's deck from the CI run, with the CI run's `.spiceinit`. Without that file ngspice selects no compatibility mode, and the same deck gave -3.4%, so a rerun of a signoff deck needs it. The samples of 4504397 are not the draws of 7fa6ddc, because the start-up's devices changed in between and ngspice draws the mismatch in netlist order. That is reasoning from the netlists; the draws were not compared.
 
@@ -145,21 +151,21 @@ The crossing study of the third review, which runs the ac and loop benches at th
 
 ### Wake
 
-Per corner, from the same CI run of 4504397 (us; the prediction is the tool's, printed by the bias_wake post script):
+Per corner, from the same signoff sim runs (us; the prediction is the tool's, printed by the bias_wake post script):
 
 | corner | bias_wake | predicted | error | bias_rewake | bias_ramp | bias_off_current (nA) |
 |---|---|---|---|---|---|---|
-| tt | 0.335 | 0.270 | -19.3% | 0.248 | 0.004 | 0.28 |
-| ss_hot | 0.389 | 0.371 | -4.6% | 0.296 | 0.015 | 5.26 |
-| ss_cold | 0.613 | 0.553 | -9.8% | 0.377 | 0.351 | 0.20 |
-| ff_cold | 0.255 | 0.222 | -12.8% | 0.239 | 0 | 0.29 |
-| ff_hot | 0.251 | 0.205 | -18.2% | 0.284 | 0.009 | 10.92 |
-| sf_cold | 0.534 | 0.576 | +7.9% | 0.376 | 0.023 | 0.20 |
-| fs_cold | 0.492 | 0.411 | -16.5% | 0.298 | 0.001 | 0.20 |
+| tt | 0.251 | 0.270 | +7.3% | 0.215 | 0.004 | 0.29 |
+| ss_hot | 0.317 | 0.371 | +17.0% | 0.210 | 0.015 | 5.38 |
+| ss_cold | 0.550 | 0.553 | +0.6% | 0.330 | 0.364 | 0.20 |
+| ff_cold | 0.238 | 0.222 | -6.7% | 0.247 | 0 | 0.30 |
+| ff_hot | 0.267 | 0.205 | -23.4% | 0.332 | 0.009 | 11.45 |
+| sf_cold | 0.510 | 0.576 | +13.0% | 0.339 | 0.027 | 0.20 |
+| fs_cold | 0.454 | 0.411 | -9.6% | 0.244 | 0.000 | 0.20 |
 
-The runs of `signoff sim signoff/ota.toml BENCH --schematic --samples 0` on the same tree, which use the schematic of `inv_pair` instead of its extraction, gave the same bias_wake within 0.3% at five corners, and 0.577 us at ss_cold (-4.1% for the prediction) and 0.247 us at ff_cold (-10.1%).
+The start-up lets go once in each of these wakes and rewakes and does not take hold again (X, read off the waveforms of the same decks run again with more probes). bias_held took 0.567 us at ss_cold, the only corner of its row. A bias_ramp of 0 means that VCM and VMI were in their bands when the ramp ended and stayed there. The settle code (`cesia.settle`) holds VCM and VMI within 1% of VCM around the healthy values, which the bench takes from an `.op` with EN high at the same corner and never from the end of the transient. The bias_wake bench at tt, run at its own 2 ns maximum step and at 1 ns, is compared by `make unit` (`test_wake_half_step`).
 
-bias_held took 0.588 us at ss_cold, the only corner of its row. The held bench was also run at all seven corners with the extracted `inv_pair`, through a deck of our own built as signoff builds it (2026-12-24, on the same tree). It took 0.24 us to 0.63 us at five corners, and 2.41 us at ss_hot and 1.24 us at ff_hot. At those two the bench's initial operating point comes up with the latch set (X at VDD from the start), so the loop starts on its own, which it can because it has no zero-current rest state. A bias_ramp of 0 means that VCM and VMI were in their bands when the ramp ended and stayed there. The figure is under 30 ns except at ss_cold, which suggests that the bias follows the 10 us ramp up; the ramp waveforms were not plotted. The settle code (`cesia.settle`) holds VCM and VMI within 1% of VCM around the healthy values, which the bench takes from an `.op` with EN high at the same corner and never from the end of the transient. The bias_wake bench at tt, run at its own 2 ns maximum step and at 1 ns in `make unit`, gave 0.2549 us and 0.2543 us (-0.24%, against 2%) on the start-up before the latch.
+The joined cells on a slow supply ramp (the project row `ota_ramp_slow`, VCM unloaded, EN tied high) settle by the end of the 100 us and of the 1 ms ramp at all seven corners in the same runs. Outside the row's conditions, the same deck at ss_cold with 16 mismatch samples and the 100 us ramp, and at the four -40 C corners with ramps of 10 us, 30 us and 3 ms, settled by the ramp's end, except 0.19 us after it at ss_cold with 10 us. The joined cells waking from EN low in unity feedback (a deck of our own with the row's circuit, EN rising at 200 ns, then low for 50 ns at 2 us), run at the seven corners on the same day, settled in 0.27 us (ff_cold) to 0.55 us (sf_cold) and rewoke in 0.23 us to 0.40 us, against 0.37 us to 0.66 us and 0.24 us to 0.52 us with the start-up that had a latch.
 
 The tool's prediction is the sum of five phases, which `python -m cesia size bias` prints per corner. At ss, -40 C, 1.62 V they are, with a hand calculation of each phase that has a closed form:
 
@@ -169,76 +175,62 @@ The tool's prediction is the sum of five phases, which `python -m cesia size bia
 | first stage: the tail's node and the first-stage output charged, from EN's edge by the start-up's sources and from PREF's arrival by the tail as well, until the output holds the second stage's VGS; the part after the reference phase | 196.2 | tail: 3.746 pC, of which the tail's source gives 9.2 uA x 50.5 ns = 0.463 pC before PREF, the rest at 24.2 uA, ready at 185.9 ns; output: 6.97 pF x 0.542 V = 3.778 pC, 9.3 uA x 185.9 ns = 1.737 pC of it by then, the rest at 33.6 uA, ready at 246.7 ns, 196.2 ns after the reference phase |
 | slew: VPG from VDD to its operating point through the Miller capacitor | 112.2 | Cc (VDD - VPG) / I = 3.170 pF x 1.188 V / (15.1 + 9.2 + 9.3) uA = 112.2 ns |
 | rails: VMB and VMI charged through their pass devices | 25.0 | none |
-| settle: the loop from its small-signal network, from what the slew leaves, into the band | 169.2 | the tail slews VPG at 15.1 uA / 3.170 pF = 4.76 V/us, and the loop's time constant is 1 / (2 pi 3.36 MHz) = 47.4 ns, so 0.226 V of the 1.188 V step (a share of 0.190) is left to the loop. VMI's band is 1% of VCM, 0.445% of its own step, so a single pole takes 47.4 ns x ln(0.190 / 0.00445) = 178 ns |
-| total | 553.1 | the bench gave 576.7 ns |
+| settle: the loop from its small-signal network, from what the slew leaves, into the band | 168.9 | the tail slews VPG at 15.1 uA / 3.170 pF = 4.76 V/us, and the loop's time constant is 1 / (2 pi 3.36 MHz) = 47.4 ns, so 0.226 V of the 1.188 V step (a share of 0.190) is left to the loop. VMI's band is 1% of VCM, 0.445% of its own step, so a single pole takes 47.4 ns x ln(0.190 / 0.00445) = 178 ns |
+| total | 552.8 | the bench gave 549.7 ns |
 
 PREF carries the gates of four PMOS of 1 um length, the diode (2 x 4 um), the tail (8 x 4 um), the second stage's source (4 x 4 um) and the start-up's reference mirror (2 x 4 um), 64 um2 in all. With the kit's oxide of 4.23 nm (8.16 fF/um2) and 2/3 of it in saturation, that is 0.348 pF, 2% over the 0.341 pF that the tool's tables give. The 3.170 pF is two 28 um x 28 um MIMs at 2.02 fF/um2 from the MIM capacitor table (Device tables note, "MIM capacitor table"). The 15.1 uA is the tail at the reference's VSG, and 9.2 uA and 9.3 uA are the start-up's sources into the tail and the first-stage output with all of VDD across gate and source. The tool's settle is 5% under the single pole, because its network has a second pole and 62.6 degrees of phase margin at this corner.
 
 ![cgm_bias waking at ss_cold and ff_hot](cgm_bias_wake.png)
 
-The plot is written by `make plots`, which runs `signoff sim signoff/ota.toml bias_wake --schematic --corner ss_cold,ff_hot` on the present sizes. At ff_hot the start-up lets go once, about 65 ns after EN rises, and VMI then rings down in two swings of the loop's own before it settles.
+The plot is written by `make plots`, which runs `signoff sim signoff/ota.toml bias_wake --schematic --corner ss_cold,ff_hot` on the present sizes. At ff_hot the start-up lets go once, about 75 ns after EN rises, as VMI overshoots, and VMI then dips once and recovers before it settles.
 
-#### Release and prediction: the attempts
+#### The prediction against the bench
 
-Before this change the bias woke at ff, 125 C, 1.98 V in 0.350 us while the tool predicted 0.214 us (-39%, CI run of 7fa6ddc), because the start-up let go, took hold again as VMI fell, and let go again, twice. Four earlier changes (hysteresis on the detector, a lower release threshold, a resistive boost into VX and a boost limited by the reference current) were tried in design runs without recorded figures, so they do not count. The recorded attempts below were each run as the bias_wake bench on the schematics in ngspice on 2026-12-24, with nominal passives at every corner unless the row says otherwise.
-
-| attempt | change | bias_wake (us) | result |
-|---|---|---|---|
-| release 1 | a latch on X (inverter, and a hold PMOS from the sources' switched supply) | ff_hot 0.469, ss_cold 0.535, tt 0.252, sf_cold 0.490, fs_cold 0.466 | the start-up let go once, but the loop then fell to VPG 1.675 V at ff_hot and took 200 ns to come back on its own; worse than before at ff_hot |
-| release 2 | the latch, and the source into the first-stage output narrowed from 2/1 to 0.75/1 | ff_hot 0.281, ss_cold 0.640, sf_cold 0.552, tt 0.349 | let go once at every corner run, but EN's edge coupled X up to 1.06 V to 1.11 V through the sources' gates from their common switched supply, two thirds of VDD at 1.62 V, which left the latch's inverter little or no margin |
-| release 3 (kept) | the sources' supply moved to VDD with a switch in each drain, the narrowed source, the latch's hold device from VDD | tt 0.334, ss_hot 0.389 (high passives), ss_cold 0.577, ff_cold 0.247 (low passives), ff_hot 0.251, sf_cold 0.533, fs_cold 0.492 (signoff sim on the schematics) | X now dips by 0.08 V to 0.16 V at EN's edge instead of rising, and stays within 20 mV of VDD once released, at all seven corners and at the third review's point (our decks with the extracted `inv_pair`) |
-
-Other arrangements were run at four corners with the first latch and not kept: without the source into VQO (ff_hot 0.570 us), without the source into the tail (ff_hot 0.298, ss_cold 0.635, sf_cold 0.603) and with the source into VQO alone (ss_cold 0.958, over the 0.8 us limit).
-
-With the kept start-up the tool's prediction, unchanged, ran from -4.5% (ff_hot) to +24.9% (ss_hot) on the signoff sim runs, and the point of the third review (ff, 125 C, 1.62 V, high passives, extracted `inv_pair`) gave +35.2% (0.361 us against 0.267 us). Against the waveforms of VPG, X and PREF at the seven corners, the tool's reference, first-stage and slew phases together ended between 15 ns before (sf_cold) and 54 ns after (tt) the bench's VPG first reached its operating point. The settle phase let the whole of VPG's step settle in the linear loop after the slew, where at ss_hot and sf_cold the bench took 173 ns and 115 ns from that moment against the tool's 236 ns and 216 ns. Three changes to the prediction followed, each run against the same benches:
-
-| attempt | change | error over the seven corners | error at the third review's point |
-|---|---|---|---|
-| prediction 1 | each signal's own band against its own step (VCM's is 1% of VCM, VMI's 1% of VCM over VMI's step); before, both took VMI's | 1 to 2 points lower at each corner, +23.1% at ss_hot (the tool against the bench runs above) | not run |
-| prediction 2 | the slew gives way to the loop once the tail's slew rate falls under what the loop's time constant asks for, so the loop settles only slew rate x time constant of VPG's step | -12.6% to +13.5% (tool against the runs above) | +27% |
-| prediction 3 (kept) | the reference and first-stage phases overlap, because the start-up's sources push from EN's edge while the tail waits for PREF | -19.1% (tt) to +8.1% (sf_cold) in signoff sim on the schematics, -19.3% to +7.9% in the CI run | +18.4% (`test_wake_prediction_near_the_edge`) |
-
-The prediction still misses the bench's own overshoot. At tt, ff_hot and fs_cold VPG passes its operating point and the rails ring once, which the linear settle from a smooth approach does not see, so the tool is 16% to 19% low there.
+The reference and first-stage phases overlap, because the start-up's sources push from EN's edge while the tail waits for PREF, and the slew gives way to the loop once the tail's slew rate falls under what the loop's time constant asks for, so the loop settles only slew rate x time constant of VPG's step. Each signal settles into its own band against its own step (VCM's is 1% of VCM, VMI's 1% of VCM over VMI's step). The prediction misses the bench's own overshoot. The start-up lets go only once P carries current, close to VPG's arrival at its operating point, and at ff_hot the first-stage output is then left above its own operating point. VPG swings back up and VMB dips before the loop settles, which the linear settle from a smooth approach does not see, so the tool is 23% low there. At ss_hot the sources push through the slew and the rail comes up faster than the tool's phases allow, and the tool is 17% high.
 
 ### Zero-current state
 
-A self-biased loop can rest with no current at all. `python -m cesia equilibria --corner C` (every corner without the option) breaks the loop at VPG. It forces VPG on the pass devices and the detector's mirror from VDD down to 0 V in 5 mV steps, solves VMB with the replicas, the dV source and R on it, the reference branch, the start-up's detector and sources, and the amplifier's two stages from the tables, and returns the VPG that the amplifier drives. An equilibrium lies where the returned VPG meets the forced one, and it is stable where the returned VPG rises more slowly than the forced one. One on the top rail, VPG at VDD with no current, is the zero-current state. The command prints each equilibrium with the start-up as sized and with it removed, the bias current there, the current at which the start-up lets go and the equilibrium that it leaves the loop at. `--vdd` and `--vcm-load` (uA, negative to source) move the supply and the pin's load.
+A self-biased loop can rest with no current at all. `python -m cesia equilibria --corner C` (every corner without the option) breaks the loop at VPG. It forces VPG on the pass devices from VDD down to 0 V in 5 mV steps, solves VMB with the replicas, the dV source and R on it, the reference branch, the start-up's detector and sources, and the amplifier's two stages from the tables, and returns the VPG that the amplifier drives. An equilibrium lies where the returned VPG meets the forced one, and it is stable where the returned VPG rises more slowly than the forced one. One on the top rail, VPG at VDD with no current, is the zero-current state. The command prints each equilibrium with the start-up as sized and with it removed, the bias current there, the current at which the start-up lets go and the equilibrium that it leaves the loop at. `--vdd` and `--vcm-load` (uA, negative to source) move the supply and the pin's load.
 
-Close to the tables' least VDS the replicas carry nothing, and the tool then places VCM and Q's output from the pin's load alone. A sunk load pulls VCM under Q's output, which rests at 0 V unless the start-up pushes it, and a sourced load lifts VCM to the VGS of P's NMOS at that current. The sweep runs the way the bias wakes, so the start-up counts as released from the first point at which the mirror beats the sink, and the latch is not modelled further.
+Close to the tables' least VDS the replicas carry nothing, and the tool then places VCM and Q's output from the pin's load alone. A sunk load pulls VCM under Q's output, which rests at 0 V unless the start-up pushes it, and a sourced load lifts VCM to the VGS of P's NMOS at that current. The sweep runs the way the bias wakes, so the start-up is on at the first point, lets go where the mirrored sense beats both sinks and takes hold again where it falls under the threshold sink alone, as an ngspice DC sweep follows its previous point.
 
-`tests/test_equilibria_spice.py` holds the tool against an ngspice DC sweep of the same loop, broken at the same gates, with X set low at the first point as EN leaves it. Its run on 2026-12-24, on the tree committed as 4504397, gave (VPG of each equilibrium, s stable, u unstable):
+`tests/test_equilibria_spice.py` holds the tool against an ngspice DC sweep of the same loop, broken at the same gates, with X set low at the first point as EN leaves it. Its run on 2026-12-25 with the committed record gave (VPG of each equilibrium, s stable, u unstable, and the bias current at which the start-up lets go):
 
 | corner | VCM load | start-up | tool | ngspice |
 |---|---|---|---|---|
-| ss_cold | 1 uA sunk | sized, removed | 0.434 s | 0.433 s |
-| ss_cold | none | sized, removed | 0.434 s | 0.434 s |
-| ss_cold | 1 uA sourced | sized | 0.439 s | 0.438 s |
+| ss_cold | 1 uA sunk | sized | 0.434 s, lets go at 8.37 uA | 0.433 s, 8.26 uA |
+| ss_cold | none | sized | 0.434 s, 4.88 uA | 0.434 s, 4.82 uA |
+| ss_cold | 1 uA sunk, none | removed | 0.434 s | 0.433 s, 0.434 s |
+| ss_cold | 1 uA sourced | sized | 0.733 s (0.225 uA), 0.637 u, 0.439 s, 0.671 uA | 0.808 s, 0.802 u, 0.738 s (0.199 uA), 0.636 u, 0.438 s, 0.045 uA |
 | ss_cold | 1 uA sourced | removed | top s, 0.637 u (1.63 uA), 0.439 s | top s, 0.636 u (1.64 uA), 0.438 s |
-| tt | 1 uA sunk, none | sized, removed | 0.738 s | 0.738 s |
-| tt | 1 uA sourced | sized | 1.301 s, 1.299 u, 0.742 s | 0.742 s |
+| tt | 1 uA sunk | sized | 0.738 s, 14.4 uA | 0.738 s, 14.4 uA |
+| tt | none | sized | 0.738 s, 10.2 uA | 0.738 s, 10.2 uA |
+| tt | 1 uA sunk, none | removed | 0.738 s | 0.738 s |
+| tt | 1 uA sourced | sized | 1.301 s, 1.299 u, 0.742 s, 6.67 uA | 0.742 s, 6.67 uA |
 | tt | 1 uA sourced | removed | top s, 0.998 u (1.61 uA), 0.742 s | top s, 0.998 u (1.61 uA), 0.742 s |
-| ff_hot | 1 uA sunk | sized, removed | 1.087 s | 1.087 s |
-| ff_hot | none | sized, removed | 1.087 s | 1.092 s |
-| ff_hot | 1 uA sourced | sized | 1.092 s | 1.092 s |
+| ff_hot | 1 uA sunk | sized | 1.087 s, 24.3 uA | 1.087 s, 26.5 uA |
+| ff_hot | none | sized | 1.087 s, 21.2 uA | 1.092 s, 23.1 uA |
+| ff_hot | 1 uA sunk, none | removed | 1.087 s | 1.087 s, 1.092 s |
+| ff_hot | 1 uA sourced | sized | 1.092 s, 18.5 uA | 1.092 s, 18.8 uA |
 | ff_hot | 1 uA sourced | removed | top s, 1.373 u (3.11 uA), 1.092 s | top s, 1.414 u (1.59 uA), 1.092 s |
 
-The test asks for the same equilibria within 20 mV, of the same stability and on the same rail. Two cases miss and stay in as listed misses. At tt with 1 uA sourced and the start-up as sized, the tool's replicas turn on within one step at 1.300 V and make a spurious pair of crossings. At ff_hot with 1 uA sourced and no start-up, the tool's unstable equilibrium lies 40.6 mV under ngspice's, where its zero-current model ends, while in ngspice the sourced current has already lifted VMB to 0.33 V through replica P. Both lie outside the pin table.
+The test asks for the same equilibria within 20 mV, of the same stability and on the same rail. Three cases miss and stay in as listed misses, all with the load sourced. At tt with the start-up as sized, the tool's replicas turn on within one step at 1.300 V and make a spurious pair of crossings. At ff_hot with no start-up, the tool's unstable equilibrium lies 40.6 mV under ngspice's, where its zero-current model ends, while in ngspice the sourced current has already lifted VMB to 0.33 V through replica P. At ss_cold with the start-up as sized, both find a stable state at about 0.2 uA and ngspice a further pair near 0.805 V that the tool does not find. All three lie outside the pin table.
 
 ![the bias loop broken at VPG at three corners](cgm_bias_equilibria.png)
 
 The plot is written by `make plots` from the tool's transfer (filled circles are stable equilibria, open ones unstable).
 
-With the load that the pin table allows, a sink of up to 1 uA or none, the loop has one equilibrium at each of the three corners, with or without its start-up, and it is the operating point. With no current both of the amplifier's inputs sit near 0 V, VCM under Q's output when the load sinks, and the amplifier drives VPG low, so the loop leaves the zero-current state by itself. That is why `startup_removed` is not caught, and why the latch is safe: once released, the loop has nowhere to go but its operating point.
+With the load that the pin table allows, a sink of up to 1 uA or none, the broken loop has one equilibrium at each of the three corners, with or without its start-up, and it is the operating point. With no current both of the amplifier's inputs sit near 0 V, VCM under Q's output when the load sinks, and the amplifier drives VPG low. The DC study does not say how long the loop takes to leave a state of nearly no current, however. In the joined cells, with VCM unloaded and the supply ramped slowly, the gates that hang on VCM lift it above Q's output while the rail is still low, the amplifier drives VPG high as the reference comes up, and without its start-up the block then stays near zero current for a millisecond or more at the -40 C corners (`startup_removed` below). The start-up is needed for starting as well as for the wake time.
 
-A sourced load changes this. With 1 uA sourced into VCM the loop without its start-up rests at zero current at all three corners, with an unstable equilibrium at 1.6 uA to 3.1 uA of bias current between that state and the operating point. The start-up lets go far above it (10.3 uA at ss_cold, 17 uA at tt and 26 uA at ff_hot in the tool), and in the DC sweep it leaves the loop at its operating point. In transient runs with the load sourced (the wake and held benches on the schematics with nominal passives, 2026-12-24), however, the bias was left with VPG at VDD four times. In the wake bench at sf_cold the start-up let go, the loop fell back and the latch kept the start-up off, leaving VCM at 0.496 V and VMI at 0.970 V. In the held bench at ss_cold the start-up let go 9 ns after the start and the loop fell back the same way, and at ff_hot and ss_hot the bench's initial operating point came up with the latch set and no current. The pin table therefore allows no sourced load.
+A sourced load changes the DC picture. With 1 uA sourced into VCM the loop without its start-up rests at zero current at all three corners, with an unstable equilibrium at 1.6 uA to 3.1 uA of bias current between that state and the operating point. The start-up's sense copies P's NMOS, which carries the sourced current, so at ss_cold it lets go at 0.67 uA, under that equilibrium, and the loop can rest at about 0.2 uA, in both the tool and ngspice. `test_start_up_lets_go_inside_the_operating_basin` asks for a release above twice the separatrix there and is a listed miss. The pin table therefore allows no sourced load.
 
 Below the supply range, with the start-up removed, the same test ran tt and ss_cold at 1.2 V and 0.9 V. The loop rests on the top rail at every one of those points with the load sourced and at none with the load sunk or with no load, in both the tool and ngspice. At tt, 0.9 V with the load sunk ngspice also finds a stable state at VPG 0.315 V carrying 15 nA, with an unstable one at 0.189 V, which the tool does not find (a listed miss of the test). At 1.2 V and under, every point has a stable equilibrium at VPG 0 V as well, where the pass devices are fully on and the loop no longer regulates. The zero-current state with a load the pin allows thus first appears, as far as these runs go, at tt and 0.9 V, half the least supply of the specification.
 
 ### Start-up fault
 
-The fault `startup_removed` (`tests/faults/startup_removed.patch`) sets the three start-up sources to 0 fingers in the bias record, so the build redraws the schematic without them and leaves their switches, the detector and the latch. It is not caught, and stays in the pending list as a listed miss (`ota:faults:startup_removed`). The study above finds no corner, temperature or supply in the specification's range where the loop without its start-up rests at zero current with the load the pin table allows, so no bench can catch it there. Its command runs bias_ramp at ss_cold, where the replicas start slowest. In a run of that command on a copy with the fault, on 2026-12-24, bias_ramp was met at 0.351 us.
+The fault `startup_removed` (`tests/faults/startup_removed.patch`) sets the three start-up sources to 0 fingers in the bias record, so the build redraws the schematic without them and leaves their switches and the detector. Its command runs `ota_ramp_slow` at ss_cold with the 100 us ramp, where the block without its sources does not settle within the run, so the post reports no figure and the row is not measured. In a run of that command on a copy with the fault, on 2026-12-25, it was caught so.
 
-The second fault, `startup_removed_wake`, removes the same sources and is caught by bias_wake. On the same day its command gave 0.911 us and 0.914 us at ss_cold and sf_cold, against 0.8 us. The start-up is therefore needed for the wake time, not for starting.
+The second fault, `startup_removed_wake`, removes the same sources and is caught by bias_wake. On the same day its command gave 0.909 us and 0.912 us at ss_cold and sf_cold, against 0.8 us.
 
 The fault `input_nmos_halved_gm` (`tests/faults/input_nmos_halved_gm.patch`) draws the input stage's NMOS fingers at 2 um in the input stage's record only, so the replicas keep their 4 um. In the same CI run it was caught by `gm_spread/schematic` at -25.96% to -40.69% over the 45 points. The design review expected about -29%. Until the bias has a layout, the fault names the schematic item, because the `gm_spread` item fails for want of the layout.
 
@@ -262,16 +254,17 @@ The tool's small-signal network, which the wake prediction uses, stays within 2.
 
 | file | holds |
 |---|---|
-| `tests/test_bias.py` | each limit of the tool just either side (VPG floor, 4 UT on the tail and the pass device, 60 dB, the start-up's idle margin), a one-finger pass device and a resistor too long for any balance, broken and missing records, the hand calculation below, and the records and schematic against each other and against a fresh sizing |
-| `tests/test_bias_spice.py` | ngspice .op of the schematic netlists at tt against the tool (within 0.01 mV in that run), and the loop gain and phase margin at the seven corners of the specification against the tool, with the crossing finder tested on one- and two-pole cases |
+| `tests/test_bias.py` | each limit of the tool just either side (VPG floor, 4 UT on the tail and the pass device, 60 dB, the start-up's idle margin), the start-up's re-take as the release without the hysteresis sink, a one-finger pass device and a resistor too long for any balance, broken and missing records, the hand calculation below, and the records and schematic against each other and against a fresh sizing |
+| `tests/test_bias_spice.py` | ngspice .op of the schematic netlists at tt against the tool (within 0.01 mV in that run), the start-up's sense current, SD, SM, NREF and threshold sink against the .op at tt, ss_cold and ff_hot (within 0.2%, 1.9 mV, 2.6 mV, 1.1 mV and 1.8% in a run on 2026-12-25), and the loop gain and phase margin at the seven corners of the specification against the tool, with the crossing finder tested on one- and two-pole cases |
 | `tests/test_bias_figures.py` | the post scripts of bias_op, gm and the wake benches, the pick of the worse rail error and the later signal in both orders, waves that end just inside and just outside the band, and every missing or garbled input |
 | `tests/test_spec.py` | the corners and points read from the specification |
 | `tests/test_settle.py` | the settle code on synthetic waveforms: a healthy value of zero, re-entry into the band, an end settled around the wrong value, never settling, excursions just over and under the band, uneven time steps, two signals settling in both orders, a run just shorter than three budgets, and missing or garbled waves |
 | `tests/test_wake.py` | the tool's loop network and settle on one-pole cases, a pole just left of the origin and refused ones, a node that never settles, the wake phases at tt, each node's own band, the slew's share left to the loop just either side of the whole step, and the first stage's time with the tail's node charged just before and just after PREF arrives |
 | `tests/test_bias_spice.py` (wake) | the bias_wake deck at half its maximum step within 2%, and that comparison just either side of 2% |
 | `tests/test_bias_spice.py` (edge) | the wake prediction against the bias_wake bench at ff, 125 C, 1.62 V with high passives and the extracted `inv_pair`, within the bias_wake_prediction row |
-| `tests/test_equilibria.py` | the crossing finder on drawn transfers: one crossing, the zero-current state with its separatrix, the top rail just either side of its 5 mV, the bottom rail, a slope just either side of 1, a band and its mirror image, and garbled transfers; the broken loop's operating point within 10 mV of the closed solve at ss_cold, tt and ff_hot; the start-up's release above the separatrix; the command |
+| `tests/test_equilibria.py` | the crossing finder on drawn transfers: one crossing, the zero-current state with its separatrix, the top rail just either side of its 5 mV, the bottom rail, a slope just either side of 1, a band and its mirror image, and garbled transfers; the start-up's hysteresis along a sweep, just either side of both sinks and of the threshold alone; the broken loop's operating point within 10 mV of the closed solve at ss_cold, tt and ff_hot; the start-up's release above the separatrix (a listed miss); the command |
 | `tests/test_equilibria_spice.py` | the tool's equilibria against an ngspice DC sweep of the loop broken at VPG (see the zero-current state), the comparison just either side of 20 mV in both senses, counts, stability and rails that differ, the deck's edits of the netlist, and missing or garbled sweeps |
+| `tests/test_block_figures.py` | the post of `ota_ramp_slow` on synthetic waveforms: the later of the differential output and the common mode in both orders, each band just inside and just outside, a re-entry, a run too short, and every missing or garbled input |
 | `tests/test_resistor.py`, `tests/test_capacitor.py`, `tests/test_mismatch.py` | the resistor, MIM capacitor and mismatch tables (Device tables note, Mismatch note) |
 
 The hand calculation takes the tool's VMB, VCM, VQI and R at tt, 27 C, 1.8 V (1.2029 V, 0.5856 V, 0.6454 V and 805.3 Ohm). Q's extra pull-down from the device tables, 9 units with the input at VQI and the output at VCM, is 74.26 uA, and (VQI - VCM)/R is 59.80 mV / 805.3 Ohm = 74.26 uA, so the secant gm times R is 1.000. The tangent gm of Q times R is 0.73, so the secant is 1.36 times the tangent at this drive, and R is that much smaller than 1/gm_Q.

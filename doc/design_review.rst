@@ -634,3 +634,9 @@ Findings on the joined cells
      - The start-up senses replica P's current, with hysteresis instead of a
        latch.
      - ``ota_ramp_slow``
+   * - 2
+     - The 56.8 deg Miller margin and 61.7 deg CMFB margin came from decks
+       with ideal sources in the loop. The joined cells fail both rows, at
+       ss_cold and ff_cold.
+     - The pending rows and notes say so.
+     - pending list

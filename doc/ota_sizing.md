@@ -93,7 +93,7 @@ The project's tests in `tests/test_ota.py`, `tests/test_ota_spice.py` and `tests
 | CMRS, gain stage and driver: margin at ss_cold, ff_cold | 61.4, 73.9 deg | 56.8, 69.1 deg | 5 deg |
 | NBIAS wake to 99%, tt, ff_hot, ss_cold | 0.261, 0.195, 0.310 us | 0.219, 0.196, 0.233 us | 25% |
 
-Four comparisons are listed misses. With Rz moved for the least margin, its zero lifts the crossover over the plan's formula, which reads 27% under the bench at tt and 44% under at ss_cold (limit 25%). At ss_cold the two-stage model's margin is 10.3 degrees over the bench's (limit 8). We saw that error grow with Rz in runs here at ss_cold: 3.5 degrees at 7.76 um, 4.7 at 9.0 um, 10.3 at 10.91 um and 15.9 at 12 um, and it is smaller once the CMRS's pole is in (4.6 degrees at ss_cold). A search held to 9.5 um (in a trial that also bridged the driver by its gate-drain capacitance, since taken out) gave 2 x 22.9 um and 9.43 um, whose three-stage margin at ss_cold was 53.6 degrees in ngspice, against 56.8 degrees for the committed pair, so the tool's search keeps its span of 4 um to 16 um. The fourth miss is NBIAS at ss_cold. The cause of the model's error at high frequency is not traced. With 56.8 degrees in ngspice at ss, -40 C the Miller loop sits 1.8 degrees over the specification's 55, with mismatch and extraction still to come (`ota:spec:phase_margin`).
+Four comparisons are listed misses. With Rz moved for the least margin, its zero lifts the crossover over the plan's formula, which reads 27% under the bench at tt and 44% under at ss_cold (limit 25%). At ss_cold the two-stage model's margin is 10.3 degrees over the bench's (limit 8). We saw that error grow with Rz in runs here at ss_cold: 3.5 degrees at 7.76 um, 4.7 at 9.0 um, 10.3 at 10.91 um and 15.9 at 12 um, and it is smaller once the CMRS's pole is in (4.6 degrees at ss_cold). A search held to 9.5 um (in a trial that also bridged the driver by its gate-drain capacitance, since taken out) gave 2 x 22.9 um and 9.43 um, whose three-stage margin at ss_cold was 53.6 degrees in ngspice, against 56.8 degrees for the committed pair, so the tool's search keeps its span of 4 um to 16 um. The fourth miss is NBIAS at ss_cold. The cause of the model's error at high frequency is not traced. The 56.8 degrees in ngspice at ss, -40 C hold for the three-stage deck, whose feedback input stage is driven from ideal sources at VCM; the loop closed through the block's own extracted input pair fails the specification's 55 degrees at ss, -40 C (`ota:spec:phase_margin`).
 
 The driver bench ties each output to its input through 1 GH, drives the inputs through 1 F and loads each output with 1 pF, with Cc and Rz taken out of its copy of the netlist. The gain-stage bench drives the inputs at the bias's VCM with VPG, VDD and the pass gate at the tool's balanced VCF, and holds each output at the driver's trip point through a 0 V source and 1 GH, so the source's current is the imbalance. A 0 V source under each main NMOS gives its current. The two-stage bench drives the gain stage from an ideal differential source, ties each driver output to its input through 1 GH and loads it with 1 pF. Its response is multiplied by the CMRS's gain at the corner (2.82 at tt, 2.48 at ff_hot, 3.08 at ss_cold) and compared with the tool's model with the same factor and no CMRS pole, so the phase margins of that table are higher than the budget's. The three-stage deck of `tests/test_cmrs_spice.py` adds the CMRS and the feedback's input stage. The corners of least formula GBW and least margin are picked by the tool's budget. The NBIAS bench steps VPG from VDD to its settled level in 1 ns with the rest held.
 

@@ -93,7 +93,7 @@ The project's rows on the `cmfb` bench (`benches/cmfb.sp`): the gain stage with 
 |---|---|---|
 | cmfb_cm_error | within 1% of VCM, seven corners | -0.93% (ff_hot) to +1.48% (ss_cold), missed at ss_cold |
 | cmfb_cm_error_mc | within 1% of VCM, 40 samples at tt | -3.65% to +3.18%, 21 outside |
-| cmfb_margin | 55 deg or more | 61.7 deg (ff_cold) to 80.3 deg |
+| cmfb_margin | 55 deg or more | 61.7 deg (ff_cold) to 80.3 deg, with ideal sources at the gain stage's inputs |
 | cmfb_off_current | 25 nA, stretch, ff_hot | 12.3 nA |
 
 The CI run takes the extracted `inv_pair`, part of the bench's load. `signoff sim --schematic` on the same tree gave 62.1 deg to 80.4 deg and, over the 40 samples, -3.18% to +2.71% with 17 outside; we have not traced which part of the netlist moves the samples.

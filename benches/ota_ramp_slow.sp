@@ -16,20 +16,25 @@ CL1 vop vss 1p
 CL2 vom vss 1p
 XF vop vom vcm vpg vcf vdd vdd vss cmfb
 
+* TIME STEP: the ramp runs at steps of up to a 400th of its length; from its end the corners of
+* this pulse, 50 ns apart, keep the steps short where the settling is read
+VTICK tick 0 pulse(0 1 {ramp} 50n 50n 0 100n)
+RTICK tick 0 1k
+
 * FEEDBACK: unity, each output to the input of the other side, with 200 mV differential in the wires
 VFBP vim vop 0.1
 VFBM vip vom -0.1
 
 .control
 set num_threads=1
-set max_step = 50n
 op
 let healthy_vd = v(vop) - v(vom)
 echo "healthy_vd_v = $&healthy_vd"
 echo "healthy_vcm_v = $&v(vcm)"
 echo "event_s = $&v(ramp)"
 let stop = v(ramp) + 15.1e-6
-tran 5n $&stop 0 $max_step uic
+let max_step = v(ramp) / 400
+tran 5n $&stop 0 $&max_step uic
 set numdgt=15
 wrdata waves.txt v(vop) v(vom)
 .endc

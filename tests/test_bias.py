@@ -146,15 +146,20 @@ def sinks_times(design, factor):
 
 def test_startup_idle_margin(design, cold, figure):
     # The release rises with the sinks, but not in proportion, because the pin's load is a fixed share
-    # of P's current, so the sinks grow until the margin falls under 1.
-    factor, rows = 1, {}
-    while True:
-        (rows[factor],) = bias.solve_points(sinks_times(design, factor), [COLD])
-        if rows[factor]["idle_margin"] < 1:
-            break
-        assert factor < 60, "the idle margin does not fall under 1 with up to 60 times the sinks"
-        factor += 1
-    factor -= 1
+    # of P's current, so the factor at which the margin falls under 1 is bisected.
+    rows = {}
+
+    def margin(factor):
+        if factor not in rows:
+            (rows[factor],) = bias.solve_points(sinks_times(design, factor), [COLD])
+        return rows[factor]["idle_margin"]
+
+    low, high = 1, 64
+    assert margin(low) > 1 > margin(high)
+    while high - low > 1:
+        middle = (low + high) // 2
+        low, high = (middle, high) if margin(middle) > 1 else (low, middle)
+    factor = low
     weak, strong = sinks_times(design, factor), sinks_times(design, factor + 1)
     weak_row, strong_row = rows[factor], rows[factor + 1]
     figure("bias start-up idle margin at ss, -40 C, 1.62 V",

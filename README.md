@@ -15,7 +15,7 @@ make         # venv, device tables, schematics and netlists, layouts, signoff ru
 make test    # everything from source, unit tests, then signoff run signoff/ota.toml whole
 ```
 
-`make tables` builds the device, resistor and MIM capacitor tables alone (about two minutes on two cores), `make proof` holds the inverter solver against ngspice (`make proof PROOF_CASES=FILE` runs only the cases named in FILE, as the proof's faults do), and `make plots` redraws the plots in `doc/`, the bias waking at two corners and its loop broken at VPG at three among them. `python -m cesia inverter --help` shows how to solve one inverter from the tables, and `python -m cesia size bias` sizes the bias, rewrites `design/cgm_bias.toml` and prints its budget at the specification's corners. `python -m cesia size ota` does the same for the CMRS, the gain stage, the driver, their Miller compensation and the output CMFB in `design/ota.toml`, and ends with exit code 1 while the four listed misses of the OTA sizing note and the output CMFB note stand (two headroom lines, the CMFB's error and range at ss, -40 C). With the CMFB's search and the Rz search it took 115 s wall on one core of this machine, with other jobs sharing it, in a run before the commit of the output CMFB. `size bias` took 36.8 s in one run there while other jobs shared the machine. `python -m cesia equilibria --corner tt` breaks the bias loop at VPG and prints its equilibria with and without the start-up, and where the start-up lets go.
+`make tables` builds the device, resistor and MIM capacitor tables alone (about two minutes on two cores), `make proof` holds the inverter solver against ngspice (`make proof PROOF_CASES=FILE` runs only the cases named in FILE, as the proof's faults do), and `make plots` redraws the plots in `doc/`, the bias waking at two corners and its loop broken at VPG at three among them. `python -m cesia inverter --help` shows how to solve one inverter from the tables, and `python -m cesia size bias` sizes the bias, rewrites `design/cgm_bias.toml` and prints its budget at the specification's corners. `python -m cesia size ota` does the same for the CMRS, the gain stage, the driver, their Miller compensation and the output CMFB in `design/ota.toml`, and ends with exit code 1 while the four listed misses of the OTA sizing note and the output CMFB note stand (two headroom lines, the CMFB's error and range at ss, -40 C). With the CMFB's search and the Rz search it took 115 s wall on one core of this machine, with other jobs sharing it, in a run before the commit of the output CMFB. `size bias` took 78 s on one core in a run on 2026-12-25, most of it the search for the start-up's release, while a CI run held two other cores. `python -m cesia equilibria --corner tt` breaks the bias loop at VPG and prints its equilibria with and without the start-up, and where the start-up lets go.
 
 `make test` is the test command, and `.ci/run` calls it. Both create a venv under `build/venv` with numpy, scipy, spicelib, klayout, pytest and matplotlib (for the plots) from PyPI. Every generated file goes under `build/`. `make test` ends with one line per group, `GROUP took N s`, and the section below gives the figures.
 
